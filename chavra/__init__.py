@@ -1,0 +1,1 @@
+"""Chavra: sizing tool for low-offset continuous-time comparators on sky130A."""

@@ -1,0 +1,5 @@
+import sys
+
+from chavra.cli import main
+
+sys.exit(main())
