@@ -1,0 +1,3 @@
+# Not readable as TOML
+[comparator]
+stages = = 3

@@ -1,0 +1,115 @@
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from chavra import design, netlist, spice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "design"
+DEFAULT = ROOT / "design" / "comparator.toml"
+
+KIT_DEVICES = {f"sky130_fd_pr__{model}" for model in design.MODELS}
+COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
+FRONT_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "TP", "TN", "VBN", "VTRIM", "T0", "T1", "T2", "T3"]
+
+
+def run_chavra(*arguments):
+    return subprocess.run(
+        [sys.executable, "-m", "chavra", *map(str, arguments)],
+        cwd=ROOT, capture_output=True, text=True,
+    )
+
+
+@pytest.fixture(scope="module")
+def rendered():
+    return spice.parse(netlist.render(design.load(DEFAULT)))
+
+
+def test_port_order(rendered):
+    assert rendered["comparator"].ports == COMPARATOR_PORTS
+    assert rendered["comparator_front"].ports == FRONT_PORTS
+
+
+def test_kit_devices_only(rendered):
+    for cell in rendered.values():
+        for instance in cell.instances:
+            assert instance.name[0].upper() == "X", f"{cell.name}: {instance.name} is not a subcircuit instance"
+            assert instance.model in KIT_DEVICES or instance.model in rendered, (
+                f"{cell.name}: {instance.name} uses {instance.model}, neither a kit device nor a cell of the netlist")
+
+
+def test_signal_path_length(rendered):
+    devices = tomllib.loads(DEFAULT.read_text())["device"].values()
+    logic = {(f"sky130_fd_pr__{entry['model']}", entry["l"]) for entry in devices if entry["role"] == "logic"}
+    for cell in rendered.values():
+        for instance in cell.instances:
+            if not instance.model.endswith("fet_01v8_lvt"):
+                continue
+            length = float(instance.parameters["l"])
+            if length < design.SIGNAL_L_MIN:
+                assert (instance.model, length) in logic, f"{cell.name}: {instance.name} has L {length} on the signal path"
+
+
+def test_trim_array_counts(rendered):
+    front = rendered["comparator_front"]
+    counts = {instance.nets[0]: int(instance.parameters["m"]) for instance in front.instances if instance.nets[1] == "VTRIM"}
+    assert counts == {"T0": 1, "T1": 2, "T2": 4, "T3": 8}
+
+
+def test_netlist_command_writes(tmp_path):
+    output = tmp_path / "comparator.spice"
+    result = run_chavra("netlist", DEFAULT, "-o", output)
+    assert result.returncode == 0, result.stderr
+    assert output.read_text() == netlist.render(design.load(DEFAULT))
+
+
+@pytest.mark.parametrize("case, key, reason", [
+    ("missing_l.toml", "device.MN1.l", "missing"),
+    ("garbled_l.toml", "device.MN1.l", "is not a number"),
+    ("short_l.toml", "device.MN1.l", "on the signal path"),
+    ("nokit.toml", "device.MN1.model", "unknown device 'nokit'"),
+    ("fraction_nf.toml", "device.MN1.nf", "not a whole number"),
+    ("logic_l.toml", "device.MS0.l", "nfet_01v8_lvt minimum"),
+    ("not_toml.toml", None, "not readable as TOML"),
+])
+def test_bad_design_stops(tmp_path, case, key, reason):
+    output = tmp_path / "comparator.spice"
+    result = run_chavra("netlist", CASES / case, "-o", output)
+    assert result.returncode == 2
+    assert str(CASES / case) in result.stderr
+    if key:
+        assert f"key {key}:" in result.stderr
+    assert reason in result.stderr
+    assert not output.exists()
+
+
+def test_missing_file_stops(tmp_path):
+    output = tmp_path / "comparator.spice"
+    result = run_chavra("netlist", tmp_path / "absent.toml", "-o", output)
+    assert result.returncode == 2
+    assert "absent.toml: file not found" in result.stderr
+    assert not output.exists()
+
+
+def test_device_the_template_needs(tmp_path):
+    text = DEFAULT.read_text()
+    start = text.index("[device.MNB1]")
+    end = text.index("[device.MNB2]")
+    case = tmp_path / "no_bleed.toml"
+    case.write_text((text[:start] + text[end:]).replace('"MNB1", ', ""))
+    output = tmp_path / "comparator.spice"
+    result = run_chavra("netlist", case, "-o", output)
+    assert result.returncode == 2
+    assert "key device.MNB1: missing" in result.stderr
+    assert not output.exists()
+
+
+def test_signal_length_limit_itself(tmp_path):
+    text = (CASES / "short_l.toml").read_text().replace("l = 0.34", "l = 0.35")
+    case = tmp_path / "limit_l.toml"
+    case.write_text(text)
+    data = tomllib.loads(text)
+    design.check_device("MN1", data["device"]["MN1"], str(case))

@@ -1,0 +1,53 @@
+# Chavra
+
+Chavra sizes low-offset continuous-time comparators on the sky130A low-threshold devices at 1.2 V. Its first block is a comparator that sits beside a biopotential front end to detect spikes and lead-off. The comparator is a chain of differential preamplifier stages followed by a current-limited rail-to-rail output stage. The first stage (`comparator_front`) has a PMOS and an NMOS input pair summed in folded loads, with a tail-current switch that hands the current from one pair to the other over the input common mode, and a sign-magnitude trim of 15 unit current sinks. A constant-gm beta multiplier on `res_high_po` biases every stage.
+
+The chosen sizes live in `design/comparator.toml`. The schematic netlist is rendered from it by `templates/comparator.spice.j2`, and the layout by a Magic script that the tool writes from the same file.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 1.2 V nominal (1.08 V to 1.32 V) |
+| VSS | ground | substrate and guard rings |
+| INP, INN | input | common mode 0.3 V to 0.9 V |
+| OUT | output | high when INP exceeds INN by more than the offset |
+| TRIM4 to TRIM0 | input | static trim code, TRIM4 the sign and TRIM3 to TRIM0 the magnitude |
+
+## Set-up and use
+
+Two commands do all the set-up on a fresh machine and run the work:
+
+    make          # netlist, layout and the whole sign-off of the embedded default design
+    make test     # the same build, the unit tests and the whole sign-off
+
+`.ci/run` does what CI does: it installs the Python packages of `requirements.txt` into `.venv` in the checkout and calls `make test`. To work in the same environment, run `.ci/run` once, or create the virtual environment and install `requirements.txt` and the package (`pip install -e .`) yourself.
+
+| command | what it writes |
+|---|---|
+| `chavra netlist [design]` | `build/netlist/comparator.spice`, the schematic netlist |
+| `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
+
+A design file with a missing key, a garbled value, an unknown device or a length under 0.35 um on the signal path stops the command with a message that names the file, the key and the reason, and nothing is written.
+
+## Tools the project needs
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off (DRC, LVS, extraction, the specification rows, the lock) |
+| ngspice 45 | every simulation |
+| Magic 8.3 and Netgen | layout generation, extraction and LVS (run by `signoff`) |
+| KLayout | the kit's DRC deck (run by `signoff`) |
+| sky130A in `$PDK_ROOT` | models, device generators and rules |
+| Python 3.11 | the `chavra` package, with Jinja2, NumPy, SciPy, KLayout's Python module and pytest |
+
+Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed items that are all on `signoff/pending`, and every one of them is still open. The pending list is printed at the end of every CI run.
+
+## Repository
+
+| path | contents |
+|---|---|
+| `chavra/` | the Python package |
+| `templates/` | Jinja2 templates of the netlist |
+| `design/` | the chosen sizes |
+| `signoff/` | sign-off configuration, the copied locked limits, the pending list |
+| `docs/` | design notes and the review table |
+| `tests/` | `cases/` (inputs the project writes), `fixtures/` (files from elsewhere), `faults/` (deliberate test bugs) |
