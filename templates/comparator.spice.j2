@@ -4,6 +4,12 @@
 {%- set m = count if count is not none else dev.nf -%}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} W={{ dev.w }} L={{ dev.l }} m={{ m }} mult={{ m }}
 {%- endmacro -%}
+{%- macro res(name, a, b, body) -%}
+{%- set dev = device[name] -%}
+{%- for segment in range(dev.nf) %}
+X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b if loop.last else name ~ "_" ~ (segment + 1) }} {{ body }} sky130_fd_pr__{{ dev.model }} W={{ dev.w }} L={{ dev.l }} mult=1
+{%- endfor %}
+{%- endmacro -%}
 * comparator, {{ comparator.stages }} preamplifier stages, rendered by chavra netlist from {{ source }}
 
 * front: both input pairs, folded loads, trim sinks
@@ -24,3 +30,90 @@ X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} W={{ d
 {{ fet(trim.unit ~ bit, "T" ~ bit, "VTRIM", "VSS", "VSS", count=2 ** bit, size=trim.unit) }}
 {%- endfor %}
 .ends comparator_front
+
+* bias reference
+.subckt comparator_bias VDD VSS VBP VBN VTRIM VSW
+{{ fet("MBPA", "NA", "VBP", "VDD", "VDD") }}
+{{ fet("MBPB", "VBP", "VBP", "VDD", "VDD") }}
+{{ fet("MBNA", "NA", "NA", "VSS", "VSS") }}
+{{ fet("MBNB", "VBP", "NA", "NR", "VSS") }}
+{{- res("RB", "NR", "VSS", "VSS") }}
+
+* The start-up chain conducts only while the reference is off. Running, VBP and NA
+* sit one PMOS and one NMOS VGS from the rails and the chain sees too little voltage.
+{{ fet("MBS1", "VBP", "VBP", "NS", "VSS", size="MBS") }}
+{{ fet("MBS2", "NS", "NS", "NA", "VSS", size="MBS") }}
+
+* bleed and trim reference diodes
+{{ fet("MBPN", "VBN", "VBP", "VDD", "VDD") }}
+{{ fet("MBNN", "VBN", "VBN", "VSS", "VSS") }}
+{{ fet("MBPT", "VTRIM", "VBP", "VDD", "VDD") }}
+{{ fet("MBNT", "VTRIM", "VTRIM", "VSS", "VSS") }}
+
+* The switch gate follows the NMOS pair, one replica pair finger VGS over the
+* headroom that a narrow foot device adds, so the handover moves with the corner.
+{{ fet("MBPS", "VSW", "VBP", "VDD", "VDD") }}
+{{ fet("MBSA", "VSW", "VSW", "NW", "VSS") }}
+{{ fet("MBSB", "NW", "VSW", "VSS", "VSS") }}
+.ends comparator_bias
+
+* input tail and tail-current switch
+.subckt comparator_tail VDD VSS TP TN VBP VSW
+{{ fet("MPT", "TP", "VBP", "VDD", "VDD") }}
+{{ fet("MPS", "SW", "VSW", "TP", "VDD") }}
+{{ fet("MNTD", "SW", "SW", "VSS", "VSS") }}
+{{ fet("MNT", "TN", "SW", "VSS", "VSS") }}
+.ends comparator_tail
+
+* trim switches, TRIM4 high sinks from OUTP
+.subckt comparator_trim VDD VSS OUTP OUTN T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+{%- for bit in range(trim.bits) %}
+{{ fet("MTS" ~ bit, "T" ~ bit, "TRIM" ~ bit, "TS", "VSS", size="MTS") }}
+{%- endfor %}
+{{ fet("MTG1", "TS", "TRIM4", "OUTP", "VSS", size="MTG") }}
+{{ fet("MTG2", "TS", "TRIM4B", "OUTN", "VSS", size="MTG") }}
+{{ fet("MTIP", "TRIM4B", "TRIM4", "VDD", "VDD") }}
+{{ fet("MTIN", "TRIM4B", "TRIM4", "VSS", "VSS") }}
+.ends comparator_trim
+
+* gain stage
+.subckt comparator_stage VDD VSS INP INN OUTP OUTN VBP VBN
+{{ fet("MT", "ST", "VBP", "VDD", "VDD", size="MST") }}
+{{ fet("MP1", "OUTN", "INP", "ST", "VDD", size="MSP") }}
+{{ fet("MP2", "OUTP", "INN", "ST", "VDD", size="MSP") }}
+{{ fet("MD1", "OUTN", "OUTN", "VSS", "VSS", size="MSD") }}
+{{ fet("MD2", "OUTP", "OUTP", "VSS", "VSS", size="MSD") }}
+{{ fet("MB1", "OUTN", "VBN", "VSS", "VSS", size="MSB") }}
+{{ fet("MB2", "OUTP", "VBN", "VSS", "VSS", size="MSB") }}
+.ends comparator_stage
+
+* output stage
+.subckt comparator_output VDD VSS INP INN OUT VBP VBN
+{{ fet("MOT", "OT", "VBP", "VDD", "VDD") }}
+{{ fet("MOP1", "OD", "INP", "OT", "VDD", size="MOP") }}
+{{ fet("MOP2", "OO", "INN", "OT", "VDD", size="MOP") }}
+{{ fet("MOL1", "OD", "OD", "VSS", "VSS", size="MOL") }}
+{{ fet("MOL2", "OO", "OD", "VSS", "VSS", size="MOL") }}
+
+* Both stages after the mirror are current-limited from the bias, so an input
+* held at mid-rail draws no more than the limiter current.
+{{ fet("MCP", "OC", "VBP", "VDD", "VDD") }}
+{{ fet("MCN", "OC", "OO", "VSS", "VSS") }}
+
+{{ fet("MIPL", "IP", "VBP", "VDD", "VDD") }}
+{{ fet("MIP", "OUT", "OC", "IP", "VDD") }}
+{{ fet("MIN", "OUT", "OC", "IN", "VSS") }}
+{{ fet("MINL", "IN", "VBN", "VSS", "VSS") }}
+.ends comparator_output
+
+* top level
+.subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+XBIAS VDD VSS VBP VBN VTRIM VSW comparator_bias
+XTAIL VDD VSS TP TN VBP VSW comparator_tail
+XFRONT VDD VSS INP INN S1P S1N TP TN VBN VTRIM T0 T1 T2 T3 comparator_front
+XTRIM VDD VSS S1P S1N T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator_trim
+{%- for stage in range(2, comparator.stages + 1) %}
+XSTAGE{{ stage }} VDD VSS S{{ stage - 1 }}P S{{ stage - 1 }}N S{{ stage }}P S{{ stage }}N VBP VBN comparator_stage
+{%- endfor %}
+XOUT VDD VSS S{{ comparator.stages }}P S{{ comparator.stages }}N OUT VBP VBN comparator_output
+.ends comparator

@@ -1,0 +1,35 @@
+# An input pair whose second member has half the fingers of the first
+[comparator]
+stages = 1
+
+[device.MA]
+model = "nfet_01v8_lvt"
+role = "signal"
+w = 2.5
+l = 2.0
+nf = 8
+
+[device.MB]
+model = "nfet_01v8_lvt"
+role = "signal"
+w = 2.5
+l = 2.0
+nf = 4
+
+[device.MT]
+model = "nfet_01v8_lvt"
+role = "bias"
+w = 1.0
+l = 4.0
+nf = 1
+
+[[match]]
+name = "input"
+members = ["MA", "MB"]
+rows = 2
+dummies = 1
+
+[trim]
+unit = "MT"
+bits = 4
+dummies = 1
