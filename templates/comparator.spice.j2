@@ -50,6 +50,15 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MBPT", "VTRIM", "VBP", "VDD", "VDD") }}
 {{ fet("MBNT", "VTRIM", "VTRIM", "VSS", "VSS") }}
 
+* The multiplier current rises with temperature faster than the input gm, so
+* the trim diode also takes a share of VGS(MBNC) over RC, which falls with it.
+{{ fet("MBPC", "NC", "VBP", "VDD", "VDD") }}
+{{ fet("MBNC", "NC", "NV", "VSS", "VSS") }}
+{{ fet("MBNF", "NO", "NC", "NV", "VSS") }}
+{{- res("RC", "NV", "VSS", "VSS") }}
+{{ fet("MBPO", "NO", "NO", "VDD", "VDD") }}
+{{ fet("MBPU", "VTRIM", "NO", "VDD", "VDD") }}
+
 * The switch gate follows the NMOS pair, one replica pair finger VGS over the
 * headroom that a narrow foot device adds, so the handover moves with the corner.
 {{ fet("MBPS", "VSW", "VBP", "VDD", "VDD") }}

@@ -113,3 +113,18 @@ def test_signal_length_limit_itself(tmp_path):
     case.write_text(text)
     data = tomllib.loads(text)
     design.check_device("MN1", data["device"]["MN1"], str(case))
+
+
+def test_bias_resistor(rendered):
+    resistors = [instance for instance in rendered["comparator_bias"].instances if "res_" in instance.model]
+    assert resistors
+    assert {instance.model for instance in resistors} == {"sky130_fd_pr__res_high_po"}
+
+
+def test_stage_count_follows_the_design(tmp_path):
+    text = DEFAULT.read_text().replace("stages = 3", "stages = 4", 1)
+    case = tmp_path / "four_stages.toml"
+    case.write_text(text)
+    chosen = spice.parse(netlist.render(design.load(case)))
+    stages = [instance for instance in chosen["comparator"].instances if instance.model == "comparator_stage"]
+    assert len(stages) == 3

@@ -21,6 +21,6 @@ A second reading of the plan raised three cases. Each is kept below with what wa
 
 | case | finding | state |
 |---|---|---|
-| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. | still open |
-| 2 | A search that sees only the comparator's decisions with the inputs tied stops on the last code before the decision flips, so it truncates. Measuring the found code and the next by ramp picks the nearer one, which an on-chip calibration cannot do. | not built |
-| 3 | A latching stage gives hysteresis that the midpoint of the two ramp crossings averages out, so a trimmed sample whose rising threshold is 0.75 mV still reads 0.4 mV. | not built |
+| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. A schematic run with the full code held gave a shift that moved by 0.68 mV between -20 C and 85 C. The trim reference now also takes a current that falls with temperature (`docs/design.md`, Trim), and the same run gives 0.30 mV. The bench that holds the code found at 27 C is not built, and its rule is in the row `comparator:spec:offset_trimmed*`. | fixed in the circuit, bench not built |
+| 2 | A search that sees only the comparator's decisions with the inputs tied stops on the last code before the decision flips, so it truncates. Measuring the found code and the next by ramp picks the nearer one, which an on-chip calibration cannot do. A half-step sink that opposes the trim during the magnitude search turns truncation into rounding. It needs a calibration input that the plan's port list does not have, so neither the sink nor the bench is built, and the rule is in the row `comparator:spec:offset_trimmed*`. | not built |
+| 3 | A latching stage gives hysteresis that the midpoint of the two ramp crossings averages out, so a trimmed sample whose rising threshold is 0.75 mV still reads 0.4 mV. The gain stages of the first sizing have diode loads with a bleed and no cross-coupled pair, so they do not latch, but the trimmed bench must still take the crossing farther from zero and fail when a ramp misses either crossing. That rule is in the row `comparator:spec:offset_trimmed*`. | not built |
