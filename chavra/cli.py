@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from chavra import design, layout, netlist
+from chavra import design, layout, netlist, ngspice, planner, tablecheck, tables
 
 
 def main(argv=None):
@@ -18,6 +18,25 @@ def main(argv=None):
     draw.add_argument("--netlist", default="build/netlist/comparator.spice")
     draw.add_argument("--output", default="build/layout")
 
+    plan = commands.add_parser("plan", help="print the cascade, stage count, error budget and trim plan")
+    plan.add_argument("specs", nargs="?", default="specs/comparator.toml")
+    plan.add_argument("--limits", default="signoff/comparator.limits.toml")
+    plan.add_argument("--design", default="design/comparator.toml")
+    plan.add_argument("--check", action="store_true", help="fail when the solved cascade misses Table 2.3 or ln 2")
+
+    check_tables = commands.add_parser("check-tables", help="check the gm/ID tables against runs of their own")
+    check_tables.add_argument("--folder", default="data/gmid", help="folder of the tables")
+    check_tables.add_argument("--design", default="design/comparator.toml")
+    check_tables.add_argument("--limits", default="signoff/comparator.limits.toml")
+    check_tables.add_argument("--runs", default="build/tablecheck", help="folder of the ngspice runs")
+
+    sweep = commands.add_parser("tables", help="build the gm/ID tables with ngspice")
+    sweep.add_argument("--design", default="design/comparator.toml")
+    sweep.add_argument("--limits", default="signoff/comparator.limits.toml")
+    sweep.add_argument("--output", default="data/gmid")
+    sweep.add_argument("--runs", default="build/gmid/runs", help="folder of the ngspice runs")
+    sweep.add_argument("--jobs", type=int, default=2)
+
     args = parser.parse_args(argv)
     try:
         if args.command == "netlist":
@@ -26,10 +45,29 @@ def main(argv=None):
             netlist.write(text, Path(args.output))
         elif args.command == "layout":
             print(layout.build(Path(args.design), Path(args.netlist), Path(args.output)))
+        elif args.command == "plan":
+            result = planner.run(Path(args.specs), Path(args.limits), Path(args.design))
+            print(result.text, end="")
+            if args.check and result.failures:
+                print("\n".join(result.failures))
+                return 1
+        elif args.command == "check-tables":
+            results = tablecheck.check_all(Path(args.folder), Path(args.design), Path(args.limits), Path(args.runs))
+            for result in results:
+                print(result.line())
+            if not all(result.passed for result in results):
+                return 1
+        elif args.command == "tables":
+            written = tables.build(Path(args.design), Path(args.limits), Path(args.output), Path(args.runs), args.jobs)
+            for path in written:
+                print(path)
+    except (tables.TableError, ngspice.SimulationError) as error:
+        print(f"chavra: {error}", file=sys.stderr)
+        return 1
     except layout.LayoutError as error:
         print(f"chavra: {error}", file=sys.stderr)
         return 1
-    except design.DesignError as error:
+    except (design.DesignError, planner.PlanError) as error:
         print(f"chavra: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,15 @@
+# Conditions with a full scale so small that the window covers more than half of it
+[budget]
+full_scale_v = 0.002
+output_swing_v = 0.96
+noise_peak = 3
+
+[trim]
+bits = 4
+step_aim_mv = 0.8
+range_sigmas = 4
+
+[offset]
+mean_mv = 0.0
+sigma_mv = 3.37
+

@@ -1,0 +1,2 @@
+[budget
+full_scale_v = 0.6

@@ -1,0 +1,15 @@
+# Conditions with a small offset sigma, so the 9 mV range limit sets the range aim
+[budget]
+full_scale_v = 0.6
+output_swing_v = 0.96
+noise_peak = 3
+
+[trim]
+bits = 4
+step_aim_mv = 0.8
+range_sigmas = 4
+
+[offset]
+mean_mv = 0.0
+sigma_mv = 2.0
+

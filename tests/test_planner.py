@@ -1,0 +1,420 @@
+import importlib.util
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from chavra import budget, cascade, planner, stages, trim
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "planner"
+FIXTURE = ROOT / "tests" / "fixtures" / "koullias-1990-table-2.3.tsv"
+PATCH = ROOT / "tests" / "faults" / "table_n_tau.patch"
+SPECS = ROOT / "specs" / "comparator.toml"
+LIMITS = ROOT / "signoff" / "comparator.limits.toml"
+DESIGN = ROOT / "design" / "comparator.toml"
+
+
+def run_chavra(*arguments):
+    return subprocess.run([sys.executable, "-m", "chavra", *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+# Cascade
+
+def test_one_stage_is_ln2():
+    # A single pole reaches half its final value at t = tau ln 2 = 0.693147 tau
+    assert cascade.half_swing(1) == pytest.approx(0.693147, abs=1e-6)
+
+
+def test_table_matches_fixture():
+    table = cascade.delay_table()
+    assert [row.n for row in table] == list(range(1, 11))
+    assert cascade.check(table, cascade.read_fixture(FIXTURE)) == []
+
+
+def test_thesis_truncates_at_five_and_ten():
+    solved = {row.n: row.delay for row in cascade.delay_table()}
+    printed = cascade.read_fixture(FIXTURE)
+    for n in (5, 10):
+        assert round(solved[n], 3) != printed[n][0]
+        assert math.floor(solved[n] * 1000) / 1000 == pytest.approx(printed[n][0])
+
+
+def test_n_tau_fails_at_one_stage():
+    table = [cascade.Row(n, float(n)) for n in range(1, 11)]
+    failures = cascade.check(table, cascade.read_fixture(FIXTURE))
+    assert any(line.startswith("cascade: n=1:") for line in failures)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0009, False), (0.0011, True), (-0.0011, True)])
+def test_tolerance_edge(shift, fails):
+    table = [cascade.Row(row.n, row.delay + shift * (row.n == 3)) for row in cascade.delay_table()]
+    failures = cascade.check(table, cascade.read_fixture(FIXTURE))
+    assert any(line.startswith("cascade: n=3:") for line in failures) == fails
+
+
+def test_ln2_caught_without_the_fixture():
+    table = [cascade.Row(1, math.log(2) + 2e-6)]
+    assert cascade.check(table, {1: (0.693, 0.693)}) == ["cascade: n=1: delay 0.693149 is not ln 2 (0.693147)"]
+
+
+def test_fixture_without_a_row():
+    failures = cascade.check(cascade.delay_table(), cascade.read_fixture(CASES / "short_table.tsv"))
+    assert failures == ["cascade: n=1: solved but not in Table 2.3"]
+
+
+@pytest.mark.parametrize("name", ["garbled_table.tsv", "absent_table.tsv", "small_sigma.toml"])
+def test_bad_fixture_fails(name):
+    with pytest.raises(cascade.CascadeError):
+        cascade.read_fixture(CASES / name)
+
+
+@pytest.mark.parametrize("n", [0, -1, 1.5, True, "2"])
+def test_bad_stage_count_fails(n):
+    with pytest.raises(cascade.CascadeError):
+        cascade.half_swing(n)
+
+
+def test_fault_patch_fails_at_one_stage(tmp_path):
+    shutil.copytree(ROOT / "chavra", tmp_path / "chavra")
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
+    spec = importlib.util.spec_from_file_location("patched_cascade", tmp_path / "chavra" / "cascade.py")
+    patched = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(patched)
+
+    failures = patched.check(patched.delay_table(), patched.read_fixture(FIXTURE))
+    assert failures[0].startswith("cascade: n=1")
+    assert cascade.check(cascade.delay_table(), cascade.read_fixture(FIXTURE)) == []
+
+
+# Stage count
+
+def test_first_switch_by_hand():
+    # One stage: 0.6931 A. Two stages: 1.6783 x 2 x sqrt(A). Equal at A = 23.45.
+    assert 0.693147 * 23 < 1.678347 * 2 * math.sqrt(23)
+    assert 0.693147 * 24 > 1.678347 * 2 * math.sqrt(24)
+    assert stages.optimum(23).n == 1
+    assert stages.optimum(24).n == 2
+
+
+@pytest.mark.parametrize("gain, n", [(186, 2), (187, 3), (1419, 3), (1420, 4), (10666, 4), (10667, 5)])
+def test_switch_points(gain, n):
+    assert stages.optimum(gain).n == n
+
+
+def test_project_gain():
+    choice = stages.optimum(stages.decibels_to_gain(66))
+    assert choice.n == 4
+    assert choice.estimate == pytest.approx(math.log(10 ** 3.3) / 2)
+
+
+def test_solved_delays_move_the_switch():
+    # With the n tau estimate of equation 2.28.b, three and four stages tie at A = (16/9)^12 = 995
+    table = [cascade.Row(n, float(n)) for n in range(1, 11)]
+    assert stages.optimum(1000, table).n == 4
+    assert stages.optimum(1000).n == 3
+
+
+@pytest.mark.parametrize("delays, n", [
+    ({2: 3.0, 1: 5.0, 3: 4.0}, 2),
+    ({1: 5.0, 3: 4.0, 2: 3.0}, 2),
+    ({4: 2.0, 3: 2.0}, 3),
+    ({3: 2.0, 4: 2.0}, 3),
+])
+def test_least_in_both_orders(delays, n):
+    assert stages.least(delays) == n
+
+
+@pytest.mark.parametrize("gain", [1.0, 0.5, -10, math.nan, "66", None, True])
+def test_bad_gain_fails(gain):
+    with pytest.raises(stages.StagesError):
+        stages.optimum(gain)
+
+
+def test_gain_just_over_one():
+    assert stages.optimum(1.0001).n == 1
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(stages.StagesError):
+        stages.least({})
+
+
+# Budget
+
+def test_thesis_example():
+    # Section 6.1: 763 mV / 6400 + sqrt((50 uV)^2 + (1 kohm x 173 nA)^2) = 119.2 + 180.1 = 299.3 uV,
+    # and log2(5 V / 299.3 uV) - 1 = 13.03 bits
+    window = budget.window(0.763, 6400, {"trimmed offset": 50e-6, "offset current": 1e3 * 173e-9}, 5.0)
+    assert window.gain_term == pytest.approx(119.2e-6, abs=0.1e-6)
+    assert window.error == pytest.approx(180.1e-6, abs=0.1e-6)
+    assert window.half_width == pytest.approx(299.3e-6, abs=0.1e-6)
+    assert round(window.bits, 1) == 13.0
+
+
+def test_window_at_half_scale():
+    window = budget.window(1.0, 1000, {"offset": 0.499}, 1.0)
+    assert window.bits == pytest.approx(0.0)
+    with pytest.raises(budget.BudgetError):
+        budget.window(1.0, 1000, {"offset": 0.4991}, 1.0)
+
+
+def test_gain_needed_edge():
+    # 12 bits over 2 V: a half window of 2 / 2^13 = 244.1 uV
+    half_width = 2.0 / 2 ** 13
+    assert budget.gain_needed(1.0, half_width * 0.99, 12, 2.0) == pytest.approx(1.0 / (half_width * 0.01))
+    with pytest.raises(budget.BudgetError):
+        budget.gain_needed(1.0, half_width, 12, 2.0)
+
+
+def test_gain_needed_meets_the_window():
+    gain = budget.gain_needed(0.96, 300e-6, 8, 0.6)
+    assert budget.window(0.96, gain, {"offset": 300e-6}, 0.6).bits == pytest.approx(8)
+
+
+@pytest.mark.parametrize("arguments", [
+    (0.0, 1000, {}, 1.0),
+    (1.0, 0, {}, 1.0),
+    (1.0, -5, {}, 1.0),
+    (1.0, 1000, {}, 0.0),
+    (1.0, 1000, {"offset": -1e-6}, 1.0),
+    (1.0, 1000, {"offset": "50u"}, 1.0),
+    (1.0, 1000, {"offset": None}, 1.0),
+    (None, 1000, {}, 1.0),
+    ("0.96", 1000, {}, 1.0),
+    (1.0, 1000, [50e-6], 1.0),
+])
+def test_bad_budget_input_fails(arguments):
+    with pytest.raises(budget.BudgetError):
+        budget.window(*arguments)
+
+
+# Trim plan
+
+def trim_plan(gm, sigma=1e-3, **changes):
+    settings = dict(bits=4, step_max=0.8e-3, range_floor=9e-3, offset_mean=0.0, offset_sigma=sigma,
+                    sigmas=4)
+    settings.update(changes)
+    return trim.plan(gm, **settings)
+
+
+def test_ratio_allowed_by_the_aims():
+    assert trim_plan([10e-6]).ratio_allowed == pytest.approx(15 * 0.8 / 9)
+
+
+def test_gm_ratio_just_inside():
+    planned = trim_plan([10e-6, 13.3e-6])
+    assert planned.feasible
+    assert planned.step(10e-6) <= 0.8e-3
+    assert planned.range(13.3e-6) >= 9e-3
+
+
+def test_gm_ratio_just_past():
+    planned = trim_plan([10e-6, 13.34e-6])
+    assert not planned.feasible
+    assert planned.unit is None
+    assert planned.message.startswith("no unit current meets both aims")
+
+
+@pytest.mark.parametrize("gm", [[10e-6, 13e-6], [13e-6, 10e-6], [11e-6, 13e-6, 10e-6]])
+def test_gm_order(gm):
+    planned = trim_plan(gm)
+    assert planned.gm_low == 10e-6 and planned.gm_high == 13e-6
+    assert planned.unit_high == pytest.approx(0.8e-3 * 10e-6)
+    assert planned.unit_low == pytest.approx(9e-3 * 13e-6 / 15)
+
+
+def test_sigma_sets_the_range():
+    # |mean| + 4 sigma = 0.5 + 4 x 2.5 = 10.5 mV, past the 9 mV floor
+    planned = trim_plan([10e-6, 11e-6], sigma=2.5e-3, offset_mean=-0.5e-3)
+    assert planned.range_min == pytest.approx(10.5e-3)
+    assert planned.ratio_allowed == pytest.approx(15 * 0.8 / 10.5)
+
+
+def test_sigma_just_past_the_floor():
+    assert trim_plan([10e-6], sigma=2.25e-3).range_min == pytest.approx(9e-3)
+    assert trim_plan([10e-6], sigma=2.26e-3).range_min == pytest.approx(9.04e-3)
+
+
+def test_carry_error():
+    planned = trim_plan([10e-6, 12e-6])
+    assert planned.carry_error(0.02) == pytest.approx(math.sqrt(15) * 0.02 * planned.step(10e-6))
+
+
+@pytest.mark.parametrize("sigma", [-0.01, math.nan, "2%", None])
+def test_bad_unit_sigma_fails(sigma):
+    with pytest.raises(trim.TrimError):
+        trim_plan([10e-6, 12e-6]).carry_error(sigma)
+
+
+def test_no_carry_error_without_a_plan():
+    with pytest.raises(trim.TrimError):
+        trim_plan([10e-6, 14e-6]).carry_error(0.01)
+
+
+@pytest.mark.parametrize("changes", [
+    {"gm": []},
+    {"gm": "10u"},
+    {"gm": [10e-6, "x"]},
+    {"gm": [10e-6, 0.0]},
+    {"gm": [10e-6, -1e-6]},
+    {"bits": 0},
+    {"bits": 4.0},
+    {"step_max": None},
+    {"step_max": 0.0},
+    {"range_floor": "9m"},
+    {"offset_sigma": -1e-3},
+    {"sigmas": math.inf},
+])
+def test_bad_trim_input_fails(changes):
+    settings = dict(gm=[10e-6, 12e-6], bits=4, step_max=0.8e-3, range_floor=9e-3, offset_mean=0.0,
+                    offset_sigma=1e-3, sigmas=4)
+    settings.update(changes)
+    with pytest.raises(trim.TrimError):
+        trim.plan(**settings)
+
+
+# Command
+
+def test_plan_prints_every_part():
+    result = run_chavra("plan", "--check", SPECS)
+    assert result.returncode == 0, result.stderr
+    for heading in ("Half-swing delay", "Chain delay", "Uncertainty window", "Signed binary trim"):
+        assert heading in result.stdout
+    assert "least delay at n = 4, against ln(A)/2 = 3.80" in result.stdout
+
+
+def test_plan_labels_the_estimate():
+    result = run_chavra("plan", SPECS)
+    if planner.tables_present():
+        assert "gm/ID from the tt tables" in result.stdout
+    else:
+        assert "gm/ID estimated as 1/(n UT)" in result.stdout
+
+
+def test_project_trim_plan_is_not_feasible():
+    # sigma 3.37 mV asks for a range of 13.5 mV, so even a flat gm leaves no unit current
+    result = run_chavra("plan", SPECS)
+    assert "NOT FEASIBLE: no unit current meets both aims" in result.stdout
+
+
+def test_feasible_plan():
+    result = run_chavra("plan", CASES / "small_sigma.toml")
+    assert result.returncode == 0, result.stderr
+    assert "\nfeasible: " in result.stdout
+    assert "unit current" in result.stdout
+
+
+def test_step_aim_at_the_limit():
+    assert run_chavra("plan", CASES / "limit_step.toml").returncode == 0
+
+
+@pytest.mark.parametrize("name, key", [
+    ("missing_bits.toml", "trim.bits: missing"),
+    ("garbled_step.toml", "trim.step_aim_mv: '0.8 mV' is not a number"),
+    ("loose_step.toml", "trim.step_aim_mv: 1.01 mV is looser than the trim_step limit"),
+    ("other_bits.toml", "trim.bits: 5 differs"),
+    ("narrow_scale.toml", "budget.full_scale_v: window"),
+    ("not_toml.toml", "file: not readable as TOML"),
+    ("absent.toml", "file: not found"),
+])
+def test_bad_conditions_fail(name, key):
+    result = run_chavra("plan", CASES / name)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"chavra: {CASES / name}: {key}")
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ('name = "dc_gain"', 'name = "dc_gain_renamed"', "spec.dc_gain: missing"),
+    ("min = 66", 'min = "66"', "spec.dc_gain.min: '66' is not a number"),
+    ('unit = "dB"', 'unit = "V/V"', "spec.dc_gain.unit: 'V/V', expected 'dB'"),
+    ('name = "trim_range"', 'name = "trim_span"', "spec.trim_range: missing"),
+])
+def test_bad_limits_fail(tmp_path, old, new, key):
+    text = LIMITS.read_text()
+    assert text.count(old) == 1
+    limits = tmp_path / "limits.toml"
+    limits.write_text(text.replace(old, new))
+    result = run_chavra("plan", SPECS, "--limits", limits)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"chavra: {limits}: {key}")
+
+
+@pytest.mark.parametrize("old, new, key", [
+    ("tail_ua = 1.2\n", "", "comparator.tail_ua: missing"),
+    ("tail_ua = 1.2\n", 'tail_ua = "1.2 uA"\n', "comparator.tail_ua: '1.2 uA' is not a number"),
+    ("tail_ua = 1.2\n", "tail_ua = 0\n", "comparator.tail_ua: 0 must be above 0"),
+])
+def test_bad_design_fails(tmp_path, old, new, key):
+    text = DESIGN.read_text()
+    assert text.count(old) == 1
+    chosen = tmp_path / "comparator.toml"
+    chosen.write_text(text.replace(old, new))
+    result = run_chavra("plan", SPECS, "--design", chosen)
+    assert result.returncode == 2
+    assert result.stdout == ""
+    assert result.stderr.startswith(f"chavra: {chosen}: {key}")
+
+
+def test_check_fails_on_n_tau(tmp_path):
+    shutil.copytree(ROOT / "chavra", tmp_path / "chavra")
+    for folder in ("tests/fixtures", "specs", "signoff", "design"):
+        shutil.copytree(ROOT / folder, tmp_path / folder)
+    subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
+    result = subprocess.run([sys.executable, "-m", "chavra", "plan", "--check", "specs/comparator.toml"],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "\ncascade: n=1" in result.stdout
+
+
+# gm/ID tables
+
+class FakeTable:
+    path = Path("data/gmid/fake.tsv.gz")
+    mismatch_mv_um = 5.0
+
+    def __init__(self, ratio):
+        self.ratio = ratio
+
+    def by_current(self, w, l, id_per_w, vds, vsb=0.0):
+        return {"gm_id": self.ratio}
+
+
+def test_missing_table_fails(tmp_path, monkeypatch):
+    (tmp_path / "tt_nfet_01v8_lvt.tsv.gz").write_bytes(b"")
+    monkeypatch.setattr(planner, "TABLES", tmp_path)
+    with pytest.raises(planner.PlanError, match="tt_pfet_01v8_lvt.tsv.gz: table not found"):
+        planner.run(SPECS, LIMITS, DESIGN)
+
+
+def test_garbled_table_fails(tmp_path, monkeypatch):
+    (tmp_path / "tt_nfet_01v8_lvt.tsv.gz").write_bytes(b"not gzip")
+    (tmp_path / "tt_pfet_01v8_lvt.tsv.gz").write_bytes(b"not gzip")
+    monkeypatch.setattr(planner, "TABLES", tmp_path)
+    with pytest.raises(planner.PlanError, match="not a gzip text table"):
+        planner.run(SPECS, LIMITS, DESIGN)
+
+
+def test_tables_replace_the_estimate(tmp_path, monkeypatch):
+    from chavra import tables
+
+    (tmp_path / "tt_nfet_01v8_lvt.tsv.gz").write_bytes(b"")
+    monkeypatch.setattr(planner, "TABLES", tmp_path)
+    monkeypatch.setattr(tables, "load", lambda model, corner, folder: FakeTable(20.0))
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
+    assert "gm/ID from the tt tables" in text
+    assert "estimated" not in text
+    # PMOS end: 20 /V x 0.6 uA = 12.00 uS
+    assert "0.3    PMOS  1.20     20.0       12.00" in text
+
+
+@pytest.mark.parametrize("name, reason", [("absent_table.tsv", "file: No such file"), ("garbled_table.tsv", "line 4")])
+def test_bad_fixture_stops_the_plan(name, reason):
+    with pytest.raises(planner.PlanError, match=f"{name}: {reason}"):
+        planner.run(SPECS, LIMITS, DESIGN, CASES / name)

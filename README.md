@@ -16,15 +16,18 @@ The chosen sizes live in `design/comparator.toml`. The schematic netlist is rend
 
 Two commands do all the set-up on a fresh machine and run the work:
 
-    make          # netlist, layout and the whole sign-off of the embedded default design
-    make test     # the same build, the unit tests and the whole sign-off
+    make          # tables, plan, netlist, layout and the whole sign-off of the embedded default design
+    make test     # the same build, the unit tests, the planner and table checks and the whole sign-off
 
-`.ci/run` does what CI does: it installs the Python packages of `requirements.txt` into `.venv` in the checkout and calls `make test`. To work in the same environment, run `.ci/run` once, or create the virtual environment and install `requirements.txt` and the package (`pip install -e .`) yourself.
+Both first install the Python packages of `requirements.txt` and the package itself into `.venv` in the checkout, so a fresh machine needs only `python3` and the tools below. After a change to `requirements.txt`, run `make setup`. `.ci/run` does what CI does: it installs the machine tools it misses and calls `make setup` and `make test`.
 
 | command | what it writes |
 |---|---|
 | `chavra netlist [design]` | `build/netlist/comparator.spice`, the schematic netlist |
 | `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
+| `chavra tables [--output data/gmid] [--jobs 2]` | one gm/ID table per corner and device (`tt_nfet_01v8_lvt.tsv.gz` and so on), swept by ngspice at the finger widths of the design file, with the runs under `build/gmid/runs/` |
+| `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
+| `chavra plan [specs] [--check]` | no file, it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget and the trim plan, and with `--check` it exits 1 when the cascade misses Table 2.3 |
 
 A design file with a missing key, a garbled value, an unknown device or a length under 0.35 um on the signal path stops the command with a message that names the file, the key and the reason, and nothing is written.
 
@@ -46,7 +49,9 @@ Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that e
 | path | contents |
 |---|---|
 | `chavra/` | the Python package |
-| `templates/` | Jinja2 templates of the netlist |
+| `templates/` | Jinja2 templates of the netlist and the gm/ID sweep |
+| `data/gmid/` | the generated gm/ID tables, committed and held equal to a fresh `chavra tables` by `[[rebuilt]]` |
+| `specs/` | the application conditions (full-scale range, trim bits, expected offset) |
 | `design/` | the chosen sizes |
 | `signoff/` | sign-off configuration, the copied locked limits, the pending list |
 | `docs/` | design notes and the review table |

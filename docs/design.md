@@ -35,6 +35,31 @@ The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which m
 
 `chavra layout` reads the sizes and the matched groups from the design file and the connectivity from the rendered netlist, and writes a Magic script that draws every finger with the kit's device generator. Each matched group is a two-dimensional common centroid (ABBA over BAAB for a pair) with dummy fingers at both ends of every row. A member with fewer fingers than its partner leaves dummies in the sites it does not use, so a design with one input device halved still places. The trim array holds the 15 units with bits interleaved about the centre. The PMOS devices sit in an n-well ring tied to VDD, the NMOS devices in a p+ ring tied to VSS, and a p+ ring tied to VSS surrounds the whole cell.
 
+## Device data and plan
+
+`chavra tables` sweeps each low-threshold device at every finger width of the design file, at each corner of the locked limits, and writes one table per corner and device to `data/gmid/`. The grid is L of 0.35, 0.5, 1, 2, 4 and 8 um, VGS from 0 to 1.35 V in 50 mV steps, VDS of 0.05, 0.2, 0.5 and 1.32 V, and VSB of 0, 0.3 and 0.6 V for the NMOS only. The lookup is linear in log L and a monotone cubic along the other axes, because a straight line between 50 mV steps of VGS missed a separate run of the same device by 2.3% in moderate inversion. Each table header states how the corner compares with tt. At L = 2 um and VGS = 0.45 V, `sf` gives the NMOS 1.86 times and the PMOS 0.076 times the tt current, and `fs` the reverse direction, which is the opposite of the comment in the kit library.
+
+`chavra check-tables` holds the tables to three runs of their own. The figures below are from the run in this checkout on 2026-12-24, which `make test` repeats on every landing.
+
+| check | limit | result |
+|---|---|---|
+| ID and gm of a separate one-device run, tt, W 2.5 and 5 um, L 2 um, at a grid point and in the middle of a grid cell | 1% | worst 0.82% (NMOS gm, VGS 0.425 V, VDS 0.35 V, VSB 0.15 V) |
+| weak-inversion slope factor n from the peak gm/ID, input-pair sizes, every table | 1.2 to 1.7 | 1.208 (ff NMOS) to 1.571 (ff_rlow PMOS) |
+| sigma of the VGS difference of 200 pairs at fixed current, seed 4093, against sqrt(2) A_VT over the root of the area | 25% | NMOS 1.221 mV against 1.220 mV, PMOS 1.572 mV against 1.722 mV |
+
+The PMOS pair falls 8.7% short of its prediction because the kit shifts the PMOS threshold through `delvto`, which moves VSG at a fixed current by only 0.90 of the shift. An offset prediction from the coefficient alone will therefore read high for the PMOS pair.
+
+`chavra plan` applies the method of the thesis (Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, sections 2.1 to 2.2 and 4.2.4) to the locked limits and to `specs/comparator.toml`. For the first sizing, it finds the following.
+
+| part | result |
+|---|---|
+| cascade | the solved half-swing delays match Table 2.3 within 0.001 for n = 1 to 10 (0.6931 at n = 1) |
+| stages | for the 66 dB of `dc_gain` (A = 1995), the least delay at fixed total current is at 4 stages (98.2 tau against 101.0 at 3), beside ln(A)/2 = 3.80. The design has 3 stages. |
+| budget | a half window of 1154 uV, which is 8.0 bits over a full scale of 0.6 V |
+| trim | not feasible. The first-stage gm from the tt tables is 10.9 uS at 0.3 V and 12.3 uS at 0.9 V, and a range of 13.5 mV (4 sigma of the 30-sample run below) needs a unit of at least 11.1 nA, while a step of 0.8 mV allows at most 8.7 nA. |
+
+The trim plan cannot close until the untrimmed sigma falls to about 2.25 mV, where the 9 mV aim of the range takes over from 4 sigma. The PMOS pair also runs at a gm/ID of 18 against 26 in weak inversion, so widening it would raise its gm at the same current.
+
 ## Figures of the first sizing
 
 The sign-off benches are not built yet. The only figures of `comparator_front` that sign-off makes are DRC, LVS, extraction and area, which the whole `signoff run signoff/comparator.toml` in `.ci/run` gives at every landing.
