@@ -11,14 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "koullias-1990-table-2.3.tsv"
 TABLES = ROOT / "data" / "gmid"
 
-BOLTZMANN_OVER_Q = 8.617333e-5
-
-# Weak-inversion slope factor of both low-threshold devices, used only while the gm/ID tables are missing
-SLOPE_FACTOR = 1.3
-
-# Threshold mismatch of one device, sw_mm_vth0 of the kit's models (V um, divided by sqrt(W L))
-VT_MISMATCH = {"nfet_01v8_lvt": 5.456e-3, "pfet_01v8_lvt": 10.89e-3}
-
 # Bias for a table lookup: drain-source voltage of the pairs and the trim units, and the NMOS tail voltage
 TABLE_VDS = 0.3
 NMOS_TAIL_VSB = 0.1
@@ -77,13 +69,6 @@ def spec_bound(limits: dict, path: Path, name: str, bound: str, unit: str) -> fl
     return float(number(row, bound, path, prefix=f"spec.{name}."))
 
 
-def corner_temperature(limits: dict, path: Path, name: str) -> float:
-    for corner in limits.get("corner", []):
-        if isinstance(corner, dict) and corner.get("name") == name:
-            return number(corner, "temp", path, prefix=f"corner.{name}.")
-    raise PlanError(f"{path}: corner.{name}: missing")
-
-
 @dataclass(frozen=True)
 class Conditions:
     full_scale: float
@@ -117,7 +102,6 @@ class Limits:
     noise: float
     step: float
     range: float
-    temperature: float
 
 
 def read_limits(path: Path) -> Limits:
@@ -129,7 +113,6 @@ def read_limits(path: Path) -> Limits:
         noise=spec_bound(data, path, "input_noise", "max", "uVrms") * 1e-6,
         step=spec_bound(data, path, "trim_step", "max", "mV") * 1e-3,
         range=spec_bound(data, path, "trim_range", "min", "mV") * 1e-3,
-        temperature=corner_temperature(data, path, "tt"),
     )
 
 
@@ -157,10 +140,6 @@ def device_ratio(chosen, numerator: str, denominator: str) -> float:
     return (top.nf * top.w / top.l) / (bottom.nf * bottom.w / bottom.l)
 
 
-def tables_present() -> bool:
-    return any(TABLES.glob("tt_*.tsv.gz"))
-
-
 def table_point(device, current: float, vsb: float) -> tuple[float, float]:
     """gm/ID (1/V) at tt and the threshold mismatch (V um) of a device from its gm/ID table."""
     from chavra import tables
@@ -175,7 +154,7 @@ def table_point(device, current: float, vsb: float) -> tuple[float, float]:
     return float(row["gm_id"]), table.mismatch_mv_um * 1e-3
 
 
-def pair_points(chosen, design_path: Path, thermal: float, use_tables: bool) -> list[PairPoint]:
+def pair_points(chosen, design_path: Path) -> list[PairPoint]:
     tail = number(chosen._data, "comparator.tail_ua", design_path, above=0) * 1e-6
     mirrored = tail * device_ratio(chosen, "MNT", "MNTD")
 
@@ -184,21 +163,14 @@ def pair_points(chosen, design_path: Path, thermal: float, use_tables: bool) -> 
     points = []
     for icm, pair, name, current, vsb in ends:
         device = chosen.device[name]
-        if use_tables:
-            ratio, _ = table_point(device, current / 2, vsb)
-        else:
-            ratio = 1.0 / (SLOPE_FACTOR * thermal)
+        ratio, _ = table_point(device, current / 2, vsb)
         points.append(PairPoint(icm, pair, device.model, current, ratio))
     return points
 
 
-def unit_sigma(chosen, thermal: float, current: float, use_tables: bool) -> float:
+def unit_sigma(chosen, current: float) -> float:
     unit = chosen.device[chosen.trim.unit]
-    if use_tables:
-        ratio, mismatch = table_point(unit, current, 0.0)
-    else:
-        # Weak inversion gives the highest gm/ID the unit can have, so this sigma is an upper bound
-        ratio, mismatch = 1.0 / (SLOPE_FACTOR * thermal), VT_MISMATCH[unit.model]
+    ratio, mismatch = table_point(unit, current, 0.0)
     return ratio * mismatch / math.sqrt(unit.w * unit.l)
 
 
@@ -236,7 +208,6 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
         raise PlanError(f"{error}") from None
 
     sections = []
-    thermal = BOLTZMANN_OVER_Q * (limits.temperature + 273.15)
 
     # Cascade
     solved = cascade.delay_table()
@@ -282,19 +253,14 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
                       f"{window.bits:.2f} bits (equation 2.11)")
 
     # Trim
-    use_tables = tables_present()
-    points = pair_points(chosen, design_path, thermal, use_tables)
-    if use_tables:
-        source = f"gm/ID from the tt tables at VDS = {TABLE_VDS:g} V (NMOS VSB = {NMOS_TAIL_VSB:g} V)"
-    else:
-        source = (f"gm/ID estimated as 1/(n UT) with an assumed n = {SLOPE_FACTOR} and UT = {thermal * 1e3:.2f} mV, "
-                  f"because there are no gm/ID tables yet")
+    points = pair_points(chosen, design_path)
+    source = f"gm/ID from the tt tables at VDS = {TABLE_VDS:g} V (NMOS VSB = {NMOS_TAIL_VSB:g} V)"
     try:
         planned = trim.plan([point.gm for point in points], conditions.bits, conditions.step_aim, limits.range,
                             conditions.offset_mean, conditions.offset_sigma, conditions.range_sigmas)
     except trim.TrimError as error:
         raise PlanError(f"{specs_path}: trim: {error}") from None
-    sigma = unit_sigma(chosen, thermal, planned.unit if planned.feasible else planned.unit_high, use_tables)
+    sigma = unit_sigma(chosen, planned.unit if planned.feasible else planned.unit_high)
     rows = []
     for point in points:
         row = [f"{point.icm:g}", point.pair, f"{point.tail * 1e6:.2f}", f"{point.gm_over_id:.1f}",
@@ -316,8 +282,6 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
              f"{planned.unit_high * 1e9:.2f} nA"]
     carry_from = 2 ** (conditions.bits - 1) - 1
     sigma_text = f"unit current sigma {sigma * 100:.1f} percent for {chosen.trim.unit}"
-    if not use_tables:
-        sigma_text += ", an upper bound from the weak-inversion gm/ID"
     if planned.feasible:
         carry = planned.carry_error(sigma)
         room = limits.offset_trimmed - planned.step(planned.gm_low) / 2

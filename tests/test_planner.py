@@ -288,12 +288,15 @@ def test_plan_prints_every_part():
     assert "least delay at n = 4, against ln(A)/2 = 3.80" in result.stdout
 
 
-def test_plan_labels_the_estimate():
+def test_plan_names_its_tables():
     result = run_chavra("plan", SPECS)
-    if planner.tables_present():
-        assert "gm/ID from the tt tables" in result.stdout
-    else:
-        assert "gm/ID estimated as 1/(n UT)" in result.stdout
+    assert "gm/ID from the tt tables" in result.stdout
+
+
+def test_no_tables_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(planner, "TABLES", tmp_path)
+    with pytest.raises(planner.PlanError, match="table not found"):
+        planner.run(SPECS, LIMITS, DESIGN)
 
 
 def test_project_trim_plan_is_not_feasible():
@@ -364,7 +367,7 @@ def test_bad_design_fails(tmp_path, old, new, key):
 
 def test_check_fails_on_n_tau(tmp_path):
     shutil.copytree(ROOT / "chavra", tmp_path / "chavra")
-    for folder in ("tests/fixtures", "specs", "signoff", "design"):
+    for folder in ("tests/fixtures", "specs", "signoff", "design", "data"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
     result = subprocess.run([sys.executable, "-m", "chavra", "plan", "--check", "specs/comparator.toml"],
@@ -401,7 +404,7 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
         planner.run(SPECS, LIMITS, DESIGN)
 
 
-def test_tables_replace_the_estimate(tmp_path, monkeypatch):
+def test_gm_comes_from_the_table(tmp_path, monkeypatch):
     from chavra import tables
 
     (tmp_path / "tt_nfet_01v8_lvt.tsv.gz").write_bytes(b"")
@@ -409,7 +412,6 @@ def test_tables_replace_the_estimate(tmp_path, monkeypatch):
     monkeypatch.setattr(tables, "load", lambda model, corner, folder: FakeTable(20.0))
     text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
     assert "gm/ID from the tt tables" in text
-    assert "estimated" not in text
     # PMOS end: 20 /V x 0.6 uA = 12.00 uS
     assert "0.3    PMOS  1.20     20.0       12.00" in text
 
