@@ -90,8 +90,10 @@ def check(table: list[Row], fixture: dict[int, tuple[float, float]]) -> list[str
     failures = []
     solved = {row.n: row for row in table}
 
-    # n = 1 by hand
-    if 1 in solved and abs(solved[1].delay - math.log(2)) > 1e-9:
+    # One stage against ln 2
+    if 1 not in solved:
+        failures.append("cascade: n=1: not solved, so it cannot be held to ln 2")
+    elif abs(solved[1].delay - math.log(2)) > 1e-9:
         failures.append(f"cascade: n=1: delay {solved[1].delay:.6f} is not ln 2 ({math.log(2):.6f})")
 
     # Table 2.3

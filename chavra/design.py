@@ -158,15 +158,23 @@ def check(data: dict, source: str):
     _number(trim, "dummies", "trim", source, integer=True, minimum=1)
 
 
-def load(path: Path) -> Table:
-    source = str(path)
+def read_toml(path: Path, error=None) -> dict:
+    """Every input file of the tool is read here, so a bad file is named the same way everywhere."""
+    error = error or DesignError
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except FileNotFoundError:
-        raise DesignError(f"{source}: file not found")
-    except tomllib.TOMLDecodeError as error:
-        raise DesignError(f"{source}: not readable as TOML ({error})")
+        raise error(f"{path}: file not found") from None
+    except OSError as reason:
+        raise error(f"{path}: file not readable ({reason.strerror})") from None
+    except tomllib.TOMLDecodeError as reason:
+        raise error(f"{path}: not readable as TOML ({reason})") from None
+
+
+def load(path: Path) -> Table:
+    source = str(path)
+    data = read_toml(path)
     check(data, source)
     data["source"] = source
     return Table(data, "", source)

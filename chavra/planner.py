@@ -1,7 +1,6 @@
 """Inputs, checks and printed tables of chavra plan."""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -23,15 +22,7 @@ class PlanError(Exception):
 # Input files
 
 def read_toml(path: Path) -> dict:
-    try:
-        with open(path, "rb") as handle:
-            return tomllib.load(handle)
-    except FileNotFoundError:
-        raise PlanError(f"{path}: file: not found") from None
-    except OSError as error:
-        raise PlanError(f"{path}: file: {error.strerror}") from None
-    except tomllib.TOMLDecodeError as error:
-        raise PlanError(f"{path}: file: not readable as TOML ({error})") from None
+    return design.read_toml(path, PlanError)
 
 
 def number(data: dict, key: str, path: Path, minimum=None, above=None, integer=False, prefix=""):

@@ -1,4 +1,4 @@
-"""Checks of the gm/ID tables against ngspice: a bias point, the weak-inversion bound and the mismatch coefficient."""
+"""Checks of the gm/ID tables against ngspice: a bias point, the other columns, the weak-inversion bound and the mismatch coefficient."""
 
 import bisect
 import math
@@ -25,6 +25,13 @@ MISMATCH_TOLERANCE = 0.25
 TARGET = {"vgs": 0.42, "vds": 0.45, "vsb": 0.1}
 POINT_CORNER = "tt"
 INPUT_PAIRS = {"nfet_01v8_lvt": "MN1", "pfet_01v8_lvt": "MP1"}
+
+# Other columns, at the grid point nearest TARGET
+COLUMN_TOLERANCE = 0.02
+COLUMN_FREQUENCY = 1e6
+COLUMN_STEP = 0.005
+WHITE_TOLERANCE = 0.005
+COLUMN_NAMES = ["gm", "vt", "id_up", "id_down", "cgg", "cgs", "cgd", "cdd", "noise_1hz", "noise_10mhz", "noise_100mhz"]
 
 # Weak inversion, at the grid VDS nearest this value; the peak must lie this far below VT
 SATURATION_VDS = 0.5
@@ -85,6 +92,47 @@ def judge_points(points: list[dict], tolerance: float = POINT_TOLERANCE) -> Resu
     passed = worst <= tolerance
     summary = f"worst {100 * worst:.3f}% ({where}) against {100 * tolerance:g}%, bias VGS/VDS/VSB; " + ", ".join(parts)
     return Result("point", passed, summary, {"points": points, "worst": worst, "worst_at": where})
+
+
+def judge_columns(entries: list[dict], tolerance: float = COLUMN_TOLERANCE) -> Result:
+    """Each entry holds a column's table value and the value of the separate run; the worst error decides."""
+    if not entries:
+        raise CheckError("no column to compare")
+    errors = []
+    parts = []
+    for entry in entries:
+        error = relative_error(entry["table"], entry["simulated"])
+        entry["error"] = error
+        where = f"{entry['column']} {entry['label']}"
+        errors.append((abs(error), where))
+        parts.append(f"{where} {100 * error:+.3f}%")
+    worst, where = max(errors, key=lambda entry: entry[0])
+    summary = f"worst {100 * worst:.3f}% ({where}) against {100 * tolerance:g}%; " + ", ".join(parts)
+    return Result("columns", worst <= tolerance, summary, {"entries": entries, "worst": worst, "worst_at": where})
+
+
+def column_entries(label: str, looked_up: dict, simulated: dict, w: float) -> list[dict]:
+    """Turn one separate run into the table's own columns, per um of width where the table is."""
+    white, settled = simulated["noise_100mhz"], simulated["noise_10mhz"]
+    if white <= 0 or abs(settled / white - 1.0) > WHITE_TOLERANCE:
+        raise CheckError(f"{label}: drain noise is not white between 10 MHz and 100 MHz "
+                         f"({settled:.4g} and {white:.4g} A^2/Hz), so its white part cannot be read")
+    gds = (simulated["id_up"] - simulated["id_down"]) / (2 * COLUMN_STEP)
+    if gds <= 0 or simulated["cgg"] <= 0:
+        raise CheckError(f"{label}: gds {gds:g} S and cgg {simulated['cgg']:g} F must both be positive")
+    figures = {
+        "gm_gds": simulated["gm"] / gds,
+        "ft": simulated["gm"] / (2 * math.pi * simulated["cgg"]),
+        "cgg_w": simulated["cgg"] / w,
+        "cgs_w": simulated["cgs"] / w,
+        "cgd_w": simulated["cgd"] / w,
+        "cdd_w": simulated["cdd"] / w,
+        "vt": simulated["vt"],
+        "thermal_w": white / w,
+        "flicker_w": (simulated["noise_1hz"] - white) / w,
+    }
+    return [{"label": label, "column": column, "table": looked_up[column], "simulated": value}
+            for column, value in figures.items()]
 
 
 def thermal_voltage(temp_c: float) -> float:
@@ -311,7 +359,34 @@ def check_points(folder: Path, design_file: Path, limits: Path, runs: Path) -> R
         return failed("point", error)
 
 
-# Check 2: peak gm/ID in weak inversion
+# Check 2: the other columns at a grid point against a run of its own
+
+def check_columns(folder: Path, design_file: Path, limits: Path, runs: Path) -> Result:
+    try:
+        corner = _corner(limits, POINT_CORNER)
+        entries = []
+        for model in tables.MODELS:
+            table = tables.load(model, POINT_CORNER, Path(folder))
+            pair = input_pair(design_file, model)
+            bias = grid_point(table, TARGET)
+            looked_up = table.at(pair["w"], pair["l"], bias["vgs"], bias["vds"], bias["vsb"])
+
+            deck = _environment().get_template("gmid_columns.spice.j2").render(
+                model=model, w=pair["w"], l=pair["l"], corner=corner["process"], temp=_temperature(table),
+                library=ngspice.model_library(), sign=tables.POLARITY[model], step=COLUMN_STEP,
+                frequency=f"{COLUMN_FREQUENCY:g}", **bias,
+            )
+            run_folder = Path(runs) / f"columns_{model}"
+            ngspice.run(deck, run_folder, outputs=["columns.txt"], name="columns")
+            simulated = read_printed(run_folder / "columns.txt", COLUMN_NAMES)
+            label = f"{model} {bias['vgs']:g}/{bias['vds']:g}/{bias['vsb']:g} V"
+            entries += column_entries(label, looked_up, simulated, pair["w"])
+        return judge_columns(entries)
+    except (CheckError, tables.TableError, ngspice.SimulationError) as error:
+        return failed("columns", error)
+
+
+# Check 3: peak gm/ID in weak inversion
 
 def saturation_vds(table) -> float:
     vds = float(min(table.axes["vds"], key=lambda grid: abs(grid - SATURATION_VDS)))
@@ -380,7 +455,7 @@ def check_weak_inversion(folder: Path, design_file: Path, limits: Path) -> Resul
         return failed("weak_inversion", error)
 
 
-# Check 3: a fixed-seed mismatch run of the input pairs
+# Check 4: a fixed-seed mismatch run of the input pairs
 
 def check_mismatch(folder: Path, design_file: Path, limits: Path, runs: Path,
                    samples: int = MISMATCH_SAMPLES, seed: int = MISMATCH_SEED) -> Result:
@@ -412,6 +487,7 @@ def check_mismatch(folder: Path, design_file: Path, limits: Path, runs: Path,
 def check_all(folder: Path, design_file: Path, limits: Path, runs: Path) -> list[Result]:
     return [
         check_points(folder, design_file, limits, runs),
+        check_columns(folder, design_file, limits, runs),
         check_weak_inversion(folder, design_file, limits),
         check_mismatch(folder, design_file, limits, runs),
     ]

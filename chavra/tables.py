@@ -5,7 +5,6 @@ import gzip
 import io
 import math
 import re
-import tomllib
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
@@ -60,13 +59,7 @@ class TableError(Exception):
 
 def corners(limits: Path) -> list[dict]:
     source = str(limits)
-    try:
-        with open(limits, "rb") as handle:
-            data = tomllib.load(handle)
-    except FileNotFoundError:
-        raise TableError(f"{source}: file not found")
-    except tomllib.TOMLDecodeError as error:
-        raise TableError(f"{source}: not readable as TOML ({error})")
+    data = design.read_toml(limits, TableError)
 
     entries = data.get("corner")
     if not isinstance(entries, list) or not entries:

@@ -322,8 +322,8 @@ def test_step_aim_at_the_limit():
     ("loose_step.toml", "trim.step_aim_mv: 1.01 mV is looser than the trim_step limit"),
     ("other_bits.toml", "trim.bits: 5 differs"),
     ("narrow_scale.toml", "budget.full_scale_v: window"),
-    ("not_toml.toml", "file: not readable as TOML"),
-    ("absent.toml", "file: not found"),
+    ("not_toml.toml", "not readable as TOML"),
+    ("absent.toml", "file not found"),
 ])
 def test_bad_conditions_fail(name, key):
     result = run_chavra("plan", CASES / name)
@@ -420,3 +420,10 @@ def test_gm_comes_from_the_table(tmp_path, monkeypatch):
 def test_bad_fixture_stops_the_plan(name, reason):
     with pytest.raises(planner.PlanError, match=f"{name}: {reason}"):
         planner.run(SPECS, LIMITS, DESIGN, CASES / name)
+
+
+def test_table_without_one_stage_fails():
+    table = [row for row in cascade.delay_table() if row.n != 1]
+    failures = cascade.check(table, cascade.read_fixture(FIXTURE))
+    assert failures == ["cascade: n=1: not solved, so it cannot be held to ln 2",
+                        "cascade: n=1: in Table 2.3 but not solved"]

@@ -15,7 +15,7 @@ DESIGN = ROOT / "design" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 ONE_CORNER = CASES / "one_corner.toml"
 
-# kT/q at 27 C, by hand: 1.380649e-23 x 300.15 / 1.602176634e-19
+# kT/q at 27 C: 1.380649e-23 x 300.15 / 1.602176634e-19
 THERMAL_27 = 0.0258649
 
 
@@ -182,9 +182,91 @@ def test_mismatch_output_read():
     assert figures["measured_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
+# Other columns
+
+def columns_run(**changes):
+    run = {"gm": 2.0e-6, "vt": 0.46, "id_up": 8.0e-8 + 1e-11, "id_down": 8.0e-8 - 1e-11,
+           "cgg": 2.0e-14, "cgs": 1.5e-14, "cgd": 6.0e-16, "cdd": 9.0e-16,
+           "noise_1hz": 1.0e-22 + 4.0e-26, "noise_10mhz": 4.0e-26, "noise_100mhz": 4.0e-26}
+    run.update(changes)
+    return run
+
+
+def columns_table(run, w, scale=1.0, column=None):
+    gds = (run["id_up"] - run["id_down"]) / (2 * tablecheck.COLUMN_STEP)
+    row = {
+        "gm_gds": run["gm"] / gds, "ft": run["gm"] / (2 * math.pi * run["cgg"]),
+        "cgg_w": run["cgg"] / w, "cgs_w": run["cgs"] / w, "cgd_w": run["cgd"] / w, "cdd_w": run["cdd"] / w,
+        "vt": run["vt"], "thermal_w": run["noise_100mhz"] / w, "flicker_w": 1.0e-22 / w,
+    }
+    if column:
+        row[column] *= scale
+    return row
+
+
+def test_columns_hand_calculation():
+    # gds = 2e-11 A / 10 mV = 2 nS, so gm/gds = 1000; fT = 2 uS / (2 pi 20 fF) = 15.9 MHz
+    entries = tablecheck.column_entries("nfet", columns_table(columns_run(), 2.5), columns_run(), 2.5)
+    figures = {entry["column"]: entry["simulated"] for entry in entries}
+    assert figures["gm_gds"] == pytest.approx(1000.0)
+    assert figures["ft"] == pytest.approx(15.915e6, rel=1e-4)
+    assert figures["cgg_w"] == pytest.approx(8.0e-15)
+    assert figures["flicker_w"] == pytest.approx(4.0e-23)
+    assert tablecheck.judge_columns(entries).passed
+
+
+@pytest.mark.parametrize("scale, passed", [(1.0199, True), (1.0201, False), (0.9801, True), (0.9799, False)])
+@pytest.mark.parametrize("column", ["gm_gds", "ft", "cgg_w", "cgs_w", "cgd_w", "cdd_w", "vt", "thermal_w", "flicker_w"])
+def test_columns_limit(column, scale, passed):
+    run = columns_run()
+    entries = tablecheck.column_entries("nfet", columns_table(run, 2.5, scale, column), run, 2.5)
+    assert tablecheck.judge_columns(entries).passed is passed
+
+
+def test_columns_catch_a_swapped_sign():
+    run = columns_run()
+    table = columns_table(run, 2.5, -1.0, "cgd_w")
+    assert not tablecheck.judge_columns(tablecheck.column_entries("nfet", table, run, 2.5)).passed
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_columns_worst_in_either_order(order):
+    run = columns_run()
+    first = tablecheck.column_entries("nfet", columns_table(run, 2.5, 1.01, "cdd_w"), run, 2.5)
+    second = tablecheck.column_entries("pfet", columns_table(run, 5.0, 0.97, "ft"), run, 5.0)
+    result = tablecheck.judge_columns((first + second)[::order])
+    assert not result.passed
+    assert result.figures["worst_at"] == "ft pfet"
+    assert result.figures["worst"] == pytest.approx(0.03)
+
+
+@pytest.mark.parametrize("changes", [
+    {"noise_10mhz": 4.03e-26},
+    {"noise_100mhz": 0.0},
+    {"id_up": 8.0e-8 - 2e-11},
+    {"cgg": -2.0e-14},
+])
+def test_columns_run_unusable(changes):
+    run = columns_run(**changes)
+    with pytest.raises(tablecheck.CheckError):
+        tablecheck.column_entries("nfet", columns_table(columns_run(), 2.5), run, 2.5)
+
+
+def test_columns_output_missing_a_value(tmp_path):
+    path = tmp_path / "columns.txt"
+    path.write_text("".join(f"{name} = 1e-15\n" for name in tablecheck.COLUMN_NAMES[:-1]))
+    with pytest.raises(tablecheck.CheckError, match="noise_100mhz not printed"):
+        tablecheck.read_printed(path, tablecheck.COLUMN_NAMES)
+
+
+def test_columns_of_nothing_fail():
+    with pytest.raises(tablecheck.CheckError):
+        tablecheck.judge_columns([])
+
+
 # Missing and garbled tables
 
-@pytest.mark.parametrize("check", ["points", "weak_inversion", "mismatch"])
+@pytest.mark.parametrize("check", ["points", "columns", "weak_inversion", "mismatch"])
 @pytest.mark.parametrize("folder", [Path("absent"), CASES / "garbled"])
 def test_table_not_readable(tmp_path, check, folder):
     folder = folder if folder.is_absolute() else tmp_path / folder
@@ -198,7 +280,7 @@ def test_table_not_readable(tmp_path, check, folder):
 
 
 @pytest.mark.parametrize("missing", ["kit", "ngspice"])
-@pytest.mark.parametrize("check", ["points", "mismatch"])
+@pytest.mark.parametrize("check", ["points", "columns", "mismatch"])
 def test_simulation_not_possible(tmp_path, monkeypatch, check, missing):
     for model in tables.MODELS:
         made_up_table(tmp_path, model, {1.0: 1.30, 2.0: 1.45})
@@ -218,5 +300,5 @@ def test_command_fails_without_tables(tmp_path):
     )
     assert run.returncode == 1
     lines = run.stdout.splitlines()
-    assert [line.split(":")[0] for line in lines] == ["point", "weak_inversion", "mismatch"]
+    assert [line.split(":")[0] for line in lines] == ["point", "columns", "weak_inversion", "mismatch"]
     assert all("FAIL" in line for line in lines)

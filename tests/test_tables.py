@@ -215,7 +215,7 @@ def test_missing_row(tmp_path):
 
 def test_header_of_another_tool(tmp_path):
     lines = small_text().splitlines()
-    lines[0] = "# written by hand"
+    lines[0] = "# exported from a spreadsheet"
     path = write_text(tmp_path, "\n".join(lines) + "\n")
     with pytest.raises(tables.TableError, match="line 1: not a table written by chavra tables") as error:
         tables.load("nfet_01v8_lvt", "tt", tmp_path)

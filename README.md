@@ -26,7 +26,7 @@ Both first install the Python packages of `requirements.txt` and the package its
 | `chavra netlist [design]` | `build/netlist/comparator.spice`, the schematic netlist |
 | `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
 | `chavra tables [--output data/gmid] [--jobs 2]` | one gm/ID table per corner and device (`tt_nfet_01v8_lvt.tsv.gz` and so on), swept by ngspice at the finger widths of the design file, with the runs under `build/gmid/runs/` |
-| `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
+| `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, other-column, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
 | `chavra plan [specs] [--check]` | no file, it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget and the trim plan, and with `--check` it exits 1 when the cascade misses Table 2.3 |
 
 A design file with a missing key, a garbled value, an unknown device or a length under 0.35 um on the signal path stops the command with a message that names the file, the key and the reason, and nothing is written.

@@ -39,11 +39,12 @@ The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which m
 
 `chavra tables` sweeps each low-threshold device at every finger width of the design file, at each corner of the locked limits, and writes one table per corner and device to `data/gmid/`. The grid is L of 0.35, 0.5, 1, 2, 4 and 8 um, VGS from 0 to 1.35 V in 50 mV steps, VDS of 0.05, 0.2, 0.5 and 1.32 V, and VSB of 0, 0.3 and 0.6 V for the NMOS only. The lookup is linear in log L and a monotone cubic along the other axes, because a straight line between 50 mV steps of VGS missed a separate run of the same device by 2.3% in moderate inversion. Each table header states how the corner compares with tt. At L = 2 um and VGS = 0.45 V, `sf` gives the NMOS 1.86 times and the PMOS 0.076 times the tt current, and `fs` the reverse direction, which is the opposite of the comment in the kit library.
 
-`chavra check-tables` holds the tables to three runs of their own. The figures below are from the run in this checkout on 2026-12-24, which `make test` repeats on every landing.
+`chavra check-tables` holds the tables to separate ngspice runs and to a hand bound. The figures below are from the run in this checkout on 2026-12-24, which `make test` repeats on every landing.
 
 | check | limit | result |
 |---|---|---|
 | ID and gm of a separate one-device run, tt, W 2.5 and 5 um, L 2 um, at a grid point and in the middle of a grid cell | 1% | worst 0.82% (NMOS gm, VGS 0.425 V, VDS 0.35 V, VSB 0.15 V) |
+| gm/gds, fT, the four capacitances, VT and both noise densities of a separate run at one grid point (tt, VGS 0.4 V, VDS 0.5 V), with the capacitances from AC terminal currents at 1 MHz, gds from a central difference and the noise from the total drain noise at 1 Hz and 100 MHz | 2% | worst 0.03% (PMOS cgs) |
 | weak-inversion slope factor n from the peak gm/ID, input-pair sizes, every table | 1.2 to 1.7 | 1.208 (ff NMOS) to 1.571 (ff_rlow PMOS) |
 | sigma of the VGS difference of 200 pairs at fixed current, seed 4093, against sqrt(2) A_VT over the root of the area | 25% | NMOS 1.221 mV against 1.220 mV, PMOS 1.572 mV against 1.722 mV |
 
