@@ -1,5 +1,6 @@
 """Layout of comparator_front: common-centroid placement of the matched groups and a Magic script that draws them."""
 
+import functools
 import itertools
 import math
 import os
@@ -8,6 +9,10 @@ import subprocess
 from dataclasses import dataclass
 from fractions import Fraction
 from pathlib import Path
+
+import numpy as np
+from scipy.optimize import Bounds, LinearConstraint, milp
+from scipy.sparse import lil_matrix
 
 from chavra import design, spice
 from chavra.design import DesignError
@@ -23,6 +28,11 @@ class LayoutError(Exception):
 
 # Placement
 
+# Search limits, by count
+SEARCH_LIMIT = 500
+SOLVER_NODES = 20000
+
+
 @dataclass(frozen=True)
 class Slot:
     device: str | None
@@ -33,13 +43,51 @@ class Slot:
         return self.device is None
 
 
-def common_centroid(counts: dict[str, int], rows: int, dummies: int) -> list[list[Slot]]:
+def common_centroid(counts: dict[str, int], rows: int, dummies: int, lengths: dict[str, float] | None = None) -> list[list[Slot]]:
     members = list(counts)
     if not members or rows < 1 or dummies < 0 or min(counts.values()) < 1:
         raise ValueError(f"cannot place {counts} in {rows} rows with {dummies} dummies")
+    lengths = lengths or dict.fromkeys(members, 1.0)
+    if set(lengths) != set(members):
+        raise ValueError(f"lengths {lengths} do not name the members {members}")
+    placed = _placed(tuple(counts.items()), rows, dummies, tuple(lengths[member] for member in members))
+    return [list(line) for line in placed]
 
-    # Members are matched in listed pairs, and both of a pair get sites for the
-    # larger one, so a member with fewer fingers leaves dummies in its sites.
+
+@functools.lru_cache(maxsize=None)
+def _placed(items, rows, dummies, ordered_lengths):
+    counts = dict(items)
+    lengths = dict(zip(counts, ordered_lengths))
+
+    # Interleaved grid, repaired, replaced by the narrowest exact grid, or least offset
+    grid = _interleaved(counts, rows)
+    kinds = [[lengths[site] for site in line] for line in grid]
+    filled = {}
+    for member, count in counts.items():
+        filled |= dict.fromkeys(_choose_sites(grid, member, count), member)
+    if not _centred(kinds, filled, lengths, dummies):
+        found = _solve(kinds, counts, lengths, dummies, preferred=filled)
+        if found:
+            filled = found
+        elif found := _search(counts, rows, dummies, lengths):
+            grid, filled = found
+        else:
+            filled = _solve(kinds, counts, lengths, dummies, preferred=filled, exact=False)
+
+    placed = []
+    for row, line in enumerate(grid):
+        body = []
+        for column, site in enumerate(line):
+            device = filled.get((row, column))
+            body.append(Slot(device, device or site))
+        ends = [Slot(None)] * dummies
+        placed.append(tuple(ends + body + ends))
+    return tuple(placed)
+
+
+def _interleaved(counts, rows):
+    # Sites for the larger member of each pair
+    members = list(counts)
     sites = {}
     for first in range(0, len(members), 2):
         pair = members[first:first + 2]
@@ -47,10 +95,8 @@ def common_centroid(counts: dict[str, int], rows: int, dummies: int) -> list[lis
             sites[member] = max(counts[other] for other in pair)
     share = {member: math.ceil(sites[member] / rows) for member in members}
 
-    # A row is a half spread evenly by member, the odd middle block and the
-    # mirrored half. The member order turns from row to row, and the middle
-    # block is reversed in the lower half of the rows, so that each row
-    # balances the one it faces through the centre.
+    # Half, odd middle block, mirrored half. The member order turns from row to
+    # row and the middle block is reversed in the lower rows.
     odd = [member for member in members if share[member] % 2]
     grid = []
     for row in range(rows):
@@ -64,17 +110,7 @@ def common_centroid(counts: dict[str, int], rows: int, dummies: int) -> list[lis
         half = [member for _, _, member in sorted(items)]
         middle = odd if 2 * row <= rows - 1 else odd[::-1]
         grid.append(half + middle + half[::-1])
-
-    filled = set()
-    for member, count in counts.items():
-        filled |= _choose_sites(grid, member, count)
-
-    placed = []
-    for row, line in enumerate(grid):
-        body = [Slot(site if (row, column) in filled else None, site) for column, site in enumerate(line)]
-        ends = [Slot(None)] * dummies
-        placed.append(ends + body + ends)
-    return placed
+    return grid
 
 
 def _choose_sites(grid, member, count):
@@ -83,8 +119,7 @@ def _choose_sites(grid, member, count):
     if count >= len(sites):
         return set(sites)
 
-    # Pair each site with its image through the centre of the group, or failing
-    # that with its mirror in the row, and fill whole pairs while they last.
+    # Pairs through the centre, else across the row
     pairs, singles, seen = [], [], set()
     for site in sites:
         if site in seen:
@@ -102,9 +137,7 @@ def _choose_sites(grid, member, count):
         else:
             singles.append(site)
 
-    # Take pairs row by row in turn, the rows from the outside in on both sides
-    # and, within a row, outermost pairs first in even rows and innermost first
-    # in odd rows, so that a thinned member stays spread over the group.
+    # Pairs from alternate row ends
     by_row = {}
     for pair in pairs:
         by_row.setdefault(pair[0][0], []).append(pair)
@@ -127,10 +160,172 @@ def _choose_sites(grid, member, count):
     return chosen
 
 
+def _offsets(line, classes, dummies):
+    # Doubled offsets from the row axis, in pitches of each length. End dummies
+    # take the length of their neighbour.
+    full = [line[0]] * dummies + list(line) + [line[-1]] * dummies
+    total = [full.count(length) for length in classes]
+    before = [0] * len(classes)
+    result = []
+    for length in full:
+        result.append(tuple(2 * done + (length == own) - count for done, own, count in zip(before, classes, total)))
+        before[classes.index(length)] += 1
+    return result[dummies:len(full) - dummies]
+
+
+def _moments(kinds, filled, lengths, dummies):
+    # Offset sums per member, one per length and one in rows. We keep lengths
+    # apart so that a zero sum holds whatever pitch the drawing gives each.
+    classes = sorted(set(lengths.values()))
+    rows = len(kinds)
+    sums = {member: [0] * (len(classes) + 1) for member in lengths}
+    for row, line in enumerate(kinds):
+        for column, offset in enumerate(_offsets(line, classes, dummies)):
+            member = filled.get((row, column))
+            if member:
+                for index, value in enumerate(offset):
+                    sums[member][index] += value
+                sums[member][-1] += 2 * row - (rows - 1)
+    return sums
+
+
+def _centred(kinds, filled, lengths, dummies):
+    return all(not any(sums) for sums in _moments(kinds, filled, lengths, dummies).values())
+
+
+def _solve(kinds, counts, lengths, dummies, preferred=None, exact=True):
+    # Members take sites of their own length, preferred sites where they can.
+    # The inexact solve weighs one row as one slot of the longest member.
+    classes = sorted(set(lengths.values()))
+    rows = len(kinds)
+    members = list(counts)
+    offsets = {(row, column): offset for row, line in enumerate(kinds)
+               for column, offset in enumerate(_offsets(line, classes, dummies))}
+    choices = [(member, site) for member in members for site in offsets
+               if kinds[site[0]][site[1]] == lengths[member]]
+    errors = 0 if exact else 2 * len(members)
+    size = len(choices) + errors
+
+    bounds, lower, upper = [], [], []
+
+    def constraint(terms, low, high):
+        bounds.append(terms)
+        lower.append(low)
+        upper.append(high)
+
+    pitches = [length + 2 * DIFF_EXTENSION + FINGER_GAP for length in classes]
+    for number, member in enumerate(members):
+        own = [index for index, (owner, _) in enumerate(choices) if owner == member]
+        constraint({index: 1 for index in own}, counts[member], counts[member])
+        ys = {index: 2 * choices[index][1][0] - (rows - 1) for index in own}
+        if exact:
+            for axis in range(len(classes)):
+                constraint({index: offsets[choices[index][1]][axis] for index in own}, 0, 0)
+            constraint(ys, 0, 0)
+            continue
+        xs = {index: sum(value * pitch for value, pitch in zip(offsets[choices[index][1]], pitches)) for index in own}
+        for sign in (1, -1):
+            constraint({**{index: sign * value for index, value in xs.items()}, len(choices) + 2 * number: -1}, -np.inf, 0)
+            constraint({**{index: sign * value for index, value in ys.items()}, len(choices) + 2 * number + 1: -1}, -np.inf, 0)
+    for site in offsets:
+        constraint({index: 1 for index, (_, where) in enumerate(choices) if where == site}, 0, 1)
+
+    matrix = lil_matrix((len(bounds), size))
+    for row, terms in enumerate(bounds):
+        for column, value in terms.items():
+            matrix[row, column] = value
+    cost = np.zeros(size)
+    for index, (member, where) in enumerate(choices):
+        if preferred and preferred.get(where) == member:
+            cost[index] = -1 if exact else -1e-6
+    if not exact:
+        for number, member in enumerate(members):
+            cost[len(choices) + 2 * number] = 1 / counts[member]
+            cost[len(choices) + 2 * number + 1] = max(pitches) / counts[member]
+    integral = np.r_[np.ones(len(choices)), np.zeros(errors)]
+    limits = Bounds(np.zeros(size), np.r_[np.ones(len(choices)), np.full(errors, np.inf)])
+    result = milp(cost, constraints=LinearConstraint(matrix.tocsr(), lower, upper), integrality=integral,
+                  bounds=limits, options={"node_limit": SOLVER_NODES})
+    if result.x is None:
+        if exact:
+            return None
+        raise LayoutError(f"no placement of {counts} in {rows} rows ({result.message})")
+
+    # The solver works in floating point, so the sums are checked again in whole numbers
+    filled = {where: member for (member, where), value in zip(choices, result.x) if value > 0.5}
+    if any(list(filled.values()).count(member) != counts[member] for member in members):
+        raise LayoutError(f"the solver placed {filled} for {counts}")
+    if exact and not _centred(kinds, filled, lengths, dummies):
+        return None
+    return filled
+
+
+def _search(counts, rows, dummies, lengths):
+    # Odd counts in even rows cannot be centred in y
+    if rows % 2 == 0 and any(count % 2 for count in counts.values()):
+        return None
+    classes = sorted(set(lengths.values()))
+    needed = {length: sum(count for member, count in counts.items() if lengths[member] == length) for length in classes}
+    for tried, grid in enumerate(_site_grids(needed, rows, dummies)):
+        if tried == SEARCH_LIMIT:
+            break
+        filled = _solve(grid, counts, lengths, dummies)
+        if filled:
+            owners = {length: next(member for member in counts if lengths[member] == length) for length in classes}
+            return [[owners[length] for length in line] for line in grid], filled
+    return None
+
+
+def _site_grids(needed, rows, dummies):
+    # Grids of slot lengths, narrowest first. Lower rows repeat the upper ones
+    # reversed, and the middle row is a palindrome.
+    classes = sorted(needed)
+    pitch = {length: length + 2 * DIFF_EXTENSION + FINGER_GAP for length in classes}
+    spans = [range(max(0, needed[length] // rows - 1), -(-needed[length] // rows) + 2) for length in classes]
+    per_row = [counts for counts in itertools.product(*spans) if sum(counts)]
+    free, middle = rows // 2, rows % 2
+    layouts = []
+    for upper in itertools.product(per_row, repeat=free):
+        for centre in (per_row if middle else [()]):
+            totals = [2 * sum(row[index] for row in upper) + (centre[index] if centre else 0) for index in range(len(classes))]
+            if not all(needed[length] <= total <= needed[length] + rows for length, total in zip(classes, totals)):
+                continue
+            if centre and sum(count % 2 for count in centre) > 1:
+                continue
+            width = max(sum(count * pitch[length] for count, length in zip(row, classes)) for row in (*upper, centre) if row)
+            layouts.append((width, sum(totals), upper, centre))
+    layouts.sort(key=lambda layout: (layout[0], layout[1]))
+
+    for _, _, upper, centre in layouts:
+        choices = [list(_arrangements(dict(zip(classes, row)))) for row in upper]
+        if centre:
+            odd = [length for length, count in zip(classes, centre) if count % 2]
+            halves = _arrangements({length: count // 2 for length, count in zip(classes, centre)})
+            choices.append([half + tuple(odd) + half[::-1] for half in halves])
+        grids = []
+        for lines in itertools.islice(itertools.product(*choices), SEARCH_LIMIT):
+            tops = list(lines[:free])
+            grid = [list(line) for line in tops + list(lines[free:]) + [line[::-1] for line in tops[::-1]]]
+            width = max(sum(pitch[length] for length in line) + dummies * (pitch[line[0]] + pitch[line[-1]]) for line in grid)
+            grids.append((width, grid))
+        grids.sort(key=lambda item: item[0])
+        yield from (grid for _, grid in grids)
+
+
+def _arrangements(counts):
+    # Distinct orders of a multiset
+    if not any(counts.values()):
+        yield ()
+        return
+    for length in sorted(counts):
+        if counts[length]:
+            for tail in _arrangements({**counts, length: counts[length] - 1}):
+                yield (length, *tail)
+
+
 def trim_array(unit: str, bits: int, dummies: int, rows: int = 1) -> list[list[Slot]]:
-    # Position p of the 2^bits - 1 units takes bit (bits - 1 - trailing zeros of p).
-    # The sequence is a palindrome that spreads the largest bit over every other
-    # place, so folding it row by row keeps every bit centred in both directions.
+    # Unit p takes bit (bits - 1 - trailing zeros of p). The sequence is a
+    # palindrome, so every bit stays centred when it is folded into rows.
     total = 2**bits - 1
     if rows < 1 or total % rows:
         raise ValueError(f"{total} trim units do not fill {rows} rows")
@@ -226,8 +421,9 @@ def place(chosen: dict, trim_rows: int | None = None) -> list[Group]:
     groups = []
     for group in chosen["match"]:
         counts = {member: devices[member]["nf"] for member in group["members"]}
+        lengths = {member: devices[member]["l"] for member in group["members"]}
         kind = devices[group["members"][0]]["model"][:4]
-        groups.append(Group(group["name"], kind, common_centroid(counts, group["rows"], group["dummies"])))
+        groups.append(Group(group["name"], kind, common_centroid(counts, group["rows"], group["dummies"], lengths)))
 
     trim = chosen["trim"]
     kind = devices[trim["unit"]]["model"][:4]
@@ -290,7 +486,7 @@ def fingers(chosen: dict, groups: list[Group], transistors: dict[str, Transistor
     devices = chosen["device"]
     trim = chosen["trim"]
 
-    # Netlist instances by the design device that sizes them
+    # Design device of each instance
     sized = {}
     for name in devices:
         if name in transistors:
@@ -316,8 +512,7 @@ def fingers(chosen: dict, groups: list[Group], transistors: dict[str, Transistor
         if name not in transistors:
             raise DesignError(f"{netlist_path}: {name} is placed but not in .subckt {CELL}")
 
-    # Each slot becomes a finger; a dummy takes the size of its site, or at a
-    # row end that of its neighbour, and has every terminal on its rail.
+    # One finger per slot, dummies sized by their site or neighbour and tied to the rail
     result = []
     for group in groups:
         drawn = []
@@ -382,9 +577,8 @@ def snap(value: float) -> float:
 
 
 def _gate_offset(kind):
-    # The kit generator centres the cell on the union of poly and contacts, so
-    # with only the top gate contact the gate sits below the cell origin by
-    # half the extra reach of that contact, rounded to the grid as Magic does.
+    # The kit generator centres its cell on poly and contacts together, so with
+    # only the top gate contact the gate sits half that contact's reach below the origin.
     reach = GATE_TO_PAD[kind] + POLY_PAD_HALF - POLY_EXTENSION
     return math.floor(reach / 2 / GRID + 0.5) * GRID
 
@@ -437,8 +631,7 @@ def _row_width(line):
 
 
 def _bands(items, limit):
-    # Groups of a region go side by side, in the given order, while the band stays
-    # within the limit; each band row is the rows of its groups, centred at zero
+    # Groups side by side while the band fits the limit
     bands, current, width = [], [], 0.0
     for rows in items:
         own = max(_row_width(line) for line in rows)
@@ -449,29 +642,31 @@ def _bands(items, limit):
         current.append((rows, own))
     bands.append(current)
 
+    # Rows are centred on a group axis on the grid, so mirrored fingers stay exactly mirrored
     result = []
     for band in bands:
         total = sum(own for _, own in band) + GROUP_GAP * (len(band) - 1)
+        lines = []
         for index in range(max(len(rows) for rows, _ in band)):
             placed, left = [], -total / 2
             for rows, own in band:
                 if index < len(rows):
                     line = rows[index]
-                    x = left + (own - _row_width(line)) / 2
-                    middle = left + own / 2
+                    middle = snap(left + own / 2)
+                    x = -_row_width(line) / 2
                     for finger in line:
                         half = finger.l / 2 + DIFF_EXTENSION
-                        centre = snap(x + half)
-                        placed.append((finger, centre, centre <= snap(middle)))
+                        centre = snap(middle + snap(x + half))
+                        placed.append((finger, centre, centre <= middle))
                         x += 2 * half + FINGER_GAP
                 left += own + GROUP_GAP
-            result.append(placed)
+            lines.append(placed)
+        result.append(lines)
     return result
 
 
 def draw(placed) -> tuple[Drawing, dict]:
-    # Try every order of the groups in a region and every band limit that a run
-    # of them gives, and keep the smallest block
+    # Smallest block over group orders and band limits
     regions = {"pfet": [], "nfet": []}
     for group, rows in placed:
         regions[group.kind].append(rows)
@@ -498,13 +693,13 @@ def _draw_block(regions):
     drawing = Drawing()
     bands = {kind: _bands(items, limit) for kind, (items, limit) in regions.items() if items}
 
-    # Ring centrelines sit at +-side; the n-well reaches past the n+ ring
-    widest = max(_band_width(line) for lines in bands.values() for line in lines)
+    # Ring centrelines at +-side, n-well past the n+ ring
+    widest = max(_band_width(line) for region in bands.values() for band in region for line in band)
     side = widest / 2 + RING_MARGIN + TAP / 2
     well = TAP / 2 + WELL_ENCLOSURE
     vias, channels, bounds = {}, [], {}
 
-    # Regions from the top down, PMOS first
+    # Regions top down, PMOS first
     boundary = -TAP / 2
     for kind in ("pfet", "nfet"):
         if kind not in bands:
@@ -513,15 +708,8 @@ def _draw_block(regions):
         top = boundary - (REGION_GAP if bounds else RING_MARGIN) - extra
         y = top - TAP / 2 - RING_MARGIN
         tap = top
-        for line in bands[kind]:
-            # A tap strip across the region goes above any row whose diffusion
-            # would sit beyond the latch-up reach of the last tap
-            _, centre, _, _ = _row_frame(line, y, kind)
-            if tap - (centre - max(finger.w for finger, _, _ in line) / 2) > LATCHUP_REACH:
-                tap = y - TAP / 2
-                drawing.tap_strip("n" if kind == "pfet" else "p", -side, side, tap)
-                y = tap - TAP / 2 - RING_MARGIN
-            y = _draw_row(drawing, line, y, vias, channels, kind)
+        for band in bands[kind]:
+            y, tap = _draw_band(drawing, band, y, tap, side, vias, channels, kind)
         bottom = y + CHANNEL_GAP - RING_MARGIN - TAP / 2
         bounds[kind] = (top, bottom)
         boundary = bottom - extra
@@ -544,14 +732,44 @@ def _draw_block(regions):
     return drawing, labels
 
 
+def _draw_band(drawing, lines, y, tap, side, vias, channels, kind):
+    # One pitch for every row of a band, so that a centroid in y follows the row
+    # counts alone and not the tracks of each row
+    strip = "n" if kind == "pfet" else "p"
+    frames = [_row_frame(line, 0.0, kind) for line in lines]
+    centres = [centre for _, centre, _, _ in frames]
+    halves = [max(finger.w for finger, _, _ in line) / 2 for line in lines]
+    pitches = [snap(centres[index] - frames[index][3] - centres[index + 1]) for index in range(len(lines) - 1)]
+
+    # Strip above the band
+    if tap - (y + centres[0] - halves[0]) > LATCHUP_REACH:
+        tap = y - TAP / 2
+        drawing.tap_strip(strip, -side, side, tap)
+        y = snap(tap - TAP / 2 - RING_MARGIN)
+
+    # Strips in every gap once one row needs one
+    pitch = max(pitches, default=0.0)
+    first = snap(y + centres[0])
+    inner = any(tap - (first - index * pitch - halves[index]) > LATCHUP_REACH for index in range(1, len(lines)))
+    if inner:
+        pitch = max(pitches) + TAP + RING_MARGIN
+
+    for index, line in enumerate(lines):
+        top = snap(first - index * pitch - centres[index])
+        if inner and index:
+            tap = top + RING_MARGIN + TAP / 2
+            drawing.tap_strip(strip, -side, side, tap)
+        y = _draw_row(drawing, line, top, vias, channels, kind)
+    return snap(y), tap
+
+
 def _band_width(line):
     return max(centre + finger.l / 2 + DIFF_EXTENSION for finger, centre, _ in line) - \
         min(centre - finger.l / 2 - DIFF_EXTENSION for finger, centre, _ in line)
 
 
 def _row_frame(line, y, kind):
-    # Gate tracks above the row, the gate centre line and the diffusion tracks
-    # below it, for a row whose gate channel starts at y
+    # Gate tracks, gate centre line and diffusion tracks of a row starting at y
     gate_nets = sorted({finger.gate for finger, _, _ in line if finger.name != "dummy"})
     diffusion_nets = sorted({net for finger, _, _ in line for net in (finger.drain, finger.source)})
     gate = {net: y - TRACK / 2 - index * TRACK_PITCH for index, net in enumerate(gate_nets)}
@@ -582,8 +800,7 @@ def _draw_row(drawing, line, y, vias, channels, kind):
             vias.setdefault((id(diffusion), net), []).append(where)
         pad = centre + finger.w / 2 + GATE_TO_PAD[kind]
         if finger.name == "dummy":
-            # A dummy's gate pad is strapped to its own source and drain, which
-            # both go to the rail, so the gate channel needs no rail track
+            # Dummy gate strapped to its source and drain, so no rail gate track
             drawing.rect("m1", left - STUB / 2, centre + finger.w / 2 - STUB, right + STUB / 2, pad + PAD_HALF)
             continue
         track = gate.y[finger.gate]
@@ -600,9 +817,8 @@ def _route(drawing, channels, vias, side, outer):
     for (key, net), xs in vias.items():
         spans.setdefault(net, []).append((by_id[key], xs))
 
-    # One M3 trunk for every signal net in more than one channel. Trunks are
-    # taken from the centre outward, and never over a via1 of their own net,
-    # because the via2 would then stack on it.
+    # M3 trunks from the centre out. A trunk never sits over a via1 of its own
+    # net, where the via2 would stack on it.
     taken = []
     trunk_x = {}
     for net in sorted(spans, key=lambda net: (-len(spans[net]), net)):
@@ -619,12 +835,13 @@ def _route(drawing, channels, vias, side, outer):
         else:
             raise LayoutError(f"no room for the trunk of {net}")
 
+    # Labels cover their whole wire, which Magic writes as the pin
     labels = {}
     for net, places in spans.items():
         for channel, xs in places:
             track = channel.y[net]
             if net in RAILS.values():
-                # Rails reach the ring of their region, and VSS the outer ring as well
+                # Rails to the region ring, VSS to the outer ring too
                 ends = [-side, side] + ([-outer, outer] if net == "VSS" else [])
                 for end in ends:
                     drawing.square("via1", end, track, VIA1)
@@ -632,16 +849,18 @@ def _route(drawing, channels, vias, side, outer):
                 drawing.rect("m2", low - TRACK_END, track - TRACK / 2, high + TRACK_END, track + TRACK / 2)
                 continue
             points = xs + ([trunk_x[net]] if net in trunk_x else [])
-            drawing.rect("m2", min(points) - TRACK_END, track - TRACK / 2, max(points) + TRACK_END, track + TRACK / 2)
+            wire = ("m2", min(points) - TRACK_END, track - TRACK / 2, max(points) + TRACK_END, track + TRACK / 2)
+            drawing.rect(*wire)
             if net in trunk_x:
                 drawing.square("via2", trunk_x[net], track, VIA2)
             elif net not in labels:
-                labels[net] = ("m2", min(points), track - TRACK / 2, max(points), track + TRACK / 2)
+                labels[net] = wire
         if net in trunk_x:
             ys = [channel.y[net] for channel, _ in places]
             x = trunk_x[net]
-            drawing.rect("m3", x - TRUNK / 2, min(ys) - VIA2 / 2 - TRUNK_END, x + TRUNK / 2, max(ys) + VIA2 / 2 + TRUNK_END)
-            labels[net] = ("m3", x - TRUNK / 2, min(ys), x + TRUNK / 2, max(ys))
+            trunk = ("m3", x - TRUNK / 2, min(ys) - VIA2 / 2 - TRUNK_END, x + TRUNK / 2, max(ys) + VIA2 / 2 + TRUNK_END)
+            drawing.rect(*trunk)
+            labels[net] = trunk
     return labels
 
 
@@ -723,7 +942,7 @@ def area(drawing: Drawing) -> float:
 
 
 def lay_out(chosen: dict, netlist_path: Path) -> tuple[Drawing, dict, list[str]]:
-    # Without [trim] rows, every row count that divides the units is tried
+    # Every trim row count that divides the units, unless the design gives one
     ports, transistors = read_subckt(netlist_path)
     check_design(chosen)
     trim = chosen["trim"]

@@ -1,25 +1,31 @@
-import math
+import os
 import shutil
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 from pathlib import Path
 
+import klayout.db as db
 import pytest
 
-from chavra import design, layout, netlist
+from chavra import design, layout, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
 DEFAULT = ROOT / "design" / "comparator.toml"
 RUNS = ROOT / "build" / "tests" / "layout"
 
-# Centroids are compared in slot pitches. They coincide exactly when every
-# member has an even share of each row, or when the rows pair up; a single row
-# in which two members have an odd count n each can do no better than 1/n.
-# A member with an odd count in a larger array keeps one finger unpaired, which
-# moves its centroid by at most half the array over n.
+# Centroids in the GDS must agree to one database unit (1 nm), well under a
+# thousandth of the narrowest slot pitch of the design (L = 2 um, 2.92 um).
+TOLERANCE_UM = 0.001
 EXACT = 1e-9
+
+# sky130 GDS layers (layer, datatype)
+DIFF, TAP, POLY, LICON, LI, MCON = (65, 20), (65, 44), (66, 20), (66, 44), (67, 20), (67, 44)
+METALS = {"m1": 68, "m2": 69, "m3": 70}
+VIAS = {"m1": (68, 44), "m2": (69, 44)}
+DRAWN, PIN, LABEL = 20, 16, 5
 
 
 def members(rows):
@@ -30,13 +36,16 @@ def count(rows, device):
     return sum(slot.device == device for row in rows for slot in row)
 
 
-def assert_centred(rows, tolerance=EXACT):
+def text(rows):
+    return ["".join(slot.device or "." for slot in row) for row in rows]
+
+
+def assert_centred(rows):
+    # In slot counts, for groups whose members share one length
     centre = ((len(rows[0]) - 1) / 2, (len(rows) - 1) / 2)
     for device in members(rows):
         x, y = layout.centroid(rows, device)
-        number = count(rows, device)
-        allowed = tolerance if number % 2 == 0 or number == 1 else max(len(rows[0]), len(rows)) / 2 / number
-        assert abs(x - centre[0]) <= allowed and abs(y - centre[1]) <= allowed, (device, (x, y), centre)
+        assert abs(x - centre[0]) <= EXACT and abs(y - centre[1]) <= EXACT, (device, (x, y), centre)
 
 
 @pytest.fixture(scope="module")
@@ -44,15 +53,11 @@ def default_groups():
     return {group.name: group for group in layout.place(design.load(DEFAULT))}
 
 
+# Placement in slots
+
 def test_pair_is_abba_over_baab():
     rows = layout.common_centroid({"A": 8, "B": 8}, rows=2, dummies=1)
-    text = ["".join(slot.device or "." for slot in row) for row in rows]
-    assert text == [".ABBAABBA.", ".BAABBAAB."]
-
-
-def test_default_groups_share_one_centre(default_groups):
-    for group in default_groups.values():
-        assert_centred(group.rows)
+    assert text(rows) == [".ABBAABBA.", ".BAABBAAB."]
 
 
 def test_default_counts_follow_the_design(default_groups):
@@ -97,12 +102,32 @@ def test_trim_row_interleaves_bits():
     assert bits == ".323132303231323."
 
 
-def test_odd_counts_within_what_they_allow():
-    rows = layout.common_centroid({"A": 3, "B": 3}, rows=1, dummies=1)
-    (ax, _), (bx, _) = layout.centroid(rows, "A"), layout.centroid(rows, "B")
-    assert abs(ax - bx) <= 1 / 3 + EXACT
-    paired = layout.common_centroid({"A": 6, "B": 6}, rows=2, dummies=1)
-    assert_centred(paired)
+@pytest.mark.parametrize("counts, rows, sites", [
+    # Three of each in one row: six sites give half-slot offsets, whose sum over
+    # three fingers is never zero, so a seventh site goes in the middle
+    ({"A": 3, "B": 3}, 1, 7),
+    # Five and three in one row: likewise nine sites rather than ten
+    ({"A": 5, "B": 3}, 1, 9),
+])
+def test_odd_counts_centred(counts, rows, sites):
+    placed = layout.common_centroid(counts, rows=rows, dummies=1)
+    assert [len(row) for row in placed] == [sites + 2] * rows
+    assert [count(placed, device) for device in counts] == list(counts.values())
+    assert_centred(placed)
+
+
+def test_odd_counts_in_even_rows_least_offset():
+    # Five fingers in two rows split 3 to 2, so every member sits 1/5 of half a
+    # row pitch, 0.1 row, off the middle line whatever the grid. The six-site
+    # rows of this pair put every finger at a half-slot offset, and five such
+    # offsets add up to at least half a slot, 0.1 slot each on average.
+    placed = layout.common_centroid({"A": 5, "B": 5}, rows=2, dummies=1)
+    centre = ((len(placed[0]) - 1) / 2, 0.5)
+    assert [len(row) for row in placed] == [8, 8]
+    for device in ("A", "B"):
+        assert count(placed, device) == 5
+        x, y = layout.centroid(placed, device)
+        assert abs(abs(x - centre[0]) - 0.1) <= EXACT and abs(abs(y - centre[1]) - 0.1) <= EXACT, (device, x, y)
 
 
 @pytest.mark.parametrize("counts, rows", [
@@ -111,18 +136,62 @@ def test_odd_counts_within_what_they_allow():
     ({"A": 2, "B": 2, "C": 8, "D": 6}, 4),
     ({"A": 5, "B": 3}, 1),
 ])
-def test_fewer_fingers_leave_dummies(counts, rows):
+def test_fewer_fingers_centred(counts, rows):
     placed = layout.common_centroid(counts, rows=rows, dummies=1)
     for device, number in counts.items():
         assert count(placed, device) == number
     assert len({len(row) for row in placed}) == 1
-    names = list(counts)
-    expected = 0
-    for first in range(0, len(names), 2):
-        pair = names[first:first + 2]
-        sites = math.ceil(max(counts[name] for name in pair) / rows) * rows
-        expected += sum(sites - counts[name] for name in pair)
-    assert sum(slot.dummy and slot.site is not None for row in placed for slot in row) == expected
+    assert_centred(placed)
+
+
+def test_fewer_fingers_leave_dummies_in_their_sites():
+    # 8 and 4 fingers in two rows: both members get 8 sites in ABBA over BAAB,
+    # and the 4 sites B leaves become dummies of its own size
+    placed = layout.common_centroid({"A": 8, "B": 4}, rows=2, dummies=1)
+    fillers = [slot for row in placed for slot in row if slot.dummy and slot.site]
+    assert len(fillers) == 4 and {slot.site for slot in fillers} == {"B"}
+
+
+def test_mixed_lengths_centred_in_slots_of_their_own():
+    # The bleeds and diodes of load_n: 5 + 5 fingers of L = 8 and 2 + 2 of L = 4
+    # in three rows. An odd count needs an odd number of fingers in the middle
+    # row, and the four-site rows of the interleaved grid give none a place on
+    # the axis, so the placement takes a grid of five sites per row.
+    counts = {"MND1": 2, "MND2": 2, "MNB1": 5, "MNB2": 5}
+    lengths = {"MND1": 4.0, "MND2": 4.0, "MNB1": 8.0, "MNB2": 8.0}
+    placed = layout.common_centroid(counts, rows=3, dummies=1, lengths=lengths)
+    assert [count(placed, device) for device in counts] == [2, 2, 5, 5]
+    assert [len(row) for row in placed] == [7, 7, 7]
+    assert sum(slot.dummy and slot.site is not None for row in placed for slot in row) == 1
+    for row in placed:
+        for slot in row:
+            if slot.device:
+                assert lengths[slot.device] == lengths[slot.site]
+
+
+def test_one_member_group_is_placed():
+    # A group of one device, MA with 4 fingers in one row, is a plain row of
+    # four fingers between the end dummies
+    chosen = design.load(CASES / "one_member.toml")
+    group = layout.place(chosen)[0]
+    assert group.name == "single" and group.kind == "nfet"
+    assert text(group.rows) == [".MAMAMAMA."]
+
+
+@pytest.mark.parametrize("counts, rows, dummies", [
+    ({}, 1, 1),
+    ({"A": 2}, 0, 1),
+    ({"A": 2}, 1, -1),
+    ({"A": 0, "B": 2}, 1, 1),
+])
+def test_impossible_group_raises(counts, rows, dummies):
+    with pytest.raises(ValueError):
+        layout.common_centroid(counts, rows=rows, dummies=dummies)
+
+
+def test_lengths_must_name_the_members():
+    with pytest.raises(ValueError, match="lengths"):
+        layout.common_centroid({"A": 2, "B": 2}, rows=1, dummies=1, lengths={"A": 1.0})
 
 
 def test_half_fingers_case():
@@ -178,30 +247,313 @@ def test_stale_netlist_fails():
         layout.lay_out(chosen, CASES / "half_w.spice")
 
 
+# Drawing rules
+
+NFET_W1 = layout.Finger("MA", "nfet_01v8_lvt", 1.0, 4.0, "D", "G", "S")
+
+
+def test_gate_offset_on_the_grid():
+    # The top gate contact reaches GATE_TO_PAD + POLY_PAD_HALF - POLY_EXTENSION
+    # = 0.275 + 0.165 - 0.13 = 0.31 um past the poly end for an NFET, and the
+    # kit cell is centred on that reach, so its origin sits 0.155 um above the
+    # gate centre, which is on the 5 nm grid. A row whose gate channel starts
+    # at y = 0 has its gate centre at -1.37 um (see the next test), so the
+    # finger is placed at -1.37 + 0.155 = -1.215 um, an odd multiple of 5 nm.
+    drawing = layout.Drawing()
+    layout._draw_row(drawing, [(NFET_W1, 0.0, True)], 0.0, {}, [], "nfet")
+    (_, x, y), = drawing.instances
+    assert (x, y) == (0.0, -1.215)
+
+
+def test_row_frame_from_the_rules():
+    # One NFET finger of W = 1 um with gate G and diffusions D and S, channel
+    # top at y = 0. The gate track is centred TRACK / 2 = 0.14 below the top.
+    # The pad top sits W / 2 + GATE_TO_PAD + POLY_PAD_HALF = 0.5 + 0.275 +
+    # 0.165 = 0.94 above the gate centre and TRACK_CLEAR = 0.15 below the
+    # track's lower edge at -0.28, so the gate centre is -0.28 - 0.15 - 0.94 =
+    # -1.37. The diffusion bottom with the poly end is -1.37 - 0.5 - 0.13 = -2.0,
+    # the first diffusion track (D) is centred 0.15 + 0.14 below it at -2.29,
+    # the second (S) one track pitch lower at -2.71, and the next row starts
+    # 0.14 + CHANNEL_GAP = 0.38 below that, at -3.09.
+    gate, centre, diffusion, below = layout._row_frame([(NFET_W1, 0.0, True)], 0.0, "nfet")
+    assert gate == pytest.approx({"G": -0.14})
+    assert centre == pytest.approx(-1.37)
+    assert diffusion == pytest.approx({"D": -2.29, "S": -2.71})
+    assert below == pytest.approx(-3.09)
+
+
+def test_finger_centres_from_the_rules():
+    # Two fingers of L = 1 um in one group: each slot is 1 + 2 * 0.29 = 1.58
+    # wide with 0.34 between them, so the row is 3.5 um wide and centred on
+    # zero, and the fingers sit at -1.75 + 0.79 = -0.96 and +0.96
+    fingers = [layout.Finger(name, "nfet_01v8_lvt", 1.0, 1.0, "D", "G", "S") for name in ("MA", "MB")]
+    (band,) = layout._bands([[fingers]], 100.0)
+    (line,) = band
+    assert [centre for _, centre, _ in line] == pytest.approx([-0.96, 0.96])
+    assert [left for _, _, left in line] == [True, False]
+
+
+# Row A has gate G and diffusions D and S, which puts its gate centre 1.37 um
+# below its top and the next row 3.09 um below (test_row_frame_from_the_rules).
+# Row B has three gate nets, so its lowest gate track is two track pitches
+# lower, at -0.98, its gate centre at -0.98 - 0.14 - 0.15 - 0.94 = -2.21 and its
+# diffusion tracks 0.84 lower than in A, so it ends at -3.93. From A to B the
+# centres are 3.09 + 2.21 - 1.37 = 3.93 apart, from B to A 3.93 + 1.37 - 2.21
+# = 3.09, and from A to A 3.09.
+ROW_A = [(NFET_W1, 0.0, True)]
+ROW_B = [(layout.Finger("MB", "nfet_01v8_lvt", 1.0, 4.0, "D", gate, "S"), 0.0, True) for gate in ("G1", "G2", "G3")]
+
+
+def band_centres(lines, tap):
+    drawing = layout.Drawing()
+    layout._draw_band(drawing, lines, 0.0, tap, 10.0, {}, [], "nfet")
+    centres = sorted({round(y - 0.155, 3) for _, _, y in drawing.instances}, reverse=True)
+    strips = sum(shape[0] == "psc" for shape in drawing.shapes)
+    return centres, strips
+
+
+@pytest.mark.parametrize("lines", [[ROW_A, ROW_B, ROW_A], [ROW_B, ROW_A, ROW_B], [ROW_A, ROW_A, ROW_B]])
+def test_band_rows_at_one_pitch(lines):
+    # The gap from A to B is the largest, first or last, and every gap takes it
+    centres, strips = band_centres(lines, 0.0)
+    assert [round(upper - lower, 3) for upper, lower in zip(centres, centres[1:])] == [3.93, 3.93]
+    assert strips == 0
+
+
+@pytest.mark.parametrize("tap, strips, pitch", [
+    # Four rows A from y = 0: the last diffusion bottom is 1.37 + 0.5 + 3 * 3.09
+    # = 11.14 um below the top, so a tap 2.855 above it is 13.995 um away and
+    # needs no strip, and one at 2.865 is 14.005 away, past the 14 um reach.
+    # Then every gap gets a strip and the pitch grows by TAP + RING_MARGIN = 1.2.
+    (2.855, 0, 3.09),
+    (2.865, 3, 4.29),
+    # The first row alone: 1.87 um deep, so a tap 12.135 above it is out of
+    # reach and a strip goes above the band, which brings the others in reach
+    (12.135, 1, 3.09),
+])
+def test_band_strips_at_the_latchup_reach(tap, strips, pitch):
+    centres, drawn = band_centres([ROW_A] * 4, tap)
+    assert drawn == strips
+    assert {round(upper - lower, 3) for upper, lower in zip(centres, centres[1:])} == {pitch}
+
+
+def test_trunk_half_a_pitch_from_its_own_via():
+    # Net N has via1s at x = 0 in two channels, so a trunk at 0 would stack its
+    # via2 on them. Trunk candidates step by half the trunk pitch, 0.4 um, first
+    # to the right, so the trunk goes to x = 0.4, drawn 0.4 um wide from 0.2 to
+    # 0.6.
+    drawing = layout.Drawing()
+    upper, lower = layout.Channel(["N"], {"N": 0.0}), layout.Channel(["N"], {"N": -5.0})
+    vias = {(id(upper), "N"): [0.0], (id(lower), "N"): [0.0]}
+    labels = layout._route(drawing, [upper, lower], vias, 10.0, 12.0)
+    trunks = [shape for shape in drawing.shapes if shape[0] == "m3"]
+    assert len(trunks) == 1
+    assert trunks[0][1:3] == pytest.approx((0.2, -5.0 - 0.14 - 0.25)) and trunks[0][3] == pytest.approx(0.6)
+    assert labels["N"] == trunks[0]
+
+
+def test_label_covers_a_single_via_wire():
+    # A net with one via1 in one channel, at x = 3, gets an M2 wire that runs
+    # TRACK_END = 0.25 past the via on both sides, and its label is that wire:
+    # 2.75 to 3.25 by the 0.28 um track width
+    drawing = layout.Drawing()
+    channel = layout.Channel(["T0"], {"T0": 1.0})
+    labels = layout._route(drawing, [channel], {(id(channel), "T0"): [3.0]}, 10.0, 12.0)
+    assert labels["T0"] == ("m2", pytest.approx(2.75), pytest.approx(0.86), pytest.approx(3.25), pytest.approx(1.14))
+
+
+def fake_magic(folder, lines, code):
+    script = folder / "magic"
+    body = "\n".join(f"echo 'log line {number}'" for number in range(1, lines + 1))
+    script.write_text(f"#!/bin/sh\n{body}\nexit {code}\n")
+    script.chmod(0o755)
+
+
+def test_magic_failure_quotes_the_last_15_lines(monkeypatch, tmp_path):
+    # A Magic that prints 40 lines and exits 1: the error quotes lines 26 to 40,
+    # exactly the last 15, and nothing before them
+    fake_magic(tmp_path, 40, 1)
+    monkeypatch.setenv("PATH", f"{tmp_path}{os.pathsep}{os.environ['PATH']}")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(layout.LayoutError) as caught:
+        layout.run_magic(tmp_path, "none.tcl")
+    message = str(caught.value)
+    assert "(exit 1)" in message
+    quoted = message.split("last lines of its log:\n", 1)[1].splitlines()
+    assert quoted == [f"log line {number}" for number in range(26, 41)]
+
+
 def test_missing_magic_raises(monkeypatch, tmp_path):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(layout.LayoutError, match="magic"):
         layout.run_magic(tmp_path, "none.tcl")
 
 
-def test_magic_build():
-    # The whole build, on the default design and on one whose MN2 has half the fingers
-    assert shutil.which("magic"), "magic is not on PATH"
-    text = DEFAULT.read_text()
-    start = text.index("[device.MN2]")
-    halved = text[:start] + text[start:].replace("nf = 8", "nf = 4", 1)
+# Built layouts
 
-    for name, source in (("default", text), ("half_mn2", halved)):
+@dataclass
+class Built:
+    name: str
+    chosen: dict
+    gds: Path
+    netlist: Path
+
+
+def _half_mn2(text):
+    start = text.index("[device.MN2]")
+    return text[:start] + text[start:].replace("nf = 8", "nf = 4", 1)
+
+
+@pytest.fixture(scope="module")
+def built():
+    # The default design, the default with MN2 halved, and the two layout cases
+    assert shutil.which("magic"), "magic is not on PATH"
+    result = {}
+    text = DEFAULT.read_text()
+    for name, source in (("default", text), ("half_mn2", _half_mn2(text))):
         folder = RUNS / name
         folder.mkdir(parents=True, exist_ok=True)
         design_path = folder / "comparator.toml"
         design_path.write_text(source)
         netlist_path = folder / "comparator.spice"
         netlist.write(netlist.render(design.load(design_path)), netlist_path)
-
         gds = layout.build(design_path, netlist_path, folder / "layout")
-        assert gds.exists() and gds.stat().st_size > 10000
-        assert (folder / "layout" / "comparator_front.mag").exists()
-        script = (folder / "layout" / "comparator_front.tcl").read_text()
+        result[name] = Built(name, design.load(design_path), gds, netlist_path)
+    for name in ("half_nf", "half_w"):
+        gds = layout.build(CASES / f"{name}.toml", CASES / f"{name}.spice", RUNS / name / "layout")
+        result[name] = Built(name, design.load(CASES / f"{name}.toml"), gds, CASES / f"{name}.spice")
+    return result
+
+
+def read_gates(gds):
+    # Gate box of every finger in dbu, by its instance name (X<device>_<n>)
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    poly, diffusion = source.layer(*POLY), source.layer(*DIFF)
+    boxes = {}
+    for cell in source.each_cell():
+        if cell.cell_index() != top.cell_index():
+            gate = db.Region(cell.begin_shapes_rec(poly)) & db.Region(cell.begin_shapes_rec(diffusion))
+            boxes[cell.cell_index()] = (gate.bbox(), cell.name)
+    gates = []
+    for instance in top.each_inst():
+        name = instance.property(61)
+        assert name and name.startswith("X"), name
+        box, cell = boxes[instance.cell_index]
+        assert not box.empty(), cell
+        gates.append((name[1:].rsplit("_", 1)[0], cell, box.transformed(instance.trans)))
+    return source.dbu, gates
+
+
+def group_members(chosen):
+    groups = {group["name"]: group["members"] for group in chosen["match"]}
+    unit, bits = chosen["trim"]["unit"], chosen["trim"]["bits"]
+    groups["trim"] = [f"{unit}{bit}" for bit in range(bits)]
+    return groups
+
+
+@pytest.mark.parametrize("name", ["default", "half_mn2", "half_nf", "half_w"])
+def test_members_share_the_group_centre_in_the_gds(built, name):
+    # Centroid of the gate centres of each member against the middle of the box
+    # about all member gates of its group, in both axes
+    case = built[name]
+    dbu, gates = read_gates(case.gds)
+    devices = case.chosen["device"]
+    for group, names in group_members(case.chosen).items():
+        centres = {device: [box.center() for owner, _, box in gates if owner == device] for device in names}
+        for device, points in centres.items():
+            expected = devices[device]["nf"] if device in devices else 2 ** int(device[len(case.chosen["trim"]["unit"]):])
+            assert len(points) == expected, (group, device)
+        boxes = [box for owner, _, box in gates if owner in names]
+        middle = ((min(box.left for box in boxes) + max(box.right for box in boxes)) / 2,
+                  (min(box.bottom for box in boxes) + max(box.top for box in boxes)) / 2)
+        for device, points in centres.items():
+            x = sum(point.x for point in points) / len(points)
+            y = sum(point.y for point in points) / len(points)
+            offset = ((x - middle[0]) * dbu, (y - middle[1]) * dbu)
+            assert abs(offset[0]) <= TOLERANCE_UM and abs(offset[1]) <= TOLERANCE_UM, (name, group, device, offset)
+
+
+def connectivity(gds):
+    # Nets of the flattened layout, from diffusion and poly up to metal 3
+    source = db.Layout()
+    source.read(str(gds))
+    top = source.top_cell()
+    source.flatten(top.cell_index(), -1, True)
+    net = db.LayoutToNetlist(db.RecursiveShapeIterator(source, top, []))
+    layer = {name: net.make_layer(source.layer(*spec), name) for name, spec in (
+        ("diff", DIFF), ("tap", TAP), ("poly", POLY), ("licon", LICON), ("li", LI), ("mcon", MCON),
+        ("via1", VIAS["m1"]), ("via2", VIAS["m2"]),
+        *((metal, (number, DRAWN)) for metal, number in METALS.items()))}
+    layer["sd"] = layer["diff"] - layer["poly"]
+    net.register(layer["sd"], "sd")
+    for lower, upper in (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li"), ("li", "mcon"),
+                         ("mcon", "m1"), ("m1", "via1"), ("via1", "m2"), ("m2", "via2"), ("via2", "m3")):
+        net.connect(layer[lower], layer[upper])
+    for name in (*METALS, "poly", "sd"):
+        net.connect(layer[name])
+    net.extract_netlist()
+    return source, net, layer
+
+
+def read_ports(source):
+    # Every label of a metal label layer, with the pin shapes of that metal
+    top = source.top_cell()
+    ports = []
+    for metal, number in METALS.items():
+        index = source.find_layer(number, LABEL)
+        if index is None:
+            continue
+        pins = [shape.box for shape in top.shapes(source.layer(number, PIN)).each() if shape.is_box()]
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                point = db.Point(shape.text.x, shape.text.y)
+                ports.append((shape.text_string, metal, point, [box for box in pins if box.contains(point)]))
+    return ports
+
+
+@pytest.mark.parametrize("name", ["default", "half_nf", "half_w"])
+def test_every_port_has_a_pin_on_its_own_net(built, name):
+    case = built[name]
+    schematic = spice.parse(case.netlist.read_text())[layout.CELL]
+    terminals = {instance.name[1:]: instance.nets[:3] for instance in schematic.instances}
+    _, gates = read_gates(case.gds)
+    source, net, layer = connectivity(case.gds)
+    ports = read_ports(source)
+    assert sorted(port for port, _, _, _ in ports) == sorted(schematic.ports)
+
+    # Layout nets at the gate and at both diffusions of every finger
+    probes = []
+    for device, cell, box in gates:
+        rail = "VDD" if "pfet" in cell else "VSS"
+        drain, gate, source_net = terminals.get(device, (rail, rail, rail))
+        centre = box.center()
+        sides = [db.Point(box.left - 50, centre.y), db.Point(box.right + 50, centre.y)]
+        probes.append(((gate, {drain, source_net}),
+                       net.probe_net(layer["poly"], centre),
+                       [net.probe_net(layer["sd"], point) for point in sides]))
+
+    for port, metal, point, pins in ports:
+        assert len(pins) == 1, (port, metal, pins)
+        pin = pins[0]
+        assert pin.width() > 0 and pin.height() > 0, (port, pin)
+        drawn = db.Region(source.top_cell().begin_shapes_rec(source.layer(METALS[metal], DRAWN)))
+        assert (db.Region(pin) - drawn).is_empty(), (port, "pin off its metal")
+        own = net.probe_net(layer[metal], point)
+        assert own is not None, port
+        for (gate, diffusions), gate_net, side_nets in probes:
+            on_gate = gate_net is not None and gate_net.cluster_id == own.cluster_id
+            assert on_gate == (gate == port), (port, gate)
+            on_sides = sum(side is not None and side.cluster_id == own.cluster_id for side in side_nets)
+            expected = 2 if diffusions == {port} else int(port in diffusions)
+            assert on_sides == expected, (port, diffusions)
+
+
+def test_magic_build_writes_its_files(built):
+    for case in built.values():
+        assert case.gds.exists() and case.gds.stat().st_size > 10000
+        assert (case.gds.parent / "comparator_front.mag").exists()
+        script = (case.gds.parent / "comparator_front.tcl").read_text()
         assert "magic::gencell sky130::sky130_fd_pr__nfet_01v8_lvt" in script
         assert str(ROOT) not in script
