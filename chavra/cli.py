@@ -23,6 +23,9 @@ def main(argv=None):
     plan.add_argument("--limits", default="signoff/comparator.limits.toml")
     plan.add_argument("--design", default="design/comparator.toml")
     plan.add_argument("--check", action="store_true", help="fail when the solved cascade misses Table 2.3 or ln 2")
+    plan.add_argument("--feasible", action="store_true",
+                      help="fail when the design's stage count or trim plan misses its aims")
+    plan.add_argument("--runs", default="build/plan", help="folder of the ngspice runs")
 
     check_tables = commands.add_parser("check-tables", help="check the gm/ID tables against runs of their own")
     check_tables.add_argument("--folder", default="data/gmid", help="folder of the tables")
@@ -46,10 +49,14 @@ def main(argv=None):
         elif args.command == "layout":
             print(layout.build(Path(args.design), Path(args.netlist), Path(args.output)))
         elif args.command == "plan":
-            result = planner.run(Path(args.specs), Path(args.limits), Path(args.design))
+            result = planner.run(Path(args.specs), Path(args.limits), Path(args.design), runs=Path(args.runs))
             print(result.text, end="")
+            failed = (args.check and result.failures) or (args.feasible and result.unmet)
             if args.check and result.failures:
                 print("\n".join(result.failures))
+            if args.feasible and result.unmet:
+                print("\n".join(f"not feasible: {line}" for line in result.unmet))
+            if failed:
                 return 1
         elif args.command == "check-tables":
             results = tablecheck.check_all(Path(args.folder), Path(args.design), Path(args.limits), Path(args.runs))

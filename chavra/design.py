@@ -6,12 +6,14 @@ from pathlib import Path
 
 # Kit devices a design may use, with the smallest drawn sizes their models bin
 MODELS = {
-    "nfet_01v8_lvt": {"kind": "fet", "l_min": 0.15, "w_min": 0.42},
-    "pfet_01v8_lvt": {"kind": "fet", "l_min": 0.35, "w_min": 0.42},
+    "nfet_01v8_lvt": {"kind": "fet", "w_min": 0.42},
+    "pfet_01v8_lvt": {"kind": "fet", "w_min": 0.42},
     "res_high_po": {"kind": "resistor", "widths": (0.35, 0.69, 1.41, 2.85, 5.73), "l_min": 0.5},
 }
 ROLES = ("signal", "bias", "logic")
-SIGNAL_L_MIN = 0.35
+
+# Every transistor, logic included, stays within the lengths that the gm/ID tables cover
+FET_L_MIN = 0.35
 STAGES_MAX = 10
 
 
@@ -97,7 +99,7 @@ def check_device(name: str, entry, source: str):
     model = _text(entry, "model", where, source)
     if model not in MODELS:
         raise DesignError(f"{source}: key {where}.model: unknown device {model!r}, the design takes {', '.join(MODELS)}")
-    role = _text(entry, "role", where, source, ROLES)
+    _text(entry, "role", where, source, ROLES)
     rule = MODELS[model]
     width = _number(entry, "w", where, source)
     length = _number(entry, "l", where, source)
@@ -105,10 +107,9 @@ def check_device(name: str, entry, source: str):
     if rule["kind"] == "fet":
         if width < rule["w_min"]:
             raise DesignError(f"{source}: key {where}.w: {width} um is under the {model} minimum of {rule['w_min']} um")
-        least = SIGNAL_L_MIN if role in ("signal", "bias") else rule["l_min"]
-        if length < least:
-            reason = "on the signal path" if role in ("signal", "bias") else f"the {model} minimum"
-            raise DesignError(f"{source}: key {where}.l: {length} um is under {least} um, {reason}")
+        if length < FET_L_MIN:
+            raise DesignError(f"{source}: key {where}.l: {length} um is under {FET_L_MIN} um, "
+                              f"the shortest length of the gm/ID tables")
     else:
         if width not in rule["widths"]:
             raise DesignError(f"{source}: key {where}.w: {width} um is not a {model} width ({', '.join(map(str, rule['widths']))})")

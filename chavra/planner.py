@@ -1,18 +1,30 @@
 """Inputs, checks and printed tables of chavra plan."""
 
 import math
+import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from chavra import budget, cascade, design, stages, trim
+import jinja2
+
+from chavra import budget, cascade, design, netlist, ngspice, stages, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 FIXTURE = ROOT / "tests" / "fixtures" / "koullias-1990-table-2.3.tsv"
 TABLES = ROOT / "data" / "gmid"
+RUNS = ROOT / "build" / "plan"
+TEMPLATES = ROOT / "templates"
 
-# Bias for a table lookup: drain-source voltage of the pairs and the trim units, and the NMOS tail voltage
-TABLE_VDS = 0.3
-NMOS_TAIL_VSB = 0.1
+# First-stage operating point of the netlist
+NOMINAL = "tt"
+COMMON_MODES = (0.3, 0.6, 0.9)
+TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
+PROBED = ("MP1", "MN1", "MND1", "MNB1")
+PARAMETERS = ("id", "gm", "vds", "vbs")
+
+# The trim units are looked up at code zero, with no operating point of their own
+UNIT_VDS = 0.3
 
 
 class PlanError(Exception):
@@ -70,6 +82,7 @@ class Conditions:
     range_sigmas: float
     offset_mean: float
     offset_sigma: float
+    delay_margin: float
 
 
 def read_conditions(path: Path) -> Conditions:
@@ -83,6 +96,7 @@ def read_conditions(path: Path) -> Conditions:
         range_sigmas=number(data, "trim.range_sigmas", path, minimum=0),
         offset_mean=number(data, "offset.mean_mv", path) * 1e-3,
         offset_sigma=number(data, "offset.sigma_mv", path, minimum=0) * 1e-3,
+        delay_margin=number(data, "stages.delay_margin", path, minimum=0),
     )
 
 
@@ -107,37 +121,117 @@ def read_limits(path: Path) -> Limits:
     )
 
 
+# First-stage operating point
+
+@dataclass(frozen=True)
+class Probe:
+    """One device of the front at one common mode, as ngspice reports it (per instance, all fingers)."""
+    id: float
+    gm: float
+    vds: float
+    vsb: float
+
+
+def nominal_corner(limits_path: Path) -> dict:
+    from chavra import tables
+
+    try:
+        found = [corner for corner in tables.corners(limits_path) if corner["name"] == NOMINAL]
+    except tables.TableError as error:
+        raise PlanError(str(error)) from None
+    if not found:
+        raise PlanError(f"{limits_path}: corner.{NOMINAL}: missing")
+    return found[0]
+
+
+def op_deck(chosen, corner: dict) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
+    probes = [{"name": f"{device.lower()}_{parameter}", "device": device, "model": chosen.device[device].model,
+               "parameter": parameter}
+              for device in PROBED for parameter in PARAMETERS]
+    return environment.get_template("plan_op.spice.j2").render(
+        library=ngspice.model_library(), temp=corner["temp"], vdd=corner["vdd"], netlist=netlist.render(chosen),
+        common_modes=COMMON_MODES, trim_pins=TRIM_PINS, probes=probes)
+
+
+def read_op(path: Path, point: int) -> dict[str, Probe]:
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise PlanError(f"{path}: {error.strerror}") from None
+    values = {}
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(r"\s*(\w+)_(\d+)\s*=\s*(\S+)\s*", line)
+        if not found or int(found.group(2)) != point:
+            raise PlanError(f"{path}: line not understood: {line.strip()!r}")
+        try:
+            value = float(found.group(3))
+        except ValueError:
+            raise PlanError(f"{path}: {found.group(1)}: {found.group(3)!r} is not a number") from None
+        if not math.isfinite(value):
+            raise PlanError(f"{path}: {found.group(1)}: {found.group(3)!r} is not a number")
+        values[found.group(1)] = value
+    probes = {}
+    for device in PROBED:
+        missing = [parameter for parameter in PARAMETERS if f"{device.lower()}_{parameter}" not in values]
+        if missing:
+            raise PlanError(f"{path}: {device}: no {', '.join(missing)}")
+        reading = {parameter: values[f"{device.lower()}_{parameter}"] for parameter in PARAMETERS}
+        # ngspice gives both types with n-type signs: VDS above zero, VBS below it under reverse bias
+        probes[device] = Probe(reading["id"], reading["gm"], reading["vds"], -reading["vbs"])
+    return probes
+
+
+def operating_points(chosen, corner: dict, runs: Path) -> dict[float, dict[str, Probe]]:
+    """The front at each common mode, inputs tied and the trim at code zero. An earlier run of the
+    same deck is read again rather than repeated."""
+    deck = op_deck(chosen, corner)
+    folder = runs / "op"
+    outputs = [f"op_{point}.txt" for point in range(len(COMMON_MODES))]
+    done = (folder / "run.cir").is_file() and (folder / "run.cir").read_text() == deck and all(
+        (folder / output).is_file() for output in outputs)
+    if not done:
+        try:
+            ngspice.run(deck, folder, outputs)
+        except ngspice.SimulationError as error:
+            raise PlanError(str(error)) from None
+    return {icm: read_op(folder / output, point)
+            for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
+
+
 # First-stage gm
 
 @dataclass(frozen=True)
 class PairPoint:
     icm: float
     pair: str
+    device: str
     model: str
-    tail: float
+    probe: Probe
     gm_over_id: float
 
     @property
     def drain(self):
-        return self.tail / 2
+        return self.probe.id
+
+    @property
+    def tail(self):
+        return 2 * self.probe.id
 
     @property
     def gm(self):
         return self.gm_over_id * self.drain
 
 
-def device_ratio(chosen, numerator: str, denominator: str) -> float:
-    top, bottom = chosen.device[numerator], chosen.device[denominator]
-    return (top.nf * top.w / top.l) / (bottom.nf * bottom.w / bottom.l)
-
-
-def table_point(device, current: float, vsb: float) -> tuple[float, float]:
+def table_point(device, current: float, vds: float, vsb: float) -> tuple[float, float]:
     """gm/ID (1/V) at tt and the threshold mismatch (V um) of a device from its gm/ID table."""
     from chavra import tables
 
     try:
-        table = tables.load(device.model, "tt", TABLES)
-        row = table.by_current(device.w, device.l, current / (device.w * device.nf), TABLE_VDS, vsb)
+        table = tables.load(device.model, NOMINAL, TABLES)
+        row = table.by_current(device.w, device.l, current / (device.w * device.nf), vds, vsb)
     except tables.TableError as error:
         raise PlanError(str(error)) from None
     if "gm_id" not in row:
@@ -145,24 +239,29 @@ def table_point(device, current: float, vsb: float) -> tuple[float, float]:
     return float(row["gm_id"]), table.mismatch_mv_um * 1e-3
 
 
-def pair_points(chosen, design_path: Path) -> list[PairPoint]:
-    tail = number(chosen._data, "comparator.tail_ua", design_path, above=0) * 1e-6
-    mirrored = tail * device_ratio(chosen, "MNT", "MNTD")
+def probe_gm(chosen, name: str, probe: Probe) -> float:
+    """gm of a device from its table at the bias of an operating point."""
+    ratio, _ = table_point(chosen.device[name], probe.id, probe.vds, probe.vsb)
+    return ratio * probe.id
 
-    # At 0.3 V only the PMOS pair conducts and at 0.9 V only the NMOS pair, which takes the tail through MNTD and MNT
-    ends = [(0.3, "PMOS", "MP1", tail, 0.0), (0.9, "NMOS", "MN1", mirrored, NMOS_TAIL_VSB)]
-    points = []
-    for icm, pair, name, current, vsb in ends:
+
+def pair_points(chosen, points: dict[float, dict[str, Probe]]) -> list[PairPoint]:
+    # Only the PMOS pair conducts at 0.3 V and only the NMOS pair at 0.9 V
+    ends = [(COMMON_MODES[0], "PMOS", "MP1"), (COMMON_MODES[-1], "NMOS", "MN1")]
+    found = []
+    for icm, pair, name in ends:
         device = chosen.device[name]
-        ratio, _ = table_point(device, current / 2, vsb)
-        points.append(PairPoint(icm, pair, device.model, current, ratio))
-    return points
+        probe = points[icm][name]
+        ratio, _ = table_point(device, probe.id, probe.vds, probe.vsb)
+        found.append(PairPoint(icm, pair, name, device.model, probe, ratio))
+    return found
 
 
 def unit_sigma(chosen, current: float) -> float:
+    """Current sigma of one trim unit, from the kit's threshold mismatch over the root of its gate area."""
     unit = chosen.device[chosen.trim.unit]
-    ratio, mismatch = table_point(unit, current, 0.0)
-    return ratio * mismatch / math.sqrt(unit.w * unit.l)
+    ratio, mismatch = table_point(unit, current, UNIT_VDS, 0.0)
+    return ratio * mismatch / math.sqrt(unit.w * unit.l * unit.nf)
 
 
 # Report
@@ -171,6 +270,7 @@ def unit_sigma(chosen, current: float) -> float:
 class Result:
     text: str
     failures: list[str]
+    unmet: list[str]
 
 
 def table_text(header, rows):
@@ -180,11 +280,25 @@ def table_text(header, rows):
     return "\n".join(lines)
 
 
-def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Path = FIXTURE) -> Result:
+def stage_verdict(choice: stages.Choice, chosen_n: int, margin: float) -> tuple[bool, str]:
+    """The design may keep another stage count while its solved chain delay stays within the margin of the least."""
+    if chosen_n not in choice.delays:
+        return False, f"the design's {chosen_n} stages are outside the solved cascade (n = 1 to {max(choice.delays)})"
+    excess = choice.delays[chosen_n] / choice.delay - 1
+    text = (f"{chosen_n} stages take {choice.delays[chosen_n]:.2f} tau_no, {excess * 100:.1f} percent over the least "
+            f"({choice.delay:.2f} at n = {choice.n}), against a margin of {margin * 100:g} percent")
+    return excess <= margin, text
+
+
+def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Path = FIXTURE,
+        runs: Path = RUNS) -> Result:
     conditions = read_conditions(specs_path)
     limits = read_limits(limits_path)
+    corner = nominal_corner(limits_path)
     try:
         chosen = design.load(design_path)
+        for name in PROBED:
+            chosen.device[name]
     except design.DesignError as error:
         raise PlanError(str(error)) from None
     if chosen.trim.bits != conditions.bits:
@@ -199,6 +313,7 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
         raise PlanError(f"{error}") from None
 
     sections = []
+    unmet = []
 
     # Cascade
     solved = cascade.delay_table()
@@ -221,11 +336,14 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
         raise PlanError(f"{limits_path}: spec.dc_gain.min: {error}") from None
     rows = [[n, f"{delay:.2f}", f"{n * stages.stage_constant(n, gain):.2f}", "least" if n == choice.n else ""]
             for n, delay in choice.delays.items()]
+    stage_ok, stage_text = stage_verdict(choice, chosen.comparator.stages, conditions.delay_margin)
+    if not stage_ok:
+        unmet.append(f"stages: {stage_text}")
     sections.append(f"Chain delay at fixed total current for the dc_gain limit of {limits.gain_db:g} dB "
                     f"(A = {gain:.0f}), in units of tau_no (Koullias, section 2.2.4)\n"
                     + table_text(["n", "solved", "n tau (2.28.b)", ""], rows)
-                    + f"\nleast delay at n = {choice.n}, against ln(A)/2 = {choice.estimate:.2f}; "
-                      f"the design has {chosen.comparator.stages} stages")
+                    + f"\nleast delay at n = {choice.n}, against ln(A)/2 = {choice.estimate:.2f}\n"
+                    + ("feasible: " if stage_ok else "NOT FEASIBLE: ") + stage_text)
 
     # Budget
     errors = {"trimmed offset (offset_trimmed limit)": limits.offset_trimmed,
@@ -243,28 +361,45 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
                     + f"\nbit precision over a full scale of {conditions.full_scale:g} V: "
                       f"{window.bits:.2f} bits (equation 2.11)")
 
+    # Operating point
+    points = operating_points(chosen, corner, runs)
+    rows = []
+    for icm, probes in points.items():
+        pairs_gm = probes["MP1"].gm + probes["MN1"].gm
+        rows.append([f"{icm:g}", f"{2 * probes['MP1'].id * 1e9:.0f}", f"{2 * probes['MN1'].id * 1e9:.0f}",
+                     f"{probes['MP1'].vsb:.3f}", f"{probes['MN1'].vsb:.3f}",
+                     f"{probes['MND1'].id * 1e9:.0f}", f"{probes['MNB1'].id * 1e9:.0f}",
+                     f"{pairs_gm * 1e6:.2f}", f"{probes['MND1'].gm * 1e6:.2f}",
+                     f"{pairs_gm / probes['MND1'].gm:.2f}"])
+    sections.append(f"First-stage operating point of the netlist, {corner['name']} at {corner['vdd']:g} V and "
+                    f"{corner['temp']:g} C, inputs tied, trim code zero. The gain is the gm of both input "
+                    f"devices of one side over that of its diode load.\n"
+                    + table_text(["icm V", "PMOS tail nA", "NMOS tail nA", "MP1 VSB V", "MN1 VSB V",
+                                  "MND1 nA", "MNB1 nA", "MP1+MN1 gm uS", "MND1 gm uS", "gain"], rows))
+
     # Trim
-    points = pair_points(chosen, design_path)
-    source = f"gm/ID from the tt tables at VDS = {TABLE_VDS:g} V (NMOS VSB = {NMOS_TAIL_VSB:g} V)"
+    pairs = pair_points(chosen, points)
     try:
-        planned = trim.plan([point.gm for point in points], conditions.bits, conditions.step_aim, limits.range,
+        planned = trim.plan([point.gm for point in pairs], conditions.bits, conditions.step_aim, limits.range,
                             conditions.offset_mean, conditions.offset_sigma, conditions.range_sigmas)
     except trim.TrimError as error:
         raise PlanError(f"{specs_path}: trim: {error}") from None
     sigma = unit_sigma(chosen, planned.unit if planned.feasible else planned.unit_high)
     rows = []
-    for point in points:
-        row = [f"{point.icm:g}", point.pair, f"{point.tail * 1e6:.2f}", f"{point.gm_over_id:.1f}",
-               f"{point.gm * 1e6:.2f}"]
+    for point in pairs:
+        row = [f"{point.icm:g}", point.pair, f"{point.drain * 1e9:.0f}", f"{point.probe.vds:.3f}",
+               f"{point.probe.vsb:.3f}", f"{point.gm_over_id:.1f}", f"{point.gm * 1e6:.2f}"]
         if planned.feasible:
             row += [f"{planned.step(point.gm) * 1e3:.3f}", f"{planned.range(point.gm) * 1e3:.2f}"]
         rows.append(row)
-    header = ["icm V", "pair", "tail uA", "gm/ID 1/V", "gm uS"] + (["step mV", "range mV"] if planned.feasible else [])
+    header = ["icm V", "pair", "ID nA", "VDS V", "VSB V", "gm/ID 1/V", "gm uS"]
+    header += ["step mV", "range mV"] if planned.feasible else []
     lines = [f"Signed binary trim, {conditions.bits} magnitude bits, codes -{planned.units} to +{planned.units} "
              f"(Koullias, section 4.2.4, equation 4.27)",
-             f"First-stage gm at tt: {source}.",
-             "Only the PMOS pair conducts at 0.3 V and only the NMOS pair at 0.9 V, and the handover between "
-             "them is taken to lie between the two.",
+             f"First-stage gm: ID, VDS and VSB of one input device from the operating point above, gm/ID from "
+             f"the {NOMINAL} table at that bias.",
+             f"Only the PMOS pair conducts at {COMMON_MODES[0]:g} V and only the NMOS pair at "
+             f"{COMMON_MODES[-1]:g} V, and the handover between them is taken to lie between the two.",
              table_text(header, rows),
              f"aims: step at most {planned.step_max * 1e3:.2f} mV, range at least {planned.range_min * 1e3:.2f} mV "
              f"(trim_range limit {limits.range * 1e3:g} mV, |mean| + {conditions.range_sigmas:g} sigma = "
@@ -272,7 +407,9 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
              f"the range needs a unit of at least {planned.unit_low * 1e9:.2f} nA and the step allows at most "
              f"{planned.unit_high * 1e9:.2f} nA"]
     carry_from = 2 ** (conditions.bits - 1) - 1
-    sigma_text = f"unit current sigma {sigma * 100:.1f} percent for {chosen.trim.unit}"
+    unit = chosen.device[chosen.trim.unit]
+    sigma_text = (f"unit current sigma {sigma * 100:.1f} percent for {chosen.trim.unit} "
+                  f"({unit.nf} x {unit.w:g}/{unit.l:g} um)")
     if planned.feasible:
         carry = planned.carry_error(sigma)
         room = limits.offset_trimmed - planned.step(planned.gm_low) / 2
@@ -285,7 +422,8 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
                          f"needs more area for less mismatch")
     else:
         lines += [sigma_text]
+        unmet.append(f"trim: {planned.message}")
     lines.append(("feasible: " if planned.feasible else "NOT FEASIBLE: ") + planned.message)
     sections.append("\n".join(lines))
 
-    return Result("\n\n".join(sections) + "\n", failures)
+    return Result("\n\n".join(sections) + "\n", failures, unmet)

@@ -1,4 +1,4 @@
-"""Checks of the gm/ID tables against ngspice: a bias point, the other columns, the weak-inversion bound and the mismatch coefficient."""
+"""Checks of the gm/ID tables against runs of their own."""
 
 import bisect
 import math
@@ -37,6 +37,7 @@ COLUMN_NAMES = ["gm", "vt", "id_up", "id_down", "cgg", "cgs", "cgd", "cdd", "noi
 SATURATION_VDS = 0.5
 SATURATION_VDS_MIN = 0.2
 WEAK_MARGIN = 0.15
+PLATEAU = 0.002
 
 # Mismatch run
 MISMATCH_CORNER = "tt"
@@ -397,11 +398,26 @@ def saturation_vds(table) -> float:
     return vds
 
 
+class EdgePeak(CheckError):
+    pass
+
+
 def peak_factor(table, w: float, l: float) -> tuple[float, float, float]:
     """Slope factor n at the gm/ID peak along the VGS grid, with the VGS and VT of the peak."""
     vds = saturation_vds(table)
     points = [table.at(w, l, float(vgs), vds, 0.0) for vgs in table.axes["vgs"]]
-    peak = max(points, key=lambda point: point["gm_id"])
+    index = max(range(len(points)), key=lambda position: points[position]["gm_id"])
+    peak = points[index]
+    where = f"{table.path}: the gm/ID peak of W {w:g} L {l:g} lies at the grid end, VGS {peak['vgs']:g} V"
+
+    # In deep weak inversion gm/ID levels off towards 1/(n kT/q) and need not turn down, so the
+    # lowest VGS can hold the peak, but only once the curve is flat there
+    if index == len(points) - 1:
+        raise EdgePeak(where)
+    if index == 0:
+        rise = peak["gm_id"] / points[1]["gm_id"] - 1
+        if rise > PLATEAU:
+            raise EdgePeak(f"{where}, still rising by {rise * 100:.2f}% in the last step")
     return slope_factor(peak["gm_id"], _temperature(table)), peak["vgs"], peak["vt"]
 
 
@@ -410,6 +426,7 @@ def weak_inversion(loaded: list, sizes: dict) -> Result:
     judged = {}
     every = {}
     shallow = []
+    edge = []
     peaks = set()
     for table in loaded:
         size = sizes[table.model]
@@ -423,8 +440,12 @@ def weak_inversion(loaded: list, sizes: dict) -> Result:
         # Short devices whose VT falls near zero under DIBL never reach weak inversion on the grid
         for w in table.axes["w"]:
             for l in table.axes["l"]:
-                factor, vgs, vt = peak_factor(table, float(w), float(l))
                 curve = f"{label} W {w:g} L {l:g}"
+                try:
+                    factor, vgs, vt = peak_factor(table, float(w), float(l))
+                except EdgePeak:
+                    edge.append(curve)
+                    continue
                 if vt - vgs < WEAK_MARGIN:
                     shallow.append(curve)
                 else:
@@ -437,9 +458,11 @@ def weak_inversion(loaded: list, sizes: dict) -> Result:
         lowest = min(every, key=every.get)
         highest = max(every, key=every.get)
         result.summary += (f"; every size {every[lowest]:.3f} ({lowest}) to {every[highest]:.3f} ({highest}) "
-                           f"and {len(shallow)} sizes not in weak inversion, not judged")
+                           f"and {len(shallow)} sizes not in weak inversion and {len(edge)} with the peak at a grid "
+                           f"end, not judged")
     result.figures["every"] = every
     result.figures["shallow"] = shallow
+    result.figures["edge"] = edge
     return result
 
 

@@ -22,9 +22,15 @@ POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
 
 # Sweep grid
 LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0)
-GATE_STEP = 0.05
 DRAIN = (0.05, 0.2, 0.5, 1.32)
-BULK = {"nfet_01v8_lvt": (0.0, 0.3, 0.6), "pfet_01v8_lvt": (0.0,)}
+BULK = {"nfet_01v8_lvt": (0.0, 0.3, 0.6), "pfet_01v8_lvt": (0.0, 0.3, 0.6)}
+
+# VGS segments as (start, step), the last one running up to the highest supply. The grid reaches
+# below zero until gm/ID has levelled off, which the PMOS at ff_rlow does only near -0.4 V.
+GATE_SEGMENTS = {
+    "nfet_01v8_lvt": ((-0.2, 0.1), (0.0, 0.05), (1.1, 0.1)),
+    "pfet_01v8_lvt": ((-0.5, 0.1), (0.0, 0.05), (1.1, 0.1)),
+}
 NOISE_LOW = 1.0
 NOISE_HIGH = 1e8
 
@@ -95,9 +101,29 @@ def widths(design_file: Path) -> dict[str, list[float]]:
     return {model: sorted(values) for model, values in found.items()}
 
 
-def gate_values(vdd_max: float) -> list[float]:
-    steps = math.ceil(round(vdd_max / GATE_STEP, 6))
-    return [round(step * GATE_STEP, 6) for step in range(steps + 1)]
+def gate_values(vdd_max: float, model: str) -> list[float]:
+    segments = GATE_SEGMENTS[model]
+    values = []
+    for index, (start, step) in enumerate(segments):
+        last = index == len(segments) - 1
+        stop = vdd_max if last else segments[index + 1][0]
+        steps = math.ceil(round((stop - start) / step, 6))
+        values += [round(start + count * step, 6) for count in range(steps + (1 if last else 0))]
+    return values
+
+
+def gate_step(model: str) -> float:
+    """Step of the DC sweep, which visits every grid VGS."""
+    return min(step for start, step in GATE_SEGMENTS[model])
+
+
+def gate_sweep(vdd_max: float, model: str) -> list[float]:
+    gates = gate_values(vdd_max, model)
+    steps = round((gates[-1] - gates[0]) / gate_step(model))
+    swept = [round(gates[0] + count * gate_step(model), 6) for count in range(steps + 1)]
+    if not set(gates) <= set(swept):
+        raise TableError(f"VGS segments {GATE_SEGMENTS[model]}: a grid VGS falls between the points of the DC sweep")
+    return swept
 
 
 def kit_sections() -> set[str]:
@@ -134,7 +160,7 @@ def render(model: str, corner: dict, model_widths: list[float], vdd_max: float) 
         {"name": f"m{index + 1}", "w": w, "l": l}
         for index, (w, l) in enumerate((w, l) for w in model_widths for l in LENGTHS)
     ]
-    gates = gate_values(vdd_max)
+    gates = gate_values(vdd_max, model)
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -151,9 +177,9 @@ def render(model: str, corner: dict, model_widths: list[float], vdd_max: float) 
         bulk_values=[_volts(-sign * value) for value in BULK[model]],
         drain_values=[_volts(sign * value) for value in DRAIN],
         gate_values=[_volts(sign * value) for value in gates],
-        gate_start=_volts(0.0),
+        gate_start=_volts(sign * gates[0]),
         gate_stop=_volts(sign * gates[-1]),
-        gate_step=_volts(sign * GATE_STEP),
+        gate_step=_volts(sign * gate_step(model)),
         noise_low=f"{NOISE_LOW:g}",
         noise_high=f"{NOISE_HIGH:g}",
     )
@@ -194,6 +220,11 @@ def _expect_bias(path: Path, found: np.ndarray, expected: np.ndarray):
         raise TableError(f"{path}: bias points off the grid by up to {worst:.3g} V")
 
 
+def _terminals(bias: np.ndarray, sign: int) -> np.ndarray:
+    """Gate, drain and bulk voltages of (vsb, vds, vgs) magnitudes, with the source at ground."""
+    return np.column_stack([sign * bias[:, 2], sign * bias[:, 1], -sign * bias[:, 0]])
+
+
 def sweep(model: str, corner: dict, model_widths: list[float], vdd_max: float, folder: Path) -> dict:
     """Run one corner and device and return its rows and the kit's mismatch parameter."""
     sign = POLARITY[model]
@@ -206,11 +237,12 @@ def sweep(model: str, corner: dict, model_widths: list[float], vdd_max: float, f
     kit = _read_columns(folder / "kit.txt", 2)
     mismatch = float(kit[-1, 1]) * 1e3
 
-    gates = np.array(gate_values(vdd_max))
-    bias = np.array([
-        (vsb, vds, vgs) for vsb in BULK[model] for vds in DRAIN for vgs in gates
-    ])
-    expected = np.column_stack([sign * bias[:, 2], sign * bias[:, 1], -sign * bias[:, 0]])
+    gates = gate_values(vdd_max, model)
+    swept = gate_sweep(vdd_max, model)
+    bias = np.array([(vsb, vds, vgs) for vsb in BULK[model] for vds in DRAIN for vgs in gates])
+    expected = _terminals(bias, sign)
+    swept_bias = np.array([(vsb, vds, vgs) for vsb in BULK[model] for vds in DRAIN for vgs in swept])
+    kept = np.isin(swept_bias[:, 2], gates)
 
     noise_file = folder / "noise.txt"
     noise = _read_columns(noise_file, 4 + 2 * len(devices))
@@ -224,7 +256,8 @@ def sweep(model: str, corner: dict, model_widths: list[float], vdd_max: float, f
         name, w, l = device["name"], device["w"], device["l"]
         op_file = folder / f"op_{name}.txt"
         op = _read_columns(op_file, 4 + len(PARAMETERS))
-        _expect_bias(op_file, op[:, 1:4], expected)
+        _expect_bias(op_file, op[:, 1:4], _terminals(swept_bias, sign))
+        op = op[kept]
 
         value = dict(zip(PARAMETERS, op[:, 4:].T))
         if not ((value["id"] > 0).all() or (value["id"] < 0).all()):
@@ -291,7 +324,7 @@ def _sweep_job(job: dict) -> dict:
 def header(model: str, corner: dict, model_widths: list[float], mismatch: float, vdd_max: float | None = None,
            against: str | None = None) -> list[str]:
     polarity = "NMOS" if POLARITY[model] > 0 else "PMOS"
-    gates = gate_values(corner["vdd"] if vdd_max is None else vdd_max)
+    gates = gate_values(corner["vdd"] if vdd_max is None else vdd_max, model)
     lines = [
         GENERATOR,
         f"# device: sky130_fd_pr__{model} ({polarity})",
@@ -306,7 +339,7 @@ def header(model: str, corner: dict, model_widths: list[float], mismatch: float,
         f"# vdd: {corner['vdd']:g}",
         f"# widths: {_list(model_widths)}",
         f"# lengths: {_list(LENGTHS)}",
-        f"# vgs: {gates[0]:g} to {gates[-1]:g} in steps of {GATE_STEP:g}",
+        f"# vgs: {_gate_text(gates, model)}",
         f"# vds: {_list(DRAIN)}",
         f"# vsb: {_list(BULK[model])}",
         f"# mismatch_mv_um: {mismatch:.6g}",
@@ -320,8 +353,8 @@ def header(model: str, corner: dict, model_widths: list[float], mismatch: float,
     ]
     if POLARITY[model] < 0:
         lines += [
-            "# PMOS voltages are magnitudes (vgs is VSG, vds is VSD, vt is |VT|). The bulk is tied",
-            "# to the source, so vsb is 0 on every row.",
+            "# PMOS voltages are magnitudes (vgs is VSG, vds is VSD, vsb is VBS with the well above",
+            "# the source, vt is |VT|).",
         ]
     lines += [
         "# cgg_w is the intrinsic cgg plus the overlaps cgso, cgdo and cgbo. cgs_w and cgd_w hold",
@@ -337,6 +370,15 @@ def header(model: str, corner: dict, model_widths: list[float], mismatch: float,
         "# mismatch_mv_um / sqrt(W L m), and the difference of a matched pair is sqrt(2) larger.",
     ]
     return lines
+
+
+def _gate_text(gates: list[float], model: str) -> str:
+    segments = GATE_SEGMENTS[model]
+    parts = []
+    for index, (start, step) in enumerate(segments):
+        stop = gates[-1] if index == len(segments) - 1 else segments[index + 1][0]
+        parts.append(f"{start:g} to {stop:g} in steps of {step:g}")
+    return ", ".join(parts)
 
 
 def _list(values) -> str:

@@ -59,8 +59,8 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MBPO", "NO", "NO", "VDD", "VDD") }}
 {{ fet("MBPU", "VTRIM", "NO", "VDD", "VDD") }}
 
-* The switch gate follows the NMOS pair, one replica pair finger VGS over the
-* headroom that a narrow foot device adds, so the handover moves with the corner.
+* VSW is the VGS of one replica finger of the NMOS pair stacked on a narrow foot
+* device, so the tail switch hands over where the NMOS pair can take the tail.
 {{ fet("MBPS", "VSW", "VBP", "VDD", "VDD") }}
 {{ fet("MBSA", "VSW", "VSW", "NW", "VSS") }}
 {{ fet("MBSB", "NW", "VSW", "VSS", "VSS") }}

@@ -41,16 +41,74 @@ def test_kit_devices_only(rendered):
                 f"{cell.name}: {instance.name} uses {instance.model}, neither a kit device nor a cell of the netlist")
 
 
-def test_signal_path_length(rendered):
-    devices = tomllib.loads(DEFAULT.read_text())["device"].values()
-    logic = {(f"sky130_fd_pr__{entry['model']}", entry["l"]) for entry in devices if entry["role"] == "logic"}
+# Instances whose design entry has another name; every other instance is named after its entry
+SIZED_BY = {
+    ("comparator_front", "MT0"): "MT", ("comparator_front", "MT1"): "MT",
+    ("comparator_front", "MT2"): "MT", ("comparator_front", "MT3"): "MT",
+    ("comparator_bias", "MBS1"): "MBS", ("comparator_bias", "MBS2"): "MBS",
+    ("comparator_trim", "MTS0"): "MTS", ("comparator_trim", "MTS1"): "MTS",
+    ("comparator_trim", "MTS2"): "MTS", ("comparator_trim", "MTS3"): "MTS",
+    ("comparator_trim", "MTG1"): "MTG", ("comparator_trim", "MTG2"): "MTG",
+    ("comparator_stage", "MT"): "MST",
+    ("comparator_stage", "MP1"): "MSP", ("comparator_stage", "MP2"): "MSP",
+    ("comparator_stage", "MD1"): "MSD", ("comparator_stage", "MD2"): "MSD",
+    ("comparator_stage", "MB1"): "MSB", ("comparator_stage", "MB2"): "MSB",
+    ("comparator_output", "MOP1"): "MOP", ("comparator_output", "MOP2"): "MOP",
+    ("comparator_output", "MOL1"): "MOL", ("comparator_output", "MOL2"): "MOL",
+}
+# Binary-weighted trim units take 2^bit copies of the unit instead of its nf
+TRIM_COUNTS = {"MT0": 1, "MT1": 2, "MT2": 4, "MT3": 8}
+
+
+def design_entry(cell, instance):
+    name = instance.name[1:]
+    if (cell, name) in SIZED_BY:
+        return SIZED_BY[cell, name]
+    if instance.model.startswith("sky130_fd_pr__res_"):
+        return name.rsplit("_", 1)[0]
+    return name
+
+
+def test_every_instance_has_its_own_size(rendered):
+    devices = tomllib.loads(DEFAULT.read_text())["device"]
+    used = set()
     for cell in rendered.values():
         for instance in cell.instances:
-            if not instance.model.endswith("fet_01v8_lvt"):
+            if not instance.model.startswith("sky130_fd_pr__"):
                 continue
-            length = float(instance.parameters["l"])
-            if length < design.SIGNAL_L_MIN:
-                assert (instance.model, length) in logic, f"{cell.name}: {instance.name} has L {length} on the signal path"
+            key = design_entry(cell.name, instance)
+            assert key in devices, f"{cell.name}: {instance.name} has no design entry {key}"
+            entry = devices[key]
+            used.add(key)
+            where = f"{cell.name}: {instance.name} against device.{key}"
+            assert instance.model == f"sky130_fd_pr__{entry['model']}", where
+            assert float(instance.parameters["w"]) == entry["w"], where
+            assert float(instance.parameters["l"]) == entry["l"], where
+            if entry["model"].endswith("fet_01v8_lvt"):
+                count = TRIM_COUNTS.get(instance.name[1:], entry["nf"]) if cell.name == "comparator_front" else entry["nf"]
+                assert int(instance.parameters["m"]) == count, where
+    assert used == set(devices), f"design entries with no instance: {sorted(set(devices) - used)}"
+
+
+def test_resistor_segments_follow_nf(rendered):
+    devices = tomllib.loads(DEFAULT.read_text())["device"]
+    bias = rendered["comparator_bias"]
+    for name in ("RB", "RC"):
+        segments = [instance for instance in bias.instances if instance.name.startswith(f"X{name}_")]
+        assert len(segments) == devices[name]["nf"]
+
+
+def test_every_transistor_within_the_tables(rendered):
+    for cell in rendered.values():
+        for instance in cell.instances:
+            if instance.model.endswith("fet_01v8_lvt"):
+                assert float(instance.parameters["l"]) >= design.FET_L_MIN, f"{cell.name}: {instance.name}"
+
+
+def test_shortest_length_is_the_tables():
+    from chavra import tables
+
+    assert tables.LENGTHS[0] == design.FET_L_MIN
 
 
 def test_trim_array_counts(rendered):
@@ -69,10 +127,10 @@ def test_netlist_command_writes(tmp_path):
 @pytest.mark.parametrize("case, key, reason", [
     ("missing_l.toml", "device.MN1.l", "missing"),
     ("garbled_l.toml", "device.MN1.l", "is not a number"),
-    ("short_l.toml", "device.MN1.l", "on the signal path"),
+    ("short_l.toml", "device.MN1.l", "under 0.35 um, the shortest length of the gm/ID tables"),
     ("nokit.toml", "device.MN1.model", "unknown device 'nokit'"),
     ("fraction_nf.toml", "device.MN1.nf", "not a whole number"),
-    ("logic_l.toml", "device.MS0.l", "nfet_01v8_lvt minimum"),
+    ("logic_l.toml", "device.MS0.l", "under 0.35 um, the shortest length of the gm/ID tables"),
     ("not_toml.toml", None, "not readable as TOML"),
 ])
 def test_bad_design_stops(tmp_path, case, key, reason):

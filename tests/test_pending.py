@@ -1,4 +1,6 @@
 import re
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -50,6 +52,18 @@ def whole_block_layout():
     return False
 
 
+def plan_feasible():
+    result = subprocess.run([sys.executable, "-m", "chavra", "plan", "--feasible"], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode in (0, 1), f"chavra plan --feasible could not run: {result.stderr}"
+    return result.returncode == 0
+
+
+def crossings_recorded():
+    notes = ROOT / "docs" / "design.md"
+    return re.search(r"^## Crossings", notes.read_text(), re.MULTILINE) is not None
+
+
 # What counts as built for each part of the plan that signoff does not judge
 BUILT = {
     "chavra:tables": lambda: any((ROOT / "data" / "gmid").glob("*.gz")),
@@ -57,6 +71,9 @@ BUILT = {
     "chavra:planner:stages": lambda: module_has("stages", "optimum"),
     "chavra:planner:budget": lambda: module_has("budget", "window"),
     "chavra:planner:trim": lambda: module_has("trim", "plan"),
+    "chavra:planner:feasible": plan_feasible,
+    "chavra:size": lambda: module_has("size", "propose"),
+    "chavra:crossings": crossings_recorded,
     "chavra:predict:gain": lambda: module_has("predict", "gain"),
     "chavra:predict:delay": lambda: module_has("predict", "delay"),
     "chavra:predict:offset_sigma": lambda: module_has("predict", "offset_sigma"),

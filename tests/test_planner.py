@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from chavra import budget, cascade, planner, stages, trim
+from chavra import budget, cascade, cli, ngspice, planner, stages, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "planner"
@@ -241,8 +241,11 @@ def test_sigma_just_past_the_floor():
 
 
 def test_carry_error():
+    # gm of 10 and 12 uS with a range of 9 mV: the step allows 0.8 mV x 10 uS = 8 nA and the range
+    # needs 9 mV x 12 uS / 15 = 7.2 nA, so the unit is sqrt(8 x 7.2) = 7.5895 nA and the step at
+    # 10 uS is 0.75895 mV. At 7 to 8 all 15 units change: sqrt(15) x 2% x 0.75895 mV = 0.058788 mV.
     planned = trim_plan([10e-6, 12e-6])
-    assert planned.carry_error(0.02) == pytest.approx(math.sqrt(15) * 0.02 * planned.step(10e-6))
+    assert planned.carry_error(0.02) == pytest.approx(0.058788e-3, rel=1e-4)
 
 
 @pytest.mark.parametrize("sigma", [-0.01, math.nan, "2%", None])
@@ -283,26 +286,21 @@ def test_bad_trim_input_fails(changes):
 def test_plan_prints_every_part():
     result = run_chavra("plan", "--check", SPECS)
     assert result.returncode == 0, result.stderr
-    for heading in ("Half-swing delay", "Chain delay", "Uncertainty window", "Signed binary trim"):
+    for heading in ("Half-swing delay", "Chain delay", "Uncertainty window", "First-stage operating point",
+                    "Signed binary trim"):
         assert heading in result.stdout
     assert "least delay at n = 4, against ln(A)/2 = 3.80" in result.stdout
 
 
 def test_plan_names_its_tables():
     result = run_chavra("plan", SPECS)
-    assert "gm/ID from the tt tables" in result.stdout
+    assert "gm/ID from the tt table at that bias" in result.stdout
 
 
 def test_no_tables_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(planner, "TABLES", tmp_path)
     with pytest.raises(planner.PlanError, match="table not found"):
         planner.run(SPECS, LIMITS, DESIGN)
-
-
-def test_project_trim_plan_is_not_feasible():
-    # sigma 3.37 mV asks for a range of 13.5 mV, so even a flat gm leaves no unit current
-    result = run_chavra("plan", SPECS)
-    assert "NOT FEASIBLE: no unit current meets both aims" in result.stdout
 
 
 def test_feasible_plan():
@@ -324,6 +322,8 @@ def test_step_aim_at_the_limit():
     ("narrow_scale.toml", "budget.full_scale_v: window"),
     ("not_toml.toml", "not readable as TOML"),
     ("absent.toml", "file not found"),
+    ("missing_margin.toml", "stages.delay_margin: missing"),
+    ("negative_margin.toml", "stages.delay_margin: -0.01 is under the least allowed, 0"),
 ])
 def test_bad_conditions_fail(name, key):
     result = run_chavra("plan", CASES / name)
@@ -350,15 +350,14 @@ def test_bad_limits_fail(tmp_path, old, new, key):
 
 
 @pytest.mark.parametrize("old, new, key", [
-    ("tail_ua = 1.2\n", "", "comparator.tail_ua: missing"),
-    ("tail_ua = 1.2\n", 'tail_ua = "1.2 uA"\n', "comparator.tail_ua: '1.2 uA' is not a number"),
-    ("tail_ua = 1.2\n", "tail_ua = 0\n", "comparator.tail_ua: 0 must be above 0"),
+    ("[device.MP1]", "[device.MPX]", "key device.MP1: missing"),
+    ("stages = 3\n", 'stages = "3"\n', "key comparator.stages: '3' is not a number"),
 ])
 def test_bad_design_fails(tmp_path, old, new, key):
     text = DESIGN.read_text()
     assert text.count(old) == 1
     chosen = tmp_path / "comparator.toml"
-    chosen.write_text(text.replace(old, new))
+    chosen.write_text(text.replace(old, new).replace('"MP1", "MP2"', '"MPX", "MP2"'))
     result = run_chavra("plan", SPECS, "--design", chosen)
     assert result.returncode == 2
     assert result.stdout == ""
@@ -367,7 +366,7 @@ def test_bad_design_fails(tmp_path, old, new, key):
 
 def test_check_fails_on_n_tau(tmp_path):
     shutil.copytree(ROOT / "chavra", tmp_path / "chavra")
-    for folder in ("tests/fixtures", "specs", "signoff", "design", "data"):
+    for folder in ("tests/fixtures", "specs", "signoff", "design", "data", "templates"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     subprocess.run(["patch", "-p1", "-i", str(PATCH)], cwd=tmp_path, check=True, capture_output=True)
     result = subprocess.run([sys.executable, "-m", "chavra", "plan", "--check", "specs/comparator.toml"],
@@ -376,17 +375,210 @@ def test_check_fails_on_n_tau(tmp_path):
     assert "\ncascade: n=1" in result.stdout
 
 
-# gm/ID tables
+# gm/ID tables and the operating point
 
 class FakeTable:
     path = Path("data/gmid/fake.tsv.gz")
     mismatch_mv_um = 5.0
 
-    def __init__(self, ratio):
+    def __init__(self, ratio, calls):
         self.ratio = ratio
+        self.calls = calls
 
     def by_current(self, w, l, id_per_w, vds, vsb=0.0):
+        self.calls.append((w, l, id_per_w, vds, vsb))
         return {"gm_id": self.ratio}
+
+
+def probe(current, vds=0.3, vsb=0.4):
+    return planner.Probe(current, 20.0 * current, vds, vsb)
+
+
+def fake_points(pmos=600e-9, nmos=600e-9):
+    return {0.3: {"MP1": probe(pmos, 0.29, 0.41), "MN1": probe(1e-9), "MND1": probe(350e-9), "MNB1": probe(260e-9)},
+            0.6: {"MP1": probe(100e-9), "MN1": probe(300e-9), "MND1": probe(210e-9), "MNB1": probe(260e-9)},
+            0.9: {"MP1": probe(1e-10), "MN1": probe(nmos, 0.31, 0.44), "MND1": probe(220e-9), "MNB1": probe(260e-9)}}
+
+
+@pytest.fixture
+def faked(monkeypatch):
+    """The planner on a table of gm/ID 20 /V and an operating point that a test sets."""
+    from chavra import tables
+
+    calls = []
+    monkeypatch.setattr(tables, "load", lambda model, corner, folder: FakeTable(20.0, calls))
+    state = {"points": fake_points()}
+    monkeypatch.setattr(planner, "operating_points", lambda chosen, corner, runs: state["points"])
+    return state, calls
+
+
+def test_gm_comes_from_the_table(faked):
+    state, calls = faked
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
+    assert "gm/ID from the tt table at that bias" in text
+    # PMOS end: 20 /V x 600 nA = 12.00 uS
+    assert "0.3    PMOS  600    0.290  0.410  20.0       12.00" in text
+
+
+def test_operating_point_table(faked):
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
+    section = text[text.index("First-stage operating point"):]
+    line = next(line for line in section.splitlines() if line.startswith("0.3 "))
+    # Tails are twice one input device; the gain is (12.00 + 0.02) uS over 7.00 uS = 1.717
+    assert line.split() == ["0.3", "1200", "2", "0.410", "0.400", "350", "260", "12.02", "7.00", "1.72"]
+
+
+def test_lookups_take_the_operating_point(faked):
+    state, calls = faked
+    planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN)
+    mp1, mn1, unit = calls
+    # MP1: 600 nA over 8 fingers of 5 um; MN1 over 8 of 2.5 um; both at the bias of the operating point
+    assert mp1 == (5.0, 2.0, pytest.approx(600e-9 / 40), 0.29, 0.41)
+    assert mn1 == (2.5, 2.0, pytest.approx(600e-9 / 20), 0.31, 0.44)
+    # The trim unit has no operating point at code zero and is looked up at 0.3 V and no body bias
+    assert unit[3:] == (0.3, 0.0)
+
+
+@pytest.mark.parametrize("nf, percent", [(1, "5.0"), (2, "3.5")])
+def test_unit_sigma_counts_the_fingers(faked, tmp_path, nf, percent):
+    # gm/ID of 20 /V times 5 mV um over the root of 1 x 4 um2 per finger: 5.0% for one finger,
+    # 5.0 / sqrt(2) = 3.5% for two
+    text = DESIGN.read_text()
+    old = '[device.MT]\nmodel = "nfet_01v8_lvt"\nrole = "bias"\nw = 1.0\nl = 4.0\nnf = 1\n'
+    assert text.count(old) == 1
+    chosen = tmp_path / "comparator.toml"
+    chosen.write_text(text.replace(old, old.replace("nf = 1", f"nf = {nf}")))
+    result = planner.run(CASES / "small_sigma.toml", LIMITS, chosen)
+    assert f"unit current sigma {percent} percent for MT ({nf} x 1/4 um)" in result.text
+
+
+def write_conditions(folder, sigma_mv=2.0, margin=0.05):
+    text = (CASES / "small_sigma.toml").read_text()
+    text = text.replace("sigma_mv = 2.0", f"sigma_mv = {sigma_mv}").replace("delay_margin = 0.05",
+                                                                             f"delay_margin = {margin}")
+    path = folder / "conditions.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("pmos, nmos, feasible", [
+    # The aims allow gm to vary by 15 x 0.8 / 9 = 1.3333
+    (600e-9, 799.8e-9, True),
+    (600e-9, 800.4e-9, False),
+    (799.8e-9, 600e-9, True),
+    (800.4e-9, 600e-9, False),
+])
+def test_feasible_at_the_gm_ratio(faked, tmp_path, capsys, pmos, nmos, feasible):
+    state, calls = faked
+    state["points"] = fake_points(pmos, nmos)
+    code = cli.main(["plan", "--feasible", str(write_conditions(tmp_path)), "--design", str(DESIGN)])
+    output = capsys.readouterr().out
+    assert code == (0 if feasible else 1)
+    assert ("not feasible: trim: no unit current meets both aims" in output) != feasible
+
+
+@pytest.mark.parametrize("sigma, feasible", [
+    # With a flat gm the range can reach 15 x 0.8 = 12 mV, which 4 sigma meets up to 3 mV
+    (2.99, True),
+    (3.01, False),
+])
+def test_feasible_at_the_range_aim(faked, tmp_path, capsys, sigma, feasible):
+    code = cli.main(["plan", "--feasible", str(write_conditions(tmp_path, sigma_mv=sigma)), "--design", str(DESIGN)])
+    assert code == (0 if feasible else 1)
+
+
+def test_feasible_flag_alone_sets_the_status(faked, tmp_path, capsys):
+    conditions = str(write_conditions(tmp_path, sigma_mv=3.01))
+    assert cli.main(["plan", conditions, "--design", str(DESIGN)]) == 0
+    assert cli.main(["plan", "--check", conditions, "--design", str(DESIGN)]) == 0
+    assert cli.main(["plan", "--feasible", conditions, "--design", str(DESIGN)]) == 1
+
+
+def test_stage_count_of_the_design(faked, tmp_path, capsys):
+    # Three stages take 101.0 tau_no against 98.2 at four, 2.9 percent over the least
+    assert cli.main(["plan", "--feasible", str(write_conditions(tmp_path, margin=0.029)), "--design", str(DESIGN)]) == 0
+    assert cli.main(["plan", "--feasible", str(write_conditions(tmp_path, margin=0.028)), "--design", str(DESIGN)]) == 1
+    assert "not feasible: stages: 3 stages take" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("delays", [{3: 103.0, 4: 100.0}, {4: 100.0, 3: 103.0}])
+def test_stage_margin_edge(delays):
+    choice = stages.Choice(1000.0, stages.least(delays), delays, 3.45)
+    assert planner.stage_verdict(choice, 3, 0.0301)[0]
+    assert not planner.stage_verdict(choice, 3, 0.0299)[0]
+    assert planner.stage_verdict(choice, 4, 0.0)[0]
+
+
+def test_stage_count_outside_the_cascade():
+    choice = stages.Choice(1000.0, 4, {3: 103.0, 4: 100.0}, 3.45)
+    assert not planner.stage_verdict(choice, 11, 1.0)[0]
+
+
+def write_op(folder, text):
+    path = folder / "op_0.txt"
+    path.write_text(text)
+    return path
+
+
+GOOD_OP = "".join(f"{device.lower()}_{parameter}_0 = 1.5e-07\n"
+                  for device in planner.PROBED for parameter in planner.PARAMETERS)
+
+
+def test_op_reading(tmp_path):
+    text = GOOD_OP.replace("mp1_vbs_0 = 1.5e-07", "mp1_vbs_0 = -4.05e-01")
+    probes = planner.read_op(write_op(tmp_path, text), 0)
+    assert probes["MP1"].vsb == pytest.approx(0.405)
+    assert probes["MN1"].id == pytest.approx(1.5e-7)
+
+
+@pytest.mark.parametrize("text, reason", [
+    (GOOD_OP.replace("mnb1_gm_0 = 1.5e-07\n", ""), "MNB1: no gm"),
+    (GOOD_OP.replace("mp1_id_0 = 1.5e-07", "mp1_id_0 = nan"), "mp1_id: 'nan' is not a number"),
+    (GOOD_OP.replace("mp1_id_0 = 1.5e-07", "mp1_id_0 = 1.5e-07A"), "'1.5e-07A' is not a number"),
+    (GOOD_OP + "Error: no such vector\n", "line not understood"),
+    (GOOD_OP.replace("mn1_vds_0", "mn1_vds_1"), "line not understood"),
+    ("", "MP1: no id, gm, vds, vbs"),
+])
+def test_garbled_op_fails(tmp_path, text, reason):
+    with pytest.raises(planner.PlanError, match=reason):
+        planner.read_op(write_op(tmp_path, text), 0)
+
+
+def test_missing_op_fails(tmp_path):
+    with pytest.raises(planner.PlanError, match="No such file"):
+        planner.read_op(tmp_path / "op_0.txt", 0)
+
+
+def test_failed_op_run_stops_the_plan(tmp_path, monkeypatch):
+    def fail(deck, folder, outputs=(), name="run"):
+        raise ngspice.SimulationError(f"{folder}/run.cir: ngspice exited with 1")
+
+    monkeypatch.setattr(ngspice, "run", fail)
+    with pytest.raises(planner.PlanError, match="ngspice exited with 1"):
+        planner.run(SPECS, LIMITS, DESIGN, runs=tmp_path)
+
+
+@pytest.fixture(scope="module")
+def design_points():
+    from chavra import design
+
+    chosen = design.load(DESIGN)
+    return chosen, planner.operating_points(chosen, planner.nominal_corner(LIMITS), planner.RUNS)
+
+
+@pytest.mark.parametrize("icm, name", [(0.3, "MP1"), (0.9, "MN1")])
+def test_lookup_matches_the_operating_point(design_points, icm, name):
+    # The table's gm at the netlist's own ID, VDS and VSB against the gm that ngspice gives there
+    chosen, points = design_points
+    found = planner.probe_gm(chosen, name, points[icm][name])
+    assert found == pytest.approx(points[icm][name].gm, rel=0.02)
+
+
+def test_pairs_sit_under_body_bias(design_points):
+    # The pair sources sit well off their bulks at the ends of the range, which a lookup at VSB = 0 would miss
+    chosen, points = design_points
+    assert points[0.3]["MP1"].vsb > 0.2
+    assert points[0.9]["MN1"].vsb > 0.2
 
 
 def test_missing_table_fails(tmp_path, monkeypatch):
@@ -402,18 +594,6 @@ def test_garbled_table_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(planner, "TABLES", tmp_path)
     with pytest.raises(planner.PlanError, match="not a gzip text table"):
         planner.run(SPECS, LIMITS, DESIGN)
-
-
-def test_gm_comes_from_the_table(tmp_path, monkeypatch):
-    from chavra import tables
-
-    (tmp_path / "tt_nfet_01v8_lvt.tsv.gz").write_bytes(b"")
-    monkeypatch.setattr(planner, "TABLES", tmp_path)
-    monkeypatch.setattr(tables, "load", lambda model, corner, folder: FakeTable(20.0))
-    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
-    assert "gm/ID from the tt tables" in text
-    # PMOS end: 20 /V x 0.6 uA = 12.00 uS
-    assert "0.3    PMOS  1.20     20.0       12.00" in text
 
 
 @pytest.mark.parametrize("name, reason", [("absent_table.tsv", "file: No such file"), ("garbled_table.tsv", "line 4")])

@@ -93,14 +93,19 @@ def test_slope_extremes_in_either_order(order):
     assert result.figures["highest"] == "ss pfet L 0.35"
 
 
-def made_up_table(folder, model, factors, vt=0.45):
-    """Write a table at the input-pair width whose gm/ID peak at each length gives the slope factor asked for."""
+MIDDLE_PEAK = (0.9, 1.0, 0.8)
+
+
+def made_up_table(folder, model, factors, vt=0.45, shapes=None):
+    """Write a table at the input-pair width whose gm/ID peak at each length gives the slope factor asked for.
+    A shape scales gm/ID at the three VGS points of one length, so the peak can sit at either end."""
     width = {"nfet_01v8_lvt": 2.5, "pfet_01v8_lvt": 5.0}[model]
     gates = [0.0, 0.04, 0.08]
     rows = []
     for l, factor in factors.items():
         peak = 1 / (factor * THERMAL_27)
-        for vgs, gm_id in zip(gates, (0.9 * peak, peak, 0.8 * peak)):
+        shape = (shapes or {}).get(l, MIDDLE_PEAK)
+        for vgs, gm_id in zip(gates, (scale * peak for scale in shape)):
             values = {name: 1.0 for name in tables.COLUMNS}
             values.update(w=width, l=l, vgs=vgs, vds=tablecheck.SATURATION_VDS, vsb=0.0,
                           id_w=1e-9 * (1 + vgs), gm_id=gm_id, vt=vt)
@@ -136,6 +141,54 @@ def test_weak_inversion_peak_near_threshold_fails(tmp_path):
     result = tablecheck.check_weak_inversion(tmp_path, DESIGN, ONE_CORNER)
     assert not result.passed
     assert "below VT" in result.summary
+
+
+@pytest.mark.parametrize("shape, reason", [
+    # 1 / 0.997 - 1 = 0.30% in the last step, past the 0.2% of a levelled curve
+    ((1.0, 0.997, 0.8), "grid end, VGS 0 V, still rising by 0.30%"),
+    ((1.0, 0.9, 0.8), "grid end, VGS 0 V, still rising by 11."),
+    ((0.8, 0.9, 1.0), "grid end, VGS 0.08 V"),
+])
+def test_weak_inversion_peak_at_grid_end_fails(tmp_path, shape, reason):
+    for model in tables.MODELS:
+        made_up_table(tmp_path, model, {1.0: 1.30, 2.0: 1.45}, shapes={2.0: shape})
+    result = tablecheck.check_weak_inversion(tmp_path, DESIGN, ONE_CORNER)
+    assert not result.passed
+    assert reason in result.summary
+
+
+def test_weak_inversion_levelled_at_the_lowest_vgs(tmp_path):
+    # 1 / 0.9981 - 1 = 0.19%, just inside the 0.2% of a levelled curve
+    for model in tables.MODELS:
+        made_up_table(tmp_path, model, {1.0: 1.30, 2.0: 1.45}, shapes={2.0: (1.0, 0.9981, 0.8)})
+    result = tablecheck.check_weak_inversion(tmp_path, DESIGN, ONE_CORNER)
+    assert result.passed
+    assert "peak at VGS 0 V" in result.summary
+
+
+def test_weak_inversion_other_size_at_grid_end_not_judged(tmp_path):
+    for model in tables.MODELS:
+        made_up_table(tmp_path, model, {1.0: 1.30, 2.0: 1.45}, shapes={1.0: (0.8, 0.9, 1.0)})
+    result = tablecheck.check_weak_inversion(tmp_path, DESIGN, ONE_CORNER)
+    assert result.passed
+    assert "tt nfet_01v8_lvt W 2.5 L 1" in result.figures["edge"]
+    assert "tt nfet_01v8_lvt W 2.5 L 1" not in result.figures["every"]
+    assert "2 with the peak at a grid end, not judged" in result.summary
+
+
+# Printed values
+
+@pytest.mark.parametrize("missing, shown", [
+    (3, "a, b, c not printed"),
+    (4, "a, b, c and 1 more not printed"),
+    (6, "a, b, c and 3 more not printed"),
+])
+def test_missing_names_are_counted(tmp_path, missing, shown):
+    path = tmp_path / "printed.txt"
+    path.write_text("z = 1.0\n")
+    names = ["a", "b", "c", "d", "e", "f"][:missing] + ["z"]
+    with pytest.raises(tablecheck.CheckError, match=f"{path}: {shown}$"):
+        tablecheck.read_printed(path, names)
 
 
 # Mismatch

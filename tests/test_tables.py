@@ -372,3 +372,48 @@ def test_monotone_cubic_keeps_a_knee_monotone():
     samples = [tables._smooth(grid, values, point) for point in np.linspace(0.05, 1.32, 200)]
     assert all(later >= earlier for earlier, later in zip(samples, samples[1:]))
     assert max(samples) <= 2.2
+
+
+# Body bias and the VGS grid
+
+@pytest.mark.parametrize("model, w", [("nfet_01v8_lvt", 2.5), ("pfet_01v8_lvt", 5.0)])
+def test_committed_tables_take_body_bias(model, w):
+    table = tables.load(model, "tt", COMMITTED)
+    assert list(table.axes["vsb"]) == [0.0, 0.3, 0.6]
+    currents = [table.at(w, 2.0, 0.4, 0.5, vsb)["id_w"] for vsb in (0.0, 0.15, 0.3)]
+    # A reverse-biased bulk raises |VT|, so the current falls as VSB rises, for either type
+    assert currents[0] > currents[1] > currents[2]
+    with pytest.raises(tables.TableError, match="VSB = 0.61 V is outside the table"):
+        table.at(w, 2.0, 0.4, 0.5, 0.61)
+
+
+@pytest.mark.parametrize("model, lowest", [("nfet_01v8_lvt", -0.2), ("pfet_01v8_lvt", -0.5)])
+def test_gate_grid_reaches_below_zero(model, lowest):
+    gates = tables.gate_values(1.32, model)
+    assert gates[0] == lowest
+    assert [0.4, 0.45, 0.5] == [gate for gate in gates if 0.38 <= gate <= 0.52]
+    assert gates[-1] >= 1.32
+    assert set(gates) <= set(tables.gate_sweep(1.32, model))
+
+
+def speed_rows(*points):
+    rows = []
+    for w, l, vsb, vds, vgs, current in points:
+        values = {name: 1.0 for name in tables.COLUMNS}
+        values.update(w=w, l=l, vsb=vsb, vds=vds, vgs=vgs, id_w=current)
+        rows.append([values[name] for name in tables.COLUMNS])
+    return np.array(rows)
+
+
+def test_speed_point_takes_one_row():
+    # The speed point is L 2 um, VGS 0.45 V, VDS 0.5 V, VSB 0. The second row lies 11% away in VGS
+    # and must not match, so the corner reads 2 nA/um against 1 nA/um, twice as fast.
+    corner = speed_rows((2.5, 2.0, 0.0, 0.5, 0.45, 2e-9), (2.5, 2.0, 0.0, 0.5, 0.5, 3e-9))
+    nominal = speed_rows((2.5, 2.0, 0.0, 0.5, 0.45, 1e-9), (2.5, 2.0, 0.0, 0.5, 0.5, 1.5e-9))
+    assert tables.speed(corner, nominal, 2.5, 27, 27).startswith("ID/W is 2 times that of tt")
+
+
+def test_speed_point_missing_fails():
+    rows = speed_rows((2.5, 2.0, 0.0, 0.5, 0.5, 3e-9))
+    with pytest.raises(tables.TableError, match="no single row at the speed point"):
+        tables.speed(rows, rows, 2.5, 27, 27)

@@ -1,4 +1,4 @@
-# A logic device at the nfet_01v8_lvt minimum length is allowed, one just under it is not
+# A logic device just under the shortest length of the gm/ID tables, which binds every role
 [comparator]
 stages = 3
 
@@ -6,5 +6,5 @@ stages = 3
 model = "nfet_01v8_lvt"
 role = "logic"
 w = 0.42
-l = 0.14
+l = 0.34
 nf = 1

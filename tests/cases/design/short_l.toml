@@ -1,4 +1,4 @@
-# Input device MN1 just under the signal-path length of 0.35 um
+# Input device MN1 just under the shortest length of the gm/ID tables, 0.35 um
 [comparator]
 stages = 3
 

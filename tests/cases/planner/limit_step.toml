@@ -4,6 +4,9 @@ full_scale_v = 0.6
 output_swing_v = 0.96
 noise_peak = 3
 
+[stages]
+delay_margin = 0.05
+
 [trim]
 bits = 4
 step_aim_mv = 1.0

@@ -1,0 +1,15 @@
+# Conditions without the stage-count delay margin
+[budget]
+full_scale_v = 0.6
+output_swing_v = 0.96
+noise_peak = 3
+
+[trim]
+bits = 4
+step_aim_mv = 0.8
+range_sigmas = 4
+
+[offset]
+mean_mv = 0.0
+sigma_mv = 2.0
+

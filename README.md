@@ -19,7 +19,7 @@ Two commands do all the set-up on a fresh machine and run the work:
     make          # tables, plan, netlist, layout and the whole sign-off of the embedded default design
     make test     # the same build, the unit tests, the planner and table checks and the whole sign-off
 
-Both first install the Python packages of `requirements.txt` and the package itself into `.venv` in the checkout, so a fresh machine needs only `python3` and the tools below. After a change to `requirements.txt`, run `make setup`. `.ci/run` does what CI does: it installs the machine tools it misses and calls `make setup` and `make test`.
+Both first install the Python packages of `requirements.txt` and the package itself into `.venv` in the checkout, so a fresh machine needs only `python3` and the tools below. After a change to `requirements.txt`, run `make setup`. `.ci/run` does what CI does. It installs the Debian packages that the build uses when they are missing (`make`, `patch` and `python3-venv`), stops with a message when an EDA tool of the table below or the PDK is missing, calls `make setup` and `make test`, and prints `signoff/pending` and its own duration at the end.
 
 | command | what it writes |
 |---|---|
@@ -27,9 +27,9 @@ Both first install the Python packages of `requirements.txt` and the package its
 | `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
 | `chavra tables [--output data/gmid] [--jobs 2]` | one gm/ID table per corner and device (`tt_nfet_01v8_lvt.tsv.gz` and so on), swept by ngspice at the finger widths of the design file, with the runs under `build/gmid/runs/` |
 | `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, other-column, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
-| `chavra plan [specs] [--check]` | no file, it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget and the trim plan, and with `--check` it exits 1 when the cascade misses Table 2.3 |
+| `chavra plan [specs] [--check] [--feasible]` | the operating-point run under `build/plan/`, and it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget, the first-stage operating point and the trim plan. With `--check` it exits 1 when the cascade misses Table 2.3, and with `--feasible` when the design's stage count or trim plan misses its aims |
 
-A design file with a missing key, a garbled value, an unknown device or a length under 0.35 um on the signal path stops the command with a message that names the file, the key and the reason, and nothing is written.
+A design file with a missing key, a garbled value, an unknown device or a transistor length under 0.35 um (the shortest length of the gm/ID tables) stops the command with a message that names the file, the key and the reason, and nothing is written.
 
 ## Tools the project needs
 
@@ -40,7 +40,7 @@ A design file with a missing key, a garbled value, an unknown device or a length
 | Magic 8.3 and Netgen | layout generation, extraction and LVS (run by `signoff`) |
 | KLayout | the kit's DRC deck (run by `signoff`) |
 | sky130A in `$PDK_ROOT` | models, device generators and rules |
-| Python 3.11 | the `chavra` package, with Jinja2, NumPy, SciPy, KLayout's Python module and pytest |
+| Python 3.11 | the `chavra` package, with Jinja2, NumPy and SciPy, and for the tests pytest and KLayout's Python module, which reads the built GDS |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed items that are all on `signoff/pending`, and every one of them is still open. The pending list is printed at the end of every CI run.
 

@@ -13,7 +13,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 | R7 | delay prediction and delay bench measure different events | The delay prediction (`chavra:predict:delay`), not built. | not built |
 | R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). `chavra size`, the faults and their builds are not built (`chavra:faults:*`). | partly built |
 | R9 | offset-sigma prediction has no data | The gm/ID tables (`data/gmid/`, rebuilt and held equal by `[[rebuilt]]`) carry the kit's threshold mismatch coefficient, 5.456 mV um for the NMOS and 10.89 mV um for the PMOS, read from `sw_mm_vth0` in the library section of each corner. `chavra check-tables` in `make test` runs 200 pairs of each input-pair size with seed 4093 and holds the sigma of their VGS difference at fixed current within 25% of the coefficient's prediction. The offset-sigma prediction itself is not built (`chavra:predict:offset_sigma`). | partly built |
-| R10 | CI time on two cores | `.ci/run` on a fresh clone pinned to two cores, timed at each landing. | built |
+| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 0ab34ca took 4 min 15 s pinned to two cores (`taskset -c 0,1`), of a limit of 60 minutes, before any bench of a specification row existed. The benches and the Monte Carlo rows still to come will take most of that limit. | measured at each landing, benches not built |
 
 ## Second review
 
@@ -21,6 +21,27 @@ A second reading of the plan raised three cases. Each is kept below with what wa
 
 | case | finding | state |
 |---|---|---|
-| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. A schematic run with the full code held gave a shift that moved by 0.68 mV between -20 C and 85 C. The trim reference now also takes a current that falls with temperature (`docs/design.md`, Trim), and the same run gives 0.30 mV. The bench that holds the code found at 27 C is not built, and its rule is in the row `comparator:spec:offset_trimmed*`. | fixed in the circuit, bench not built |
+| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. The trim reference now also takes a current that falls with temperature (`docs/design.md`, Trim). The schematic runs that sized it were made outside the repository, so no figure is kept here. The bench that holds the code found at 27 C is not built, and its rule is in the row `comparator:spec:offset_trimmed*`. | fixed in the circuit, bench not built |
 | 2 | A search that sees only the comparator's decisions with the inputs tied stops on the last code before the decision flips, so it truncates. Measuring the found code and the next by ramp picks the nearer one, which an on-chip calibration cannot do. A half-step sink that opposes the trim during the magnitude search turns truncation into rounding. It needs a calibration input that the plan's port list does not have, so neither the sink nor the bench is built, and the rule is in the row `comparator:spec:offset_trimmed*`. | not built |
 | 3 | A latching stage gives hysteresis that the midpoint of the two ramp crossings averages out, so a trimmed sample whose rising threshold is 0.75 mV still reads 0.4 mV. The gain stages of the first sizing have diode loads with a bleed and no cross-coupled pair, so they do not latch, but the trimmed bench must still take the crossing farther from zero and fail when a ramp misses either crossing. That rule is in the row `comparator:spec:offset_trimmed*`. | not built |
+
+## Review of the first landing
+
+The first landing was read and run again, and fourteen points were found wrong or unproven. Each is listed with the test or run that now covers it.
+
+| # | point | covered by |
+|---|---|---|
+| 1 | `chavra plan --check` passed an infeasible plan, and a test asserted the infeasible plan as a pass | `chavra plan --feasible` exits 1 when the design's stage count or trim plan misses its aims. `tests/test_planner.py` holds it just inside and just past the gm ratio of the aims in both orders, the range aim and the stage-count margin (`test_feasible_at_the_gm_ratio`, `test_feasible_at_the_range_aim`, `test_stage_count_of_the_design`, `test_stage_margin_edge`). `tests/test_pending.py` lists `chavra:planner:feasible` exactly while that command fails on `specs/comparator.toml`. |
+| 2 | the pairs were looked up at a fixed VSB, and the PMOS tables had no body-bias axis | The PMOS tables now have the VSB axis of the NMOS (0, 0.3 and 0.6 V), and `tests/test_tables.py::test_committed_tables_take_body_bias` checks that the current falls with VSB inside the grid and that a VSB past it fails, for both types. The planner takes ID, VDS and VSB of each input device from an operating point of the netlist (`templates/plan_op.spice.j2`). `test_lookups_take_the_operating_point` checks that these reach the lookup, and `test_lookup_matches_the_operating_point` holds the table's gm at that bias to within 2% of ngspice's at 0.3 V (PMOS) and 0.9 V (NMOS). |
+| 3 | the weak-inversion peak sat at the grid's end | The VGS grid reaches -0.2 V (NMOS) and -0.5 V (PMOS), where gm/ID has levelled off, and `chavra check-tables` fails a peak at the top of the grid or one at the bottom that still rises by more than 0.2% in the last step (`tests/test_tablecheck.py::test_weak_inversion_peak_at_grid_end_fails`, `test_weak_inversion_levelled_at_the_lowest_vgs`). The models give no interior maximum, because gm/ID approaches its weak-inversion limit from below (`docs/design.md`, Device data and plan). |
+| 4 | the carry-error test checked the code with itself, and the unit area left out `nf` | `test_carry_error` asserts 0.058788 mV, worked out in its comment. `test_unit_sigma_counts_the_fingers` gives 5.0% for one finger and 3.5% for two. |
+| 5 | the notes claimed a constant tail sum and even gm | `docs/design.md` (First stage) gives the operating point that `make plan` prints, and `test_operating_point_table` checks that table against a fixed operating point. |
+| 6 | MTIN had L = 0.15 um, and the netlist test let any logic length pass | Every transistor length is at least 0.35 um in `chavra/design.py` (case `logic_l.toml`). `tests/test_netlist.py::test_every_instance_has_its_own_size` checks model, W, L and finger count of every instance against its own design entry, and that every entry is used. |
+| 7 | the design kept 3 stages where the plan finds 4 | `docs/design.md` (Stage count) gives the reason and the 2.9% that decides it, and `chavra plan --feasible` holds the design's count within `stages.delay_margin` of the least delay. |
+| 8 | MNB1 and MNB2 of `load_n` were not a common centroid | `tests/test_layout.py` reads the built GDS and holds every member of every matched group, of the design and of the cases, to its group's centre within 0.001 um in both axes. |
+| 9 | T0 was a label without a pin shape | `tests/test_layout.py` checks every port label for a pin of real width on metal of its own net, through a netlist that KLayout extracts from the GDS. |
+| 10 | `.ci/run` installed less than the README said | `.ci/run` installs `make`, `patch` and `python3-venv` when they are missing, and stops with a message when an EDA tool or the PDK is missing. KLayout's Python module stays pinned because `tests/test_layout.py` imports it. |
+| 11 | R10 was marked built without a measurement | `.ci/run` prints its duration at the end (R10 above). |
+| 12 | three locked rows were not listed | `chavra:planner:feasible`, `chavra:size` and `chavra:crossings` are in `signoff/pending`, each held to what counts as built in `tests/test_pending.py`. |
+| 13 | style of the notes, of `chavra/layout.py`, of `chavra/tablecheck.py` and of a template comment | reworded |
+| 14 | nine survivors of a random draw of mutants | one test each: `test_lookups_take_the_operating_point` (the unit's VDS of 0.3 V), `tests/test_tables.py::test_speed_point_takes_one_row` (the speed-point match), `tests/test_tablecheck.py::test_missing_names_are_counted` (four to six missing names), `test_magic_failure_quotes_the_last_15_lines`, `test_gate_offset_on_the_grid`, `test_row_frame_from_the_rules`, `test_trunk_half_a_pitch_from_its_own_via`, `test_finger_centres_from_the_rules` and `test_one_member_group_is_placed`. Each mutation was applied to a copy of the tree and its test failed there (for the planner, `UNIT_VDS`, which took over the unit's share of `TABLE_VDS`). |
