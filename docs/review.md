@@ -13,7 +13,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 | R7 | delay prediction and delay bench measure different events | The delay prediction (`chavra:predict:delay`), not built. | not built |
 | R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). `chavra size`, the faults and their builds are not built (`chavra:faults:*`). | partly built |
 | R9 | offset-sigma prediction has no data | The gm/ID tables (`data/gmid/`, rebuilt and held equal by `[[rebuilt]]`) carry the kit's threshold mismatch coefficient, 5.456 mV um for the NMOS and 10.89 mV um for the PMOS, read from `sw_mm_vth0` in the library section of each corner. `chavra check-tables` in `make test` runs 200 pairs of each input-pair size with seed 4093 and holds the sigma of their VGS difference at fixed current within 25% of the coefficient's prediction. The offset-sigma prediction itself is not built (`chavra:predict:offset_sigma`). | partly built |
-| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 0ab34ca took 4 min 15 s pinned to two cores (`taskset -c 0,1`), of a limit of 60 minutes, before any bench of a specification row existed. The benches and the Monte Carlo rows still to come will take most of that limit. | measured at each landing, benches not built |
+| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 1a0d161 took 6 min 21 s pinned to two cores (`taskset -c 0,1`) with an empty HOME, of a limit of 60 minutes, before any bench of a specification row existed. The benches and the Monte Carlo rows still to come will take most of that limit. | measured at each landing, benches not built |
 
 ## Second review
 
