@@ -1,7 +1,6 @@
 """Inputs, checks and printed tables of chavra plan."""
 
 import math
-import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -186,17 +185,20 @@ def read_op(path: Path, point: int) -> dict[str, Probe]:
 
 def operating_points(chosen, corner: dict, runs: Path) -> dict[float, dict[str, Probe]]:
     """The front at each common mode, inputs tied and the trim at code zero. An earlier run of the
-    same deck is read again rather than repeated."""
+    same deck that ended cleanly is read again rather than repeated."""
     deck = op_deck(chosen, corner)
     folder = runs / "op"
     outputs = [f"op_{point}.txt" for point in range(len(COMMON_MODES))]
-    done = (folder / "run.cir").is_file() and (folder / "run.cir").read_text() == deck and all(
-        (folder / output).is_file() for output in outputs)
+    stamp = folder / "passed"
+
+    # The stamp is written only after a clean run, so a failed run is never read back
+    done = stamp.is_file() and (folder / "run.cir").is_file() and (folder / "run.cir").read_text() == deck
     if not done:
         try:
             ngspice.run(deck, folder, outputs)
         except ngspice.SimulationError as error:
             raise PlanError(str(error)) from None
+        stamp.write_text("")
     return {icm: read_op(folder / output, point)
             for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
 

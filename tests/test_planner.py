@@ -558,6 +558,51 @@ def test_failed_op_run_stops_the_plan(tmp_path, monkeypatch):
         planner.run(SPECS, LIMITS, DESIGN, runs=tmp_path)
 
 
+def test_failed_op_run_is_not_read_back(tmp_path, monkeypatch):
+    from chavra import design
+
+    chosen = design.load(DESIGN)
+    corner = planner.nominal_corner(LIMITS)
+    calls = []
+
+    def fail_after_writing(deck, folder, outputs=(), name="run"):
+        # ngspice wrote every output and then reported an error
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.cir").write_text(deck)
+        for output in outputs:
+            (folder / output).write_text(GOOD_OP.replace("_0 =", f"_{output[3]} ="))
+        raise ngspice.SimulationError(f"{folder}/run.cir: measure failed")
+
+    monkeypatch.setattr(ngspice, "run", fail_after_writing)
+    for attempt in range(2):
+        with pytest.raises(planner.PlanError, match="measure failed"):
+            planner.operating_points(chosen, corner, tmp_path)
+    assert len(calls) == 2
+
+
+def test_clean_op_run_is_read_back(tmp_path, monkeypatch):
+    from chavra import design
+
+    chosen = design.load(DESIGN)
+    corner = planner.nominal_corner(LIMITS)
+    calls = []
+
+    def write(deck, folder, outputs=(), name="run"):
+        calls.append(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "run.cir").write_text(deck)
+        for output in outputs:
+            (folder / output).write_text(GOOD_OP.replace("_0 =", f"_{output[3]} ="))
+        return ""
+
+    monkeypatch.setattr(ngspice, "run", write)
+    first = planner.operating_points(chosen, corner, tmp_path)
+    second = planner.operating_points(chosen, corner, tmp_path)
+    assert len(calls) == 1
+    assert first == second
+
+
 @pytest.fixture(scope="module")
 def design_points():
     from chavra import design
