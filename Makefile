@@ -4,13 +4,14 @@ SETUP = .venv/installed
 CHAVRA = $(PYTHON) -m chavra
 DESIGN = design/comparator.toml
 NETLIST = build/netlist/comparator.spice
+BENCH = build/bench/dc.spice
 FRONT_GDS = build/layout/comparator_front.gds
 LIMITS = signoff/comparator.limits.toml
 GMID = build/gmid/tt_nfet_01v8_lvt.tsv.gz
 
-.PHONY: all setup tables check-tables plan check-planner netlist layout signoff test unit clean
+.PHONY: all setup tables check-tables plan check-planner netlist benches layout signoff predict compare crossings test unit clean
 
-all: tables plan netlist layout signoff
+all: tables plan netlist benches layout signoff
 
 # Python packages go into the checkout, so a fresh machine needs only python3. The stamp has
 # no prerequisites because a copy of the checkout must not reinstall them, so after a change
@@ -44,18 +45,38 @@ netlist: $(NETLIST)
 $(NETLIST): $(DESIGN) templates/comparator.spice.j2 $(wildcard chavra/*.py) | $(SETUP)
 	$(CHAVRA) netlist $(DESIGN) -o $@
 
+# One run writes every bench, so one of them stands for all
+benches: $(BENCH)
+
+$(BENCH): $(DESIGN) $(wildcard templates/bench_*.spice.j2) $(wildcard chavra/*.py) | $(SETUP)
+	$(CHAVRA) benches $(DESIGN) -o build/bench
+
 layout: $(FRONT_GDS)
 
 $(FRONT_GDS): $(DESIGN) $(NETLIST) $(wildcard chavra/*.py)
 	$(CHAVRA) layout $(DESIGN) --netlist $(NETLIST) --output build/layout
 
-signoff: tables netlist layout
+signoff: tables netlist benches layout
 	signoff run signoff/comparator.toml
+
+predict: tables | $(SETUP)
+	$(CHAVRA) predict --design $(DESIGN) --limits $(LIMITS) --jobs 2 --output build/predict/comparator.tsv
+
+# Reads the figures of the last signoff run, so it follows the signoff target. The gm/ID
+# tables hold the locked corners only, so the project's own corner ss_cold has no prediction.
+compare: predict
+	$(CHAVRA) compare --predictions build/predict/comparator.tsv --unpredicted ss_cold \
+		--report build/signoff/comparator/report.json --values build/signoff/comparator/spec/values.csv
+
+# Once, outside CI: the dc and powerup benches at the corners that the locked list does not combine
+CROSSINGS = ss_cold,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_rlow,ff_rhigh
+crossings: netlist benches
+	signoff sim signoff/crossings.toml dc powerup --schematic --corner $(CROSSINGS) --out build/signoff/crossings
 
 unit: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
-test: tables netlist layout unit check-planner signoff check-tables
+test: tables netlist benches layout unit check-planner signoff compare check-tables
 
 clean:
 	rm -rf build

@@ -1,17 +1,30 @@
 import argparse
+import importlib
 import sys
 from pathlib import Path
 
-from chavra import design, layout, netlist, ngspice, planner, tablecheck, tables
+from chavra import benches, design, layout, netlist, ngspice, planner, tablecheck, tables
+
+
+# Subcommands that parse their own arguments
+DELEGATED = {"compare": "chavra.compare", "predict": "chavra.predict"}
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="chavra")
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv and argv[0] in DELEGATED:
+        return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
+
+    parser = argparse.ArgumentParser(prog="chavra", epilog="also: compare, predict (each with --help)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     render = commands.add_parser("netlist", help="render the schematic netlist")
     render.add_argument("design", nargs="?", default="design/comparator.toml")
     render.add_argument("-o", "--output", default="build/netlist/comparator.spice")
+
+    testbenches = commands.add_parser("benches", help="render the testbenches that signoff runs")
+    testbenches.add_argument("design", nargs="?", default="design/comparator.toml")
+    testbenches.add_argument("-o", "--output", default="build/bench")
 
     draw = commands.add_parser("layout", help="write the Magic layout of comparator_front")
     draw.add_argument("design", nargs="?", default="design/comparator.toml")
@@ -46,6 +59,9 @@ def main(argv=None):
             chosen = design.load(Path(args.design))
             text = netlist.render(chosen)
             netlist.write(text, Path(args.output))
+        elif args.command == "benches":
+            for path in benches.write(benches.render(design.load(Path(args.design))), Path(args.output)):
+                print(path)
         elif args.command == "layout":
             print(layout.build(Path(args.design), Path(args.netlist), Path(args.output)))
         elif args.command == "plan":

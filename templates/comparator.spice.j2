@@ -39,10 +39,13 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MBNB", "VBP", "NA", "NR", "VSS") }}
 {{- res("RB", "NR", "VSS", "VSS") }}
 
-* The start-up chain conducts only while the reference is off. Running, VBP and NA
-* sit one PMOS and one NMOS VGS from the rails and the chain sees too little voltage.
+* The start-up chain conducts while the reference is off and VBP sits near VDD. At ss,
+* -20 C and 1.08 V two NMOS thresholds no longer fit under the supply, so MBK holds VBP
+* down while the supply ramps and the PMOS mirror kicks the loop. Note that the chain
+* still conducts a little in the running state at ff_rlow.
 {{ fet("MBS1", "VBP", "VBP", "NS", "VSS", size="MBS") }}
 {{ fet("MBS2", "NS", "NS", "NA", "VSS", size="MBS") }}
+{{ fet("MBK", "VSS", "VBP", "VSS", "VSS") }}
 
 * bleed and trim reference diodes
 {{ fet("MBPN", "VBN", "VBP", "VDD", "VDD") }}
@@ -96,6 +99,14 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MB2", "OUTP", "VBN", "VSS", "VSS", size="MSB") }}
 .ends comparator_stage
 
+* Clamp across a stage output. From the far side of the threshold the side of a stage
+* without pair current collapses towards VSS, and its recovery sets the delay, so the
+* clamp holds it within one NMOS VGS of the other side. At balance it is off.
+.subckt comparator_clamp A B VSS
+{{ fet("MCL1", "A", "A", "B", "VSS", size="MCL") }}
+{{ fet("MCL2", "B", "B", "A", "VSS", size="MCL") }}
+.ends comparator_clamp
+
 * output stage
 .subckt comparator_output VDD VSS INP INN OUT VBP VBN
 {{ fet("MOT", "OT", "VBP", "VDD", "VDD") }}
@@ -123,6 +134,9 @@ XFRONT VDD VSS INP INN S1P S1N TP TN VBN VTRIM T0 T1 T2 T3 comparator_front
 XTRIM VDD VSS S1P S1N T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator_trim
 {%- for stage in range(2, comparator.stages + 1) %}
 XSTAGE{{ stage }} VDD VSS S{{ stage - 1 }}P S{{ stage - 1 }}N S{{ stage }}P S{{ stage }}N VBP VBN comparator_stage
+{%- endfor %}
+{%- for stage in range(1, comparator.stages + 1) %}
+XCLAMP{{ stage }} S{{ stage }}P S{{ stage }}N VSS comparator_clamp
 {%- endfor %}
 XOUT VDD VSS S{{ comparator.stages }}P S{{ comparator.stages }}N OUT VBP VBN comparator_output
 .ends comparator

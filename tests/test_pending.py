@@ -59,6 +59,14 @@ def plan_feasible():
     return result.returncode == 0
 
 
+def compared(figure):
+    """A prediction counts once make test compares it with the sign-off run."""
+    from chavra import compare
+
+    test = re.search(r"^test:(.*)$", (ROOT / "Makefile").read_text(), re.MULTILINE)
+    return bool(test) and "compare" in test.group(1).split() and figure in compare.FIGURES
+
+
 def crossings_recorded():
     notes = ROOT / "docs" / "design.md"
     return re.search(r"^## Crossings", notes.read_text(), re.MULTILINE) is not None
@@ -74,8 +82,8 @@ BUILT = {
     "chavra:planner:feasible": plan_feasible,
     "chavra:size": lambda: module_has("size", "propose"),
     "chavra:crossings": crossings_recorded,
-    "chavra:predict:gain": lambda: module_has("predict", "gain"),
-    "chavra:predict:delay": lambda: module_has("predict", "delay"),
+    "chavra:predict:gain": lambda: compared("gain"),
+    "chavra:predict:delay": lambda: compared("delay"),
     "chavra:predict:offset_sigma": lambda: module_has("predict", "offset_sigma"),
     "chavra:bench:noise": lambda: "noise" in bench_names(),
     "chavra:bench:delay_spread": lambda: "delay" in bench_names(),

@@ -1,0 +1,93 @@
+"""Testbenches of the comparator, rendered from templates/bench_*.spice.j2 for signoff."""
+
+from pathlib import Path
+
+import jinja2
+
+from chavra.netlist import TEMPLATES
+
+BENCHES = ("dc", "delay", "noise", "powerup")
+
+# Search settings shared by the benches, in volts of differential input
+SEARCH = {
+    "span": 0.1,
+    "bisections": 40,
+    "coarse": 1e-6,
+    "fine": 1e-8,
+    "window": 1e-5,
+    "widenings": 12,
+}
+
+
+# Delay events: the input rests on the far side of the threshold, then steps past it
+DELAY = {
+    "start": 0.1,
+    "small": 0.005,
+    "large": 0.5,
+    "margin": 0.01,
+    "edge": 1e-9,
+    "settle": 1e-6,
+    "windows": {"5mv": 2e-6, "500mv": 1e-6},
+    "step": 1e-9,
+    "max_step": 5e-9,
+}
+
+
+def delay_events(settings=DELAY):
+    """Source corners of the step input and the four events it holds."""
+    start, edge, settle = settings["start"], settings["edge"], settings["settle"]
+    levels = {"5mv": (str(settings["small"]), f"-{settings['small']}"), "500mv": ("{large}", "{-large}")}
+    time = settle
+    steps = [(0.0, f"-{start}")]
+    events = []
+    for size in ("5mv", "500mv"):
+        window = settings["windows"][size]
+        for edge_name, sign in (("rise", 1), ("fall", -1)):
+            target = levels[size][0 if sign > 0 else 1]
+            events.append({"name": f"{edge_name}_{size}", "edge": edge_name, "time": time, "end": time + window})
+            steps += [(time, steps[-1][1]), (time + edge, target), (time + window, target)]
+            stop = time + window
+            steps.append((stop + edge, f"{sign * start}"))
+            time += window + settle
+    return steps[:-1], events, stop
+
+
+def dut_line(chosen) -> str:
+    """The comparator with its trim code at zero."""
+    trim_pins = " ".join("0" for _ in range(chosen.trim.bits + 1))
+    return f"XDUT VDD 0 INP INN OUT {trim_pins} comparator"
+
+
+def render(chosen) -> dict:
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    steps, events, stop = delay_events()
+    values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages,
+                  steps=[(f"{time:.4g}", level) for time, level in steps], events=events,
+                  stop=f"{stop:.4g}", **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step")})
+    return {name: environment.get_template(f"bench_{name}.spice.j2").render(**values) for name in BENCHES}
+
+
+def write(decks: dict, folder: Path) -> list:
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, text in decks.items():
+        path = folder / f"{name}.spice"
+        path.write_text(text)
+        written.append(path)
+    return written
+
+
+def standalone(bench: str, netlist: str, process: str = "tt", temp: float = 27, models: bool = True, **params) -> str:
+    """A bench made runnable without signoff, for the bench tests: models, parameters and cells ahead of it."""
+    from chavra.ngspice import model_library
+
+    title, _, body = bench.partition("\n")
+    lines = [title, f".temp {temp}"]
+    if models:
+        lines.insert(1, f'.lib "{model_library()}" {process}')
+    lines += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(lines) + "\n" + netlist + "\n" + body

@@ -1,0 +1,3 @@
+name = "tt"
+[[corner
+process = tt

@@ -1,0 +1,95 @@
+import re
+from pathlib import Path
+
+import pytest
+
+from chavra import benches, design, ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "benches"
+FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+
+@pytest.fixture(scope="module")
+def decks():
+    return benches.render(design.load(ROOT / "design" / "comparator.toml"))
+
+
+def run(deck, case, folder, **changes):
+    """Run a bench on a behavioural comparator and return its printed figures."""
+    cells = (CASES / f"{case}.spice").read_text()
+    for old, new in changes.items():
+        assert old in cells, f"{case}: no {old} to change"
+        cells = cells.replace(old, new)
+    text = benches.standalone(deck, cells, models=False, vdd=1.2, icm=0.6, cload="20f")
+    log = ngspice.run(text, folder)
+    return {name: float(value) for name, value in FIGURE.findall(log)}
+
+
+# dc: gain 1000 is 60 dB, the supply peaks at 5 + 2 uA on the threshold of 0.3 mV
+
+def test_dc_matches_the_calculation(decks, tmp_path):
+    figures = run(decks["dc"], "linear_comparator", tmp_path)
+    assert figures["gain_db"] == pytest.approx(60.0, abs=0.05)
+    assert figures["idd_ua"] == pytest.approx(7.0, rel=0.002)
+    assert figures["threshold_mv"] == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("offset", ["+ 10m", "- 10m"])
+def test_dc_takes_the_largest_current_on_either_side(decks, tmp_path, offset):
+    figures = run(decks["dc"], "linear_comparator", tmp_path,
+                  **{"(v(INP, INN) - 0.3m) / 0.1m": f"(v(INP, INN) - 0.3m {offset}) / 0.1m"})
+    assert figures["idd_ua"] == pytest.approx(7.0, rel=0.002)
+
+
+def test_dc_fails_when_the_transition_is_wider_than_its_window(decks, tmp_path):
+    # gain 10 needs 96 mV for 10 to 90 percent, past the widest window of 41 mV
+    with pytest.raises(ngspice.SimulationError):
+        run(decks["dc"], "linear_comparator", tmp_path, **{"+ 1000 *": "+ 10 *"})
+
+
+def test_dc_fails_when_out_never_rises(decks, tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run(decks["dc"], "linear_comparator", tmp_path, **{"V = max(0,": "V = 0 * max(0,"})
+
+
+# delay: OUT crosses VDD/2 ln 2 time constants after the input, 100 ns rising and 200 ns falling
+
+def test_delay_matches_the_calculation(decks, tmp_path):
+    figures = run(decks["delay"], "switch_rc_comparator", tmp_path)
+    assert figures["tpd_rise_5mv_ns"] == pytest.approx(69.31, rel=0.01)
+    assert figures["tpd_fall_5mv_ns"] == pytest.approx(138.63, rel=0.01)
+    assert figures["tpd_5mv_ns"] == figures["tpd_fall_5mv_ns"]
+    assert abs(figures["spread_ns"]) < 1.0
+    assert figures["overdrive_mv"] == pytest.approx(500)
+
+
+def test_delay_takes_the_worse_edge_in_either_order(decks, tmp_path):
+    figures = run(decks["delay"], "switch_rc_comparator", tmp_path, **{"? 1meg : 2meg": "? 2meg : 1meg"})
+    assert figures["tpd_rise_5mv_ns"] == pytest.approx(138.63, rel=0.01)
+    assert figures["tpd_5mv_ns"] == figures["tpd_rise_5mv_ns"]
+
+
+def test_delay_fails_when_out_misses_its_window(decks, tmp_path):
+    # a 10 us time constant leaves OUT short of the rail at the end of the 2 us window
+    with pytest.raises(ngspice.SimulationError):
+        run(decks["delay"], "switch_rc_comparator", tmp_path, **{"COUT OUT VSS 80f": "COUT OUT VSS 9.98p"})
+
+
+@pytest.mark.parametrize("threshold, fails", [("9.5m", False), ("10.5m", True)])
+def test_delay_threshold_against_the_rail_margin(decks, tmp_path, threshold, fails):
+    changes = {"- 0.3m": f"- {threshold}"}
+    if fails:
+        with pytest.raises(ngspice.SimulationError):
+            run(decks["delay"], "switch_rc_comparator", tmp_path, **changes)
+    else:
+        assert run(decks["delay"], "switch_rc_comparator", tmp_path, **changes)["tpd_5mv_ns"] > 0
+
+
+def test_large_overdrive_stays_inside_the_rails(decks, tmp_path):
+    # at 0.9 V on a 1.08 V supply the inputs allow 2 x 0.18 V less the 10 mV margin
+    cells = (CASES / "switch_rc_comparator.spice").read_text()
+    text = benches.standalone(decks["delay"], cells, models=False, vdd=1.08, icm=0.9, cload="20f")
+    figures = {name: float(value) for name, value in FIGURE.findall(ngspice.run(text, tmp_path))}
+    assert figures["overdrive_mv"] == pytest.approx(350)
+    assert figures["tpd_rise_500mv_ns"] == pytest.approx(69.31, rel=0.01)

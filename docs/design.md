@@ -6,11 +6,12 @@ The comparator is three preamplifier stages and an output stage. Every size name
 
 | subcircuit | what it contains |
 |---|---|
-| `comparator_bias` | weak-inversion beta multiplier with its start-up chain, and the reference diodes for VBN, VTRIM and VSW |
+| `comparator_bias` | weak-inversion beta multiplier with its start-up chain and kick, and the reference diodes for VBN, VTRIM and VSW |
 | `comparator_tail` | the 1.2 uA PMOS tail of the first stage, the tail-current switch and the NMOS tail mirror |
 | `comparator_front` | both input pairs, their folded loads and the 15 trim sinks (laid out) |
 | `comparator_trim` | the bit switches and the sign steering of the trim current |
 | `comparator_stage` | a gain stage, instantiated for stages 2 to n |
+| `comparator_clamp` | back-to-back NMOS diodes across the outputs of every preamplifier stage |
 | `comparator_output` | differential to single-ended stage, common-source stage and current-starved inverter |
 
 ### First stage
@@ -33,13 +34,32 @@ The pair sources sit well off their bulks. At 0.3 V the PMOS source is 0.41 V be
 
 ### Stage count
 
-At a fixed total current and the 66 dB of `dc_gain`, the solved cascade of `chavra plan` gives the least delay at four stages (98.2 tau against 101.0 tau at three). We keep three. A fourth stage saves 2.9% of the chain delay, while it adds a gain stage with its own pair offset, its share of the gain-stage current and its area. The specification conditions allow the design a stage count within 5% of the least delay (`stages.delay_margin` in `specs/comparator.toml`), and `chavra plan --feasible` fails when the design's count is outside it. Note that the thesis model spreads the whole gain over identical stages, while in this design the output stage provides most of the gain, so the choice will be revisited with the delay bench.
+At a fixed total current and the 66 dB of `dc_gain`, the solved cascade of `chavra plan` gives the least delay at four stages (98.2 tau against 101.0 tau at three). We keep three. A fourth stage saves 2.9% of the chain delay, while it adds a gain stage with its own pair offset, its share of the gain-stage current and its area. The specification conditions allow the design a stage count within 5% of the least delay (`stages.delay_margin` in `specs/comparator.toml`), and `chavra plan --feasible` fails when the design's count is outside it. Note that the thesis model spreads the whole gain over identical stages, while in this design the output stage provides most of the gain. The delay bench shows where the time goes (next section), and it is not in the count of stages.
 
 ### Trim
 
 TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. The units mirror the reference diode MBNT, which is 8 fingers of the same unit and is not part of the array.
 
 The input-referred step is the unit current over the first-stage gm. The multiplier holds the first-stage gm flat by raising its current with temperature. A sink that mirrored the multiplier alone would therefore give a step that rises with temperature, while the threshold mismatch it cancels does not, and a code found at 27 C would no longer hold at 85 C. MBNT therefore takes two currents. MBPT mirrors a share of the multiplier current, and MBPU mirrors VGS(MBNC) over RC, which falls with temperature. MBPC feeds MBNC from the multiplier, and MBNF closes the loop that holds VGS(MBNC) across RC. The two shares are sized so that the step follows the first-stage gm.
+
+### Gain stages and clamps
+
+Each gain stage is a PMOS pair on a tail of 24 fingers from VBP, loaded by NMOS diodes (MSD) with bleeds (MSB) on VBN. The gain of a stage is the pair's gm over the diode's gm, so it rises as the bleed takes more of the side current. The bleed also sets how fast the stage recovers, and that matters more here.
+
+The delay bench starts from 100 mV on the far side of the threshold, so every stage starts clipped. In a stage with a bleed, the side that gets no pair current does not stop at a lower level. The bleed pulls it down towards VSS, while the other side stays near 0.55 V. After the input steps 5 mV past the threshold, the next stage sees an input only slightly past balance, so its collapsed side charges at about the diode current at balance, which is the small current that gives the gain. We made two changes:
+
+- MSB went from 8 to 4 fingers. The diode current at balance roughly doubles, and each gain stage gives up about 5 dB.
+- A clamp (`comparator_clamp`, two NMOS diodes MCL of 2.5 um by 0.5 um) sits across the outputs of every preamplifier stage. It holds the collapsed side within one NMOS VGS of the other side, and it is off at balance.
+
+With the earlier sizes (8 bleed fingers, no clamps) the `delay` bench gave 417 ns at ss_rhigh and 0.45 V, and now it gives 250 ns there. The bench also prints when each stage output crosses balance. At that point the first stage crosses 143 ns after the input, the second 159 ns, the third 176 ns and OUT 250 ns, so the first stage now takes most of the time. The gain fell by about 10 dB, to 90.3 dB at worst on the locked corners.
+
+The first stage keeps its bleed (MNB, 5 fingers), because its gain divides the offset of every later stage.
+
+### Start-up
+
+A beta multiplier also has a state with no current. The start-up chain (MBS1 and MBS2, two NMOS diodes from VBP to NA) conducts while the reference is off and VBP sits near VDD. At ss, -20 C and 1.08 V, two NMOS thresholds no longer fit under the supply, and the reference stayed at about 1 nA after both supply ramps. Widening the chain does not help, because in the running state at ff_rlow, where the thresholds are lowest, the chain sees almost as much voltage as it has to start from at ss, -20 C. With the chain at 4 um by 0.5 um the reference still did not start at ss, -20 C, and the supply at ff_rlow rose from 11.0 uA to 14.3 uA.
+
+MBK (16 fingers of 5 um by 4 um, an NMOS capacitor from VBP to VSS) therefore holds VBP down while the supply ramps, so that the PMOS mirror feeds the loop until it regenerates. With 8 fingers the reference did not start at ss, -20 C, with 10 it did, and 16 are drawn for margin. It adds nothing to a DC operating point, so the chain stays for the benches that start from one. Note that a supply ramp much slower than the 100 us of the `powerup` bench leaves only the chain, which does not start the reference at ss, -20 C. That corner is now part of `signoff/comparator.toml` (`ss_cold`), so every row is judged there (see Crossings).
 
 ### Output stage
 
@@ -81,6 +101,47 @@ The PMOS pair falls 8.7% short of its prediction because the kit shifts the PMOS
 
 The trim plan cannot close until the untrimmed sigma falls to about 2.25 mV, where the 9 mV aim of the range takes over from 4 sigma, and the pair gm must also agree within the 1.33 that the two aims then allow. The PMOS pair runs at a gm/ID of 18.7 against 27.5 at its plateau, so widening it would raise its gm at the same current.
 
-## Figures still to be measured
+## Measured figures
 
-The benches of the specification rows are not built yet, so these notes keep no supply, gain, delay, offset or trim figure of the comparator. The first sizing was guided by schematic runs made outside the repository, and their figures were dropped here because they cannot be repeated from it. Every row that a bench will judge is listed in `signoff/pending`. The only sign-off figures so far are those of `comparator_front` (DRC, LVS, extraction and area), which the whole `signoff run signoff/comparator.toml` in `.ci/run` gives at every landing.
+The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches` renders into `build/bench/` for `signoff run`. Each does all its measurements in one ngspice run and fails the run (`quit 1`) when it cannot find the threshold, when OUT misses a crossing or a rail, or when a bias point is off. The figures below come from the whole `signoff run signoff/comparator.toml` that `make test` repeats on every landing (`build/signoff/comparator/spec/table.md` and `values.csv`), on the schematic at code zero. The columns give the worst value of each corner over the common modes of the row.
+
+| corner | supply (uA) | gain (dB) | delay at 5 mV (ns) | spread (ns) | noise (uVrms) | started |
+|---|---|---|---|---|---|---|
+| tt | 7.0 | 97.6 | 252 | 174 | 36.0 | 1 |
+| ss | 7.5 | 98.7 | 244 | 163 | 40.3 | 1 |
+| ff | 6.5 | 96.7 | 276 | 189 | 33.3 | 1 |
+| sf | 6.4 | 101.5 | 272 | 191 | 36.8 | 1 |
+| fs | 7.6 | 90.3 | 249 | 165 | 36.8 | 1 |
+| ss_rhigh | 6.7 | 97.8 | 265 | 180 | 42.4 | 1 |
+| ff_rlow | 11.0 | 92.3 | 154 | 101 | 34.6 | 1 |
+| ss_cold | 3.9 | 69.7 | 965 | 845 | 111.7 | 1 |
+| limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
+
+Every row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.04 uA), where the bias current is highest. The delay leaves 45% of its limit for the wiring that extraction will add at the locked corners.
+
+The project's own corner `ss_cold` misses the delay, worst at 0.55 V (965 ns). With 1.08 V at -20 C the PMOS tail runs out of headroom before the tail switch has handed its current to the NMOS pair. The pair current then falls below what the bleeds take, the first-stage diodes are left with almost no current, and the stage recovers from clipping at almost no current. Above 0.55 V the same shortage shows in the `dc` bench as a threshold of 2.9 mV at 0.6 V and 6.6 mV at 0.75 V, and a gain of 69.7 dB. Moving the handover and holding the load current of the first stage is part of the first-stage sizing for offset, and `comparator:spec:delay_5mv*` stays in `signoff/pending` until then.
+
+The `noise` bench biases the comparator where the last preamplifier stage is balanced, and it refers the noise at that stage's output to the input. It checks its own bias point: the gain of the noise analysis, an `.ac` gain and the incremental DC gain of two operating points must agree within 15%, or the run fails. They agreed within 0.02 dB in every run.
+
+## Predicted gain and delay
+
+`chavra predict` predicts the DC gain and the 5 mV delay at every locked corner and common mode from the design file and the gm/ID tables, and `chavra compare` holds each prediction to the figure of the last sign-off run within a factor of 1.5 (gain compared in V/V). `make test` runs both after the sign-off. The prediction solves the rendered netlist itself, with each transistor's current, conductances and charges taken from the tables. Between grid points the current follows the tables' own gm/ID and gds/ID, and in VDS a triode shape fitted to the 0.05 V and 0.2 V points is taken out first, because the 10% point of the gain sits where the output inverter's devices have only 5 mV to 130 mV across them. The drain and source share the channel charge 40 to 60, as the kit's models do. The resistor is not in the tables, so its value at each corner comes from the kit's model files (`res_high_po` with its corner parameters), checked against the expressions the code repeats.
+
+The gain is found as the `dc` bench finds it, from the threshold and the 10% and 90% points of OUT. The delay is a transient of the bench's own event, from the operating point 100 mV on the far side through the 1 ns step to 5 mV beyond the threshold, with 20 fF on OUT, both edges. Every stage therefore starts clipped and slews before it is linear, which a linear cascade started from balance would not see (R7). In `make test` the worst ratios were 1.16 for the gain (93.9 dB predicted against 95.2 dB at ff_rlow and 0.6 V) and 1.035 for the delay (197.9 ns against 191.2 ns at ff and 0.3 V). The project corner `ss_cold` has no tables, so `make compare` lists its points as not compared.
+
+## Crossings
+
+`make crossings` runs the `dc` and `powerup` benches on the schematic at the corners that the specification's ranges allow but the locked corners do not combine (`signoff/crossings.toml`). It is not part of CI. The figures are from `make crossings` on the present design. The reference first failed to start at ss_cold (see Start-up), and that corner was added to `signoff/comparator.toml` when it was mended.
+
+| corner | process | supply, temperature | resistors, capacitors | supply current (uA) | gain (dB) | started |
+|---|---|---|---|---|---|---|
+| ss_cold | ss | 1.08 V, -20 C | typical | 3.9 | 69.7 | 1 |
+| ff_hot_low | ff | 1.08 V, 85 C | typical | 8.5 | 85.9 | 1 |
+| sf_hot_low | sf | 1.08 V, 85 C | typical | 7.3 | 98.3 | 1 |
+| fs_hot_low | fs | 1.08 V, 85 C | typical | 9.3 | 78.0 | 1 |
+| sf_cold_high | sf | 1.32 V, -20 C | typical | 5.7 | 103.3 | 1 |
+| fs_cold_high | fs | 1.32 V, -20 C | typical | 6.7 | 95.3 | 1 |
+| ss_rlow | ss | 1.08 V, 85 C | low | 8.5 | 99.8 | 1 |
+| ff_rhigh | ff | 1.32 V, -20 C | high | 5.7 | 95.9 | 1 |
+
+Every crossing meets the supply, gain and start-up rows. The gain is lowest at ss_cold (69.7 dB at 0.75 V) and at fs with 1.08 V and 85 C (78.0 dB at 0.3 V).
