@@ -42,6 +42,16 @@ def test_dc_takes_the_largest_current_on_either_side(decks, tmp_path, offset):
     assert figures["idd_ua"] == pytest.approx(7.0, rel=0.002)
 
 
+def test_dc_sweeps_between_the_searched_points(decks, tmp_path):
+    # A peak 0.25 mV above the threshold lies between the 50 and 90 percent points (0 and 0.384 mV).
+    # The nearest searched point is the window edge at 0.32 mV, 5 + 2 / (1 + 0.7^2) = 6.342 uA.
+    # The sweep runs from 1.44 mV below the threshold in steps of 0.144 mV, and its point at
+    # 0.288 mV is 0.038 mV off the peak: 5 + 2 / (1 + 0.38^2) = 6.7475 uA.
+    figures = run(decks["dc"], "linear_comparator", tmp_path,
+                  **{"(v(INP, INN) - 0.3m) / 0.1m": "(v(INP, INN) - 0.55m) / 0.1m"})
+    assert figures["idd_ua"] == pytest.approx(6.7475, rel=0.005)
+
+
 def test_dc_fails_when_the_transition_is_wider_than_its_window(decks, tmp_path):
     # gain 10 needs 96 mV for 10 to 90 percent, past the widest window of 41 mV
     with pytest.raises(ngspice.SimulationError):
