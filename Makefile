@@ -9,7 +9,7 @@ FRONT_GDS = build/layout/comparator_front.gds
 LIMITS = signoff/comparator.limits.toml
 GMID = build/gmid/tt_nfet_01v8_lvt.tsv.gz
 
-.PHONY: all setup tables check-tables plan check-planner netlist benches layout signoff predict compare crossings test unit clean
+.PHONY: all setup tables check-tables plan check-planner netlist benches layout signoff predict compare crossings mc500 test unit clean
 
 all: tables plan netlist benches layout signoff
 
@@ -72,6 +72,13 @@ compare: predict
 CROSSINGS = ss_cold,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_rlow,ff_rhigh
 crossings: netlist benches
 	signoff sim signoff/crossings.toml dc powerup --schematic --corner $(CROSSINGS) --out build/signoff/crossings
+
+# Once, outside CI: the offset bench on 500 fixed-seed samples at each common mode of its row.
+# The row is expected to miss while the first stage is resized, so only the report's own
+# check of the runs fails the target.
+mc500: netlist benches
+	-signoff sim signoff/comparator.toml offset --schematic --samples 500 --out build/signoff/mc500
+	$(CHAVRA) mc-report build/signoff/mc500/spec/offset -o docs/offset_mc500.md
 
 unit: | $(SETUP)
 	$(PYTHON) -m pytest -q

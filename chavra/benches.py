@@ -6,7 +6,7 @@ import jinja2
 
 from chavra.netlist import TEMPLATES
 
-BENCHES = ("dc", "delay", "noise", "powerup")
+BENCHES = ("dc", "delay", "noise", "powerup", "offset")
 
 # Search settings shared by the benches, in volts of differential input
 SEARCH = {

@@ -7,7 +7,7 @@ from chavra import benches, design, layout, netlist, ngspice, planner, tablechec
 
 
 # Subcommands that parse their own arguments
-DELEGATED = {"compare": "chavra.compare", "predict": "chavra.predict"}
+DELEGATED = {"compare": "chavra.compare", "mc-report": "chavra.mcreport", "predict": "chavra.predict"}
 
 
 def main(argv=None):
@@ -15,7 +15,7 @@ def main(argv=None):
     if argv and argv[0] in DELEGATED:
         return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
 
-    parser = argparse.ArgumentParser(prog="chavra", epilog="also: compare, predict (each with --help)")
+    parser = argparse.ArgumentParser(prog="chavra", epilog="also: compare, mc-report, predict (each with --help)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     render = commands.add_parser("netlist", help="render the schematic netlist")

@@ -1,22 +1,36 @@
-"""Predicted gain and delay against the figures of a signoff run."""
+"""Predicted gain, delay and offset sigma against the figures of a signoff run."""
 
 import argparse
 import csv
 import json
 import math
+import re
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 LIMIT = 1.5
 
-# Predicted column, signoff row, unit, and whether the unit is dB
+
+@dataclass(frozen=True)
+class Figure:
+    column: str
+    row: str
+    unit: str
+    in_db: bool = False
+    bounds: bool = False
+
+
+# A row with bounds is a Monte Carlo row with statistic 3sigma, which signoff writes as two lines
+# per point, the mean less 3 sigma and then the mean plus 3 sigma. Its sigma is their difference over 6.
 FIGURES = {
-    "gain": ("gain_db", "dc_gain", "dB", True),
-    "delay": ("tpd_5mv_ns", "delay_5mv", "ns", False),
+    "gain": Figure("gain_db", "dc_gain", "dB", in_db=True),
+    "delay": Figure("tpd_5mv_ns", "delay_5mv", "ns"),
+    "offset": Figure("vos_sigma_mv", "offset_untrimmed", "mV", bounds=True),
 }
 POINT_COLUMNS = ["corner", "icm"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
+SAMPLES = re.compile(r"(?P<point>[^,]*), 3sigma of (?P<samples>\d+) samples")
 
 
 class CompareError(Exception):
@@ -65,7 +79,7 @@ def read_text(path: Path) -> str:
 def read_predictions(path: Path) -> dict:
     """Predicted values by column and point; an empty cell is no prediction."""
     header = None
-    found = {column: {} for column, _, _, _ in FIGURES.values()}
+    found = {figure.column: {} for figure in FIGURES.values()}
     seen = set()
     for line_number, line in enumerate(read_text(path).splitlines(), 1):
         where = f"{path}: line {line_number}"
@@ -100,8 +114,9 @@ def read_predictions(path: Path) -> dict:
 # Signoff figures
 
 def read_values(path: Path, netlist: str) -> dict:
-    """Figures by signoff row and point, for the compared rows on the given netlist."""
-    wanted = {row: unit for _, row, unit, _ in FIGURES.values()}
+    """Figures by signoff row and point, for the compared rows on the given netlist. A row with bounds
+    gives the pair (lower, upper) at each point."""
+    wanted = {figure.row: figure for figure in FIGURES.values()}
     found = {row: {} for row in wanted}
     try:
         lines = list(csv.reader(read_text(path).splitlines()))
@@ -120,24 +135,48 @@ def read_values(path: Path, netlist: str) -> dict:
         entry = dict(zip(header, cells))
         if entry["row"] not in wanted or entry["netlist"] != netlist:
             continue
-        if entry["unit"] != wanted[entry["row"]]:
-            raise CompareError(f"{where}: {entry['row']} is in {entry['unit']!r}, expected {wanted[entry['row']]}")
+        figure = wanted[entry["row"]]
+        if entry["unit"] != figure.unit:
+            raise CompareError(f"{where}: {entry['row']} is in {entry['unit']!r}, expected {figure.unit}")
+
+        text = entry["where"]
+        if figure.bounds:
+            statistic = SAMPLES.fullmatch(text)
+            if statistic is None:
+                raise CompareError(f"{where}: where {text!r} is not a corner and icm=VALUE with the 3sigma of the samples")
+            text = statistic.group("point")
 
         # The rest of the where field (cload for the delay) is not matched. A second line at the
         # same corner and icm fails, because the prediction could belong to either.
-        corner, *others = entry["where"].split() or [""]
+        corner, *others = text.split() or [""]
         settings = dict(other.split("=", 1) for other in others if "=" in other)
         if not corner or len(settings) != len(others) or "icm" not in settings:
             raise CompareError(f"{where}: where {entry['where']!r} is not a corner and icm=VALUE")
         point = point_key(corner, settings["icm"], where)
+        value = number(entry["value"], f"{where}: value")
+        if figure.bounds:
+            found[entry["row"]].setdefault(point, []).append(value)
+            continue
         if point in found[entry["row"]]:
             raise CompareError(f"{where}: {entry['row']} at {point_name(point)} is given twice")
-        found[entry["row"]][point] = number(entry["value"], f"{where}: value")
+        found[entry["row"]][point] = value
 
     for row, values in found.items():
         if not values:
             raise CompareError(f"{path}: no {row} figure on the {netlist} netlist, so the run did not simulate it")
+        if not wanted[row].bounds:
+            continue
+        for point, pair in values.items():
+            if len(pair) != 2 or not pair[0] < pair[1]:
+                shown = " then ".join(f"{value:g}" for value in pair)
+                raise CompareError(f"{path}: {row} at {point_name(point)} has {shown} {wanted[row].unit}, "
+                                   f"which is not a lower and then an upper bound")
+            values[point] = tuple(pair)
     return found
+
+
+def sigma(bounds: dict) -> dict:
+    return {point: (upper - lower) / 6 for point, (lower, upper) in bounds.items()}
 
 
 def read_report(path: Path, netlist: str) -> dict:
@@ -154,14 +193,15 @@ def read_report(path: Path, netlist: str) -> dict:
 
     # Rows measured only on the schematic carry a /schematic item and a .schematic figure
     found = {"verdict": verdict}
-    for _, row, _, _ in FIGURES.values():
+    for figure in FIGURES.values():
+        row = figure.row
         item = f"{row}/schematic" if netlist == "schematic" else row
-        figure = f"spec.{row}.schematic" if netlist == "schematic" else f"spec.{row}"
+        name = f"spec.{row}.schematic" if netlist == "schematic" else f"spec.{row}"
         if item not in items:
             raise CompareError(f"{path}: the spec check has no item {item}")
-        if figure not in figures:
-            raise CompareError(f"{path}: no figure {figure}, so the run did not simulate {row}")
-        found[row] = (f"{item} {items[item]}", number(str(figures[figure]), f"{path}: figure {figure}"))
+        if name not in figures:
+            raise CompareError(f"{path}: no figure {name}, so the run did not simulate {row}")
+        found[row] = (f"{item} {items[item]}", number(str(figures[name]), f"{path}: figure {name}"))
     return found
 
 
@@ -179,7 +219,7 @@ def magnitude(value: float, in_db: bool, where: str) -> float:
 
 
 def compare(name: str, predicted: dict, measured: dict, sources: tuple, unpredicted=()) -> Comparison:
-    column, row, unit, in_db = FIGURES[name]
+    figure = FIGURES[name]
     predicted_there = sorted(point for point in predicted if point[0] in unpredicted)
     if predicted_there:
         raise CompareError(f"{sources[0]}: {name} at {point_name(predicted_there[0])}, a corner named as unpredicted")
@@ -192,11 +232,11 @@ def compare(name: str, predicted: dict, measured: dict, sources: tuple, unpredic
             more = f" and {len(missing) - 3} more" if len(missing) > 3 else ""
             raise CompareError(f"{lack}: no {name} at {shown}{more}, which {have} has")
 
-    result = Comparison(name, unit, len(predicted), unpredicted=skipped)
+    result = Comparison(name, figure.unit, len(predicted), unpredicted=skipped)
     for point in sorted(predicted):
         where = f"{name} at {point_name(point)}"
-        first = magnitude(predicted[point], in_db, f"{sources[0]}: {where}")
-        second = magnitude(measured[point], in_db, f"{sources[1]}: {where}")
+        first = magnitude(predicted[point], figure.in_db, f"{sources[0]}: {where}")
+        second = magnitude(measured[point], figure.in_db, f"{sources[1]}: {where}")
         ratio = max(first, second) / min(first, second)
         entry = (ratio, point, predicted[point], measured[point])
         if result.worst is None or ratio > result.worst[0]:
@@ -216,21 +256,26 @@ def run(predictions: Path, report_path: Path, values_path: Path, netlist: str, u
     measured = read_values(values_path, netlist)
     report = read_report(report_path, netlist)
 
-    # The report's figure is the worst of the row, so it must be one of the values of the same run
-    for _, row, _, _ in FIGURES.values():
-        figure = report[row][1]
-        if not any(math.isclose(figure, value, rel_tol=1e-6) for value in measured[row].values()):
-            raise CompareError(f"{report_path}: figure {figure:g} of {row} is none of the values in {values_path}, "
+    # The report's figure is the worst value of the row, so it must be one of the values of the same run
+    for figure in FIGURES.values():
+        value = report[figure.row][1]
+        numbers = measured[figure.row].values()
+        if figure.bounds:
+            numbers = [bound for pair in numbers for bound in pair]
+        if not any(math.isclose(value, other, rel_tol=1e-6) for other in numbers):
+            raise CompareError(f"{report_path}: figure {value:g} of {figure.row} is none of the values in {values_path}, "
                                f"so the two files are not from the same run")
 
-    results = [compare(name, predicted[column], measured[row], (predictions, values_path), unpredicted)
-               for name, (column, row, _, _) in FIGURES.items()]
+    results = []
+    for name, figure in FIGURES.items():
+        values = sigma(measured[figure.row]) if figure.bounds else measured[figure.row]
+        results.append(compare(name, predicted[figure.column], values, (predictions, values_path), unpredicted))
     return report, results
 
 
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="chavra compare",
-                                     description="compare predicted gain and delay with a signoff run")
+                                     description="compare predicted gain, delay and offset sigma with a signoff run")
     parser.add_argument("--predictions", default="build/predict/comparator.tsv")
     parser.add_argument("--report", default="build/signoff/comparator/report.json")
     parser.add_argument("--values", default="build/signoff/comparator/spec/values.csv")
@@ -247,7 +292,7 @@ def main(argv=None) -> int:
         return 1
 
     print(f"{args.report}: signoff verdict {report['verdict']}, spec items "
-          + ", ".join(report[row][0] for _, row, _, _ in FIGURES.values()))
+          + ", ".join(report[figure.row][0] for figure in FIGURES.values()))
     for result in results:
         print(f"{result.name}: {result.points} points, worst ratio {describe(result.worst, result.unit)}")
         for entry in result.failing:

@@ -32,7 +32,7 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 .ends comparator_front
 
 * bias reference
-.subckt comparator_bias VDD VSS VBP VBN VTRIM VSW
+.subckt comparator_bias VDD VSS VBP VBN VBNO VTRIM VSW
 {{ fet("MBPA", "NA", "VBP", "VDD", "VDD") }}
 {{ fet("MBPB", "VBP", "VBP", "VDD", "VDD") }}
 {{ fet("MBNA", "NA", "NA", "VSS", "VSS") }}
@@ -50,6 +50,11 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 * bleed and trim reference diodes
 {{ fet("MBPN", "VBN", "VBP", "VDD", "VDD") }}
 {{ fet("MBNN", "VBN", "VBN", "VSS", "VSS") }}
+
+* The output stage has a VBN of its own. OUT switching on the shared line moved the
+* first-stage bleeds, and a held input near the threshold could then oscillate.
+{{ fet("MBPNO", "VBNO", "VBP", "VDD", "VDD", size="MBPN") }}
+{{ fet("MBNNO", "VBNO", "VBNO", "VSS", "VSS", size="MBNN") }}
 {{ fet("MBPT", "VTRIM", "VBP", "VDD", "VDD") }}
 {{ fet("MBNT", "VTRIM", "VTRIM", "VSS", "VSS") }}
 
@@ -128,7 +133,7 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 
 * top level
 .subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-XBIAS VDD VSS VBP VBN VTRIM VSW comparator_bias
+XBIAS VDD VSS VBP VBN VBNO VTRIM VSW comparator_bias
 XTAIL VDD VSS TP TN VBP VSW comparator_tail
 XFRONT VDD VSS INP INN S1P S1N TP TN VBN VTRIM T0 T1 T2 T3 comparator_front
 XTRIM VDD VSS S1P S1N T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator_trim
@@ -138,5 +143,5 @@ XSTAGE{{ stage }} VDD VSS S{{ stage - 1 }}P S{{ stage - 1 }}N S{{ stage }}P S{{ 
 {%- for stage in range(1, comparator.stages + 1) %}
 XCLAMP{{ stage }} S{{ stage }}P S{{ stage }}N VSS comparator_clamp
 {%- endfor %}
-XOUT VDD VSS S{{ comparator.stages }}P S{{ comparator.stages }}N OUT VBP VBN comparator_output
+XOUT VDD VSS S{{ comparator.stages }}P S{{ comparator.stages }}N OUT VBP VBNO comparator_output
 .ends comparator

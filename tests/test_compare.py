@@ -33,7 +33,11 @@ def test_good(capsys):
     assert "gain: 4 points, worst ratio 1.2144 at fs icm=0.3, predicted 92 dB, measured 90.3128 dB" in out
     # Worst delay: 225.183 ns over 200 ns = 1.1259
     assert "delay: 4 points, worst ratio 1.1259 at fs icm=0.3, predicted 200 ns, measured 225.183 ns" in out
-    assert "report.json: signoff verdict PARTIAL, spec items dc_gain/schematic pass, delay_5mv/schematic pass" in out
+    # Offset sigma: (12.63 + 9.87) / 6 = 3.75 mV at tt icm=0.75, and 4.2 / 3.75 = 1.12 beats
+    # (19.41 + 12.43) / 6 = 5.3067 mV against 4.8 mV at tt icm=0.3, which is 1.1056
+    assert "offset: 2 points, worst ratio 1.1200 at tt icm=0.75, predicted 4.2 mV, measured 3.75 mV" in out
+    assert ("report.json: signoff verdict PARTIAL, spec items dc_gain/schematic pass, delay_5mv/schematic pass, "
+            "offset_untrimmed/schematic fail") in out
     assert out.rstrip().endswith("compare: pass, every ratio within 1.5")
 
 
@@ -45,14 +49,17 @@ def test_as_module():
     assert "compare: pass" in done.stdout
 
 
-# Limits, at tt icm=0.75 against 101.651 dB and 295.962 ns. The gain files are off by
-# 20 log10(1.51) = 3.579539 dB or 20 log10(1.49) = 3.463725 dB, the delay files by a factor of 1.51 or 1.49.
+# Limits, at tt icm=0.75 against 101.651 dB, 295.962 ns and an offset sigma of 3.75 mV. The gain files
+# are off by 20 log10(1.51) = 3.579539 dB or 20 log10(1.49) = 3.463725 dB, the delay and offset files
+# by a factor of 1.51 or 1.49 (5.6625 and 2.4834437 mV, 5.5875 and 2.5167785 mV).
 
 @pytest.mark.parametrize("case, passed", [
     ("delay_over.tsv", False), ("delay_under.tsv", False),
     ("delay_inside_over.tsv", True), ("delay_inside_under.tsv", True),
     ("gain_over.tsv", False), ("gain_under.tsv", False),
     ("gain_inside_over.tsv", True), ("gain_inside_under.tsv", True),
+    ("offset_over.tsv", False), ("offset_under.tsv", False),
+    ("offset_inside_over.tsv", True), ("offset_inside_under.tsv", True),
 ])
 def test_limit(capsys, case, passed):
     code, out, err = run(capsys, predictions=case)
@@ -60,7 +67,7 @@ def test_limit(capsys, case, passed):
     assert ("beyond 1.5: 1.51" in out) is not passed
     if not passed:
         assert "at tt icm=0.75" in out.split("beyond 1.5: ")[1]
-        assert "compare: FAIL, 1 of 8 points" in out
+        assert "compare: FAIL, 1 of 10 points" in out
 
 
 def test_gain_in_volts_not_db(capsys):
@@ -87,8 +94,10 @@ def test_worst_in_either_order(capsys, predictions, values):
     assert "gain: 4 points, worst ratio 1.9106 at tt icm=0.3" in out
     # Delay: fs icm=0.75 at 310.786/160 = 1.9424 beats tt icm=0.3 at 400/231.962 = 1.7244
     assert "delay: 4 points, worst ratio 1.9424 at fs icm=0.75" in out
-    assert out.count("beyond 1.5") == 4
-    assert "compare: FAIL, 4 of 8 points" in out
+    # Offset: tt icm=0.75 at 3.75/1.8 = 2.0833 beats tt icm=0.3 at 10/5.3067 = 1.8844
+    assert "offset: 2 points, worst ratio 2.0833 at tt icm=0.75" in out
+    assert out.count("beyond 1.5") == 6
+    assert "compare: FAIL, 6 of 10 points" in out
 
 
 @pytest.mark.parametrize("predictions", ["tie.tsv", "tie_swapped.tsv"])
@@ -125,15 +134,40 @@ def test_tie_in_either_order(capsys, predictions):
     ({"report": "report_no_item.json"}, "report_no_item.json", "no item delay_5mv/schematic"),
     ({"report": "report_bad_number.json"}, "report_bad_number.json", "'310.7.86' is not a number"),
     ({"report": "report_other_run.json"}, "report_other_run.json", "not from the same run"),
+    ({"predictions": "offset_zero.tsv"}, "offset_zero.tsv", "offset at tt icm=0.75: 0 is not positive"),
+    ({"values": "values_offset_unit.csv"}, "values_offset_unit.csv", "offset_untrimmed is in 'uV', expected mV"),
+    ({"values": "values_offset_no_statistic.csv"}, "values_offset_no_statistic.csv",
+     "where 'tt icm=0.75' is not a corner and icm=VALUE with the 3sigma of the samples"),
+    ({"values": "values_offset_sigma.csv"}, "values_offset_sigma.csv",
+     "where 'tt icm=0.75, sigma of 40 samples' is not a corner and icm=VALUE with the 3sigma"),
+    ({"report": "report_no_offset_item.json"}, "report_no_offset_item.json", "no item offset_untrimmed/schematic"),
+    ({"report": "report_offset_other_run.json"}, "report_offset_other_run.json",
+     "figure 18 of offset_untrimmed is none of the values"),
 ])
 def test_bad_input(capsys, files, named, reason):
     assert_fails(capsys, named, reason, **files)
+
+
+# Two lines at each point of the offset, the lower bound and then the upper
+
+@pytest.mark.parametrize("values, shown", [
+    ("values_offset_one_line.csv", "has -9.87 mV"),
+    ("values_offset_three_lines.csv", "has -9.87 then 1.2 then 12.63 mV"),
+    ("values_offset_reversed.csv", "has 12.63 then -9.87 mV"),
+    ("values_offset_equal.csv", "has 3.1 then 3.1 mV"),
+])
+def test_offset_not_bounds(capsys, values, shown):
+    assert_fails(capsys, values, f"offset_untrimmed at tt icm=0.75 {shown}, which is not a lower and then an upper bound",
+                 values=values)
 
 
 @pytest.mark.parametrize("files, named, reason", [
     ({"values": "values_no_delay.csv"}, "values_no_delay.csv", "no delay_5mv figure on the schematic netlist"),
     ({"values": "values_layout.csv"}, "values_layout.csv", "no dc_gain figure on the schematic netlist"),
     ({"report": "report_no_figure.json"}, "report_no_figure.json", "no figure spec.delay_5mv.schematic"),
+    ({"values": "values_no_offset.csv"}, "values_no_offset.csv", "no offset_untrimmed figure on the schematic netlist"),
+    ({"report": "report_no_offset_figure.json"}, "report_no_offset_figure.json",
+     "no figure spec.offset_untrimmed.schematic"),
 ])
 def test_row_not_simulated(capsys, files, named, reason):
     assert_fails(capsys, named, reason, **files)
@@ -151,6 +185,10 @@ def test_other_netlist_not_simulated(capsys):
     ({"predictions": "empty_cell.tsv"}, "empty_cell.tsv", "no delay at tt icm=0.75, which"),
     ({"predictions": "extra_point.tsv"}, "values.csv", "no gain at ss icm=0.3, which"),
     ({"values": "values_missing_point.csv"}, "values_missing_point.csv", "no delay at tt icm=0.75, which"),
+    ({"predictions": "offset_empty_cell.tsv"}, "offset_empty_cell.tsv", "no offset at tt icm=0.75, which"),
+    ({"predictions": "offset_extra_point.tsv"}, "values.csv", "no offset at fs icm=0.3, which"),
+    ({"values": "values_offset_missing_point.csv"}, "values_offset_missing_point.csv",
+     "no offset at tt icm=0.75, which"),
 ])
 def test_missing_point(capsys, files, named, reason):
     assert_fails(capsys, named, reason, **files)

@@ -56,6 +56,7 @@ SIZED_BY = {
     ("comparator_output", "MOP1"): "MOP", ("comparator_output", "MOP2"): "MOP",
     ("comparator_output", "MOL1"): "MOL", ("comparator_output", "MOL2"): "MOL",
     ("comparator_clamp", "MCL1"): "MCL", ("comparator_clamp", "MCL2"): "MCL",
+    ("comparator_bias", "MBPNO"): "MBPN", ("comparator_bias", "MBNNO"): "MBNN",
 }
 # Binary-weighted trim units take 2^bit copies of the unit instead of its nf
 TRIM_COUNTS = {"MT0": 1, "MT1": 2, "MT2": 4, "MT3": 8}

@@ -84,10 +84,11 @@ BUILT = {
     "chavra:crossings": crossings_recorded,
     "chavra:predict:gain": lambda: compared("gain"),
     "chavra:predict:delay": lambda: compared("delay"),
-    "chavra:predict:offset_sigma": lambda: module_has("predict", "offset_sigma"),
+    "chavra:predict:offset_sigma": lambda: compared("offset"),
     "chavra:bench:noise": lambda: "noise" in bench_names(),
     "chavra:bench:delay_spread": lambda: "delay" in bench_names(),
-    "chavra:mc500": lambda: re.search(r"^mc500:", (ROOT / "Makefile").read_text(), re.MULTILINE) is not None,
+    "chavra:mc500": lambda: (re.search(r"^mc500:", (ROOT / "Makefile").read_text(), re.MULTILINE) is not None
+                             and (ROOT / "docs" / "offset_mc500.md").exists()),
     "chavra:layout:comparator": whole_block_layout,
     "chavra:layout:rules": lambda: (ROOT / "chavra" / "rules.py").exists(),
     "chavra:views:symbol": lambda: any((ROOT / "views").glob("*.sym")),

@@ -1,4 +1,4 @@
-# The typical corner and one common mode of the dc_gain and delay_5mv rows, for the chavra predict tests
+# The typical corner and one common mode of the dc_gain, delay_5mv and offset_untrimmed rows, for the chavra predict tests
 
 [[corner]]
 name = "tt"
@@ -19,3 +19,13 @@ figure = "delay.tpd_5mv_ns"
 max = 500
 unit = "ns"
 at = {icm = [0.6], cload = ["20f"]}
+
+[[spec]]
+name = "offset_untrimmed"
+figure = "offset.vos_mv"
+min = -9
+max = 9
+unit = "mV"
+samples = 40
+statistic = "3sigma"
+at = {icm = [0.6]}

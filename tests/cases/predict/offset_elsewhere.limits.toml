@@ -1,0 +1,33 @@
+# The limits of tt.limits.toml with the offset_untrimmed row moved to the ss corner
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.2
+temp = 27
+
+[[spec]]
+name = "dc_gain"
+figure = "dc.gain_db"
+min = 66
+unit = "dB"
+at = {icm = [0.6]}
+
+[[spec]]
+name = "delay_5mv"
+figure = "delay.tpd_5mv_ns"
+max = 500
+unit = "ns"
+at = {icm = [0.6], cload = ["20f"]}
+
+[[spec]]
+name = "offset_untrimmed"
+figure = "offset.vos_mv"
+min = -9
+max = 9
+unit = "mV"
+samples = 40
+statistic = "3sigma"
+corners = ["ss"]
+reason = "a test case"
+at = {icm = [0.6]}

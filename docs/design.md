@@ -63,7 +63,9 @@ MBK (16 fingers of 5 um by 4 um, an NMOS capacitor from VBP to VSS) therefore ho
 
 ### Output stage
 
-The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which makes the signal single-ended. A common-source stage with a current-source load follows, and then an inverter starved from both rails by devices on VBP and VBN, which holds the crowbar current of a mid-rail input to its starving current.
+The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which makes the signal single-ended. A common-source stage with a current-source load follows, and then an inverter starved from both rails by devices on VBP and VBNO, which holds the crowbar current of a mid-rail input to its starving current.
+
+VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the inverter's starving device on the shared VBN, OUT switching moved the first-stage bleeds, and one mismatch sample of the 40 at 0.6 V oscillated rail to rail with its input held 4 uV above the threshold. The slow ramp of the `offset` bench did not show it, so no bench in CI guards it yet.
 
 ## Layout of the front
 
@@ -107,21 +109,51 @@ The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches
 
 | corner | supply (uA) | gain (dB) | delay at 5 mV (ns) | spread (ns) | noise (uVrms) | started |
 |---|---|---|---|---|---|---|
-| tt | 7.0 | 97.6 | 252 | 174 | 36.0 | 1 |
+| tt | 7.1 | 97.6 | 255 | 179 | 36.0 | 1 |
 | ss | 7.5 | 98.7 | 244 | 163 | 40.3 | 1 |
-| ff | 6.5 | 96.7 | 276 | 189 | 33.3 | 1 |
-| sf | 6.4 | 101.5 | 272 | 191 | 36.8 | 1 |
-| fs | 7.6 | 90.3 | 249 | 165 | 36.8 | 1 |
-| ss_rhigh | 6.7 | 97.8 | 265 | 180 | 42.4 | 1 |
-| ff_rlow | 11.0 | 92.3 | 154 | 101 | 34.6 | 1 |
-| ss_cold | 3.9 | 69.7 | 965 | 845 | 111.7 | 1 |
+| ff | 6.5 | 96.8 | 274 | 188 | 33.3 | 1 |
+| sf | 6.5 | 101.5 | 273 | 190 | 36.8 | 1 |
+| fs | 7.7 | 90.3 | 251 | 165 | 36.8 | 1 |
+| ss_rhigh | 6.7 | 97.8 | 265 | 181 | 42.4 | 1 |
+| ff_rlow | 11.1 | 92.3 | 157 | 104 | 34.6 | 1 |
+| ss_cold | 3.9 | 69.7 | 955 | 835 | 111.7 | 1 |
 | limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
 
-Every row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.04 uA), where the bias current is highest. The delay leaves 45% of its limit for the wiring that extraction will add at the locked corners.
+Every row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.12 uA), where the bias current is highest. The delay leaves 45% of its limit for the wiring that extraction will add at the locked corners.
 
-The project's own corner `ss_cold` misses the delay, worst at 0.55 V (965 ns). With 1.08 V at -20 C the PMOS tail runs out of headroom before the tail switch has handed its current to the NMOS pair. The pair current then falls below what the bleeds take, the first-stage diodes are left with almost no current, and the stage recovers from clipping at almost no current. Above 0.55 V the same shortage shows in the `dc` bench as a threshold of 2.9 mV at 0.6 V and 6.6 mV at 0.75 V, and a gain of 69.7 dB. Moving the handover and holding the load current of the first stage is part of the first-stage sizing for offset, and `comparator:spec:delay_5mv*` stays in `signoff/pending` until then.
+The project's own corner `ss_cold` misses the delay, worst at 0.55 V (955 ns). With 1.08 V at -20 C the PMOS tail runs out of headroom before the tail switch has handed its current to the NMOS pair. The pair current then falls below what the bleeds take, the first-stage diodes are left with almost no current, and the stage recovers from clipping at almost no current. Above 0.55 V the same shortage shows in the `dc` bench as a threshold of 2.9 mV at 0.6 V and 6.6 mV at 0.75 V, and a gain of 69.7 dB. Moving the handover and holding the load current of the first stage is part of the first-stage sizing for offset, and `comparator:spec:delay_5mv*` stays in `signoff/pending` until then.
 
 The `noise` bench biases the comparator where the last preamplifier stage is balanced, and it refers the noise at that stage's output to the input. It checks its own bias point: the gain of the noise analysis, an `.ac` gain and the incremental DC gain of two operating points must agree within 15%, or the run fails. They agreed within 0.02 dB in every run.
+
+## Untrimmed offset
+
+The `offset` bench finds the threshold by bisection at 27 C, then ramps the input up and back down by 0.5 mV about it at 5 mV/s and takes both crossings of OUT (a run fails when either is missing). It prints the midpoint (`vos_mv`), the hysteresis, and the largest change of the bisected threshold at -20 C and 85 C (`drift_mv`), with the supply current at each temperature to show that the change took. Part of the response settles in milliseconds, so the ramp is slow. On the nominal sample (`signoff sim signoff/comparator.toml offset --schematic --samples 0 --corner tt --at icm=0.3,0.6,0.9`) both crossings lay within 0.4 uV of the bisected threshold, at 0.148 mV, 0.100 mV and 0.097 mV offset.
+
+The row runs 40 mismatch samples at 0.3, 0.6 and 0.9 V in every CI run, and it misses. In the sign-off run of `make test`:
+
+| common mode | mean | sigma | mean - 3 sigma | mean + 3 sigma | predicted sigma |
+|---|---|---|---|---|---|
+| 0.3 V | -0.63 mV | 4.57 mV | -14.35 mV | 13.08 mV | 4.57 mV |
+| 0.6 V | 0.13 mV | 3.60 mV | -10.67 mV | 10.93 mV | 3.87 mV |
+| 0.9 V | 0.31 mV | 3.89 mV | -11.35 mV | 11.98 mV | 4.22 mV |
+
+`make mc500` repeats the bench on 500 samples outside CI and writes `docs/offset_mc500.md` (sigma 4.68, 4.01 and 4.38 mV, largest drift 1.21 mV at 0.3 V).
+
+`chavra predict` also gives the offset sigma of every group. At the threshold point that it solves, it linearizes the circuit with OUT held at VDD/2 and finds how far the threshold moves for a gate shift of each transistor and a relative change of each resistor. Each device's shift has the kit's coefficient over the root of its gate area, so a pair's sqrt(2) comes out of the sum. The kit applies the mismatch as a threshold shift, and at fixed current VSG moves by only about 0.90 of it for the PMOS (0.85 at 2 uA, lower at the smallest sizes) and 0.99 for the NMOS, so those factors are applied. `make compare` holds the predicted sigma to the Monte Carlo within a factor of 1.5, and the worst ratio is 1.09 at 0.9 V.
+
+| group (predicted sigma, mV) | 0.3 V | 0.6 V | 0.9 V |
+|---|---|---|---|
+| input pairs (NMOS, PMOS) | 0.01, 1.54 | 0.91, 0.38 | 1.21, 0.00 |
+| PMOS diodes and crosswise mirrors | 0.03 | 2.30 | 2.90 |
+| NMOS diodes and bleeds | 1.59 | 1.16 | 1.11 |
+| stage 2 pair, loads | 2.81, 1.26 | 1.91, 0.85 | 1.83, 0.82 |
+| stage 3 pair, loads | 1.63, 0.73 | 1.11, 0.50 | 1.06, 0.48 |
+| output stage | 1.82 | 1.24 | 1.18 |
+| total | 4.57 | 3.87 | 4.22 |
+
+The first stage gains only 1.75 at 0.3 V and 2.7 at 0.9 V, so the input pairs carry 6% to 11% of the variance, and the later stages and the PMOS mirrors of the first stage dominate. That is what the first-stage resizing must change.
+
+Each group's drift is predicted as the sigma of one sample's change, from the change of its sensitivity with temperature. The committed tables hold tt at 27 C only, so the slope is taken from ff at -20 C and ff_rlow at 85 C and applied at tt. It gives 0.13 to 0.29 mV at -20 C and 0.16 to 0.36 mV at 85 C, and it reads up to two times low in the cold at 0.9 V against the 40 samples of the sign-off run (0.25 mV sigma there). Either way the untrimmed drift is well above the 0.1 mV per sample that the trim budget aims at (T1 in `docs/review.md`).
 
 ## Predicted gain and delay
 
@@ -136,12 +168,12 @@ The gain is found as the `dc` bench finds it, from the threshold and the 10% and
 | corner | process | supply, temperature | resistors, capacitors | supply current (uA) | gain (dB) | started |
 |---|---|---|---|---|---|---|
 | ss_cold | ss | 1.08 V, -20 C | typical | 3.9 | 69.7 | 1 |
-| ff_hot_low | ff | 1.08 V, 85 C | typical | 8.5 | 85.9 | 1 |
-| sf_hot_low | sf | 1.08 V, 85 C | typical | 7.3 | 98.3 | 1 |
-| fs_hot_low | fs | 1.08 V, 85 C | typical | 9.3 | 78.0 | 1 |
-| sf_cold_high | sf | 1.32 V, -20 C | typical | 5.7 | 103.3 | 1 |
-| fs_cold_high | fs | 1.32 V, -20 C | typical | 6.7 | 95.3 | 1 |
-| ss_rlow | ss | 1.08 V, 85 C | low | 8.5 | 99.8 | 1 |
+| ff_hot_low | ff | 1.08 V, 85 C | typical | 8.6 | 85.9 | 1 |
+| sf_hot_low | sf | 1.08 V, 85 C | typical | 7.4 | 98.3 | 1 |
+| fs_hot_low | fs | 1.08 V, 85 C | typical | 9.4 | 78.0 | 1 |
+| sf_cold_high | sf | 1.32 V, -20 C | typical | 5.8 | 103.3 | 1 |
+| fs_cold_high | fs | 1.32 V, -20 C | typical | 6.8 | 95.3 | 1 |
+| ss_rlow | ss | 1.08 V, 85 C | low | 8.6 | 99.8 | 1 |
 | ff_rhigh | ff | 1.32 V, -20 C | high | 5.7 | 95.9 | 1 |
 
 Every crossing meets the supply, gain and start-up rows. The gain is lowest at ss_cold (69.7 dB at 0.75 V) and at fs with 1.08 V and 85 C (78.0 dB at 0.3 V).
