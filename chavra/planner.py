@@ -58,14 +58,19 @@ def number(data: dict, key: str, path: Path, minimum=None, above=None, integer=F
     return value
 
 
-def spec_bound(limits: dict, path: Path, name: str, bound: str, unit: str) -> float:
+def spec_row(limits: dict, path: Path, name: str, error=PlanError, key: str = "") -> dict:
+    """The one [[spec]] row of a limits file with this name; key prefixes the key in a message."""
     rows = limits.get("spec")
     if not isinstance(rows, list):
-        raise PlanError(f"{path}: spec: missing")
+        raise error(f"{path}: {key}spec: missing")
     found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
     if len(found) != 1:
-        raise PlanError(f"{path}: spec.{name}: {'missing' if not found else 'listed more than once'}")
-    row = found[0]
+        raise error(f"{path}: {key}spec.{name}: {'missing' if not found else 'listed more than once'}")
+    return found[0]
+
+
+def spec_bound(limits: dict, path: Path, name: str, bound: str, unit: str) -> float:
+    row = spec_row(limits, path, name)
     if row.get("unit") != unit:
         raise PlanError(f"{path}: spec.{name}.unit: {row.get('unit')!r}, expected {unit!r}")
     return float(number(row, bound, path, prefix=f"spec.{name}."))

@@ -65,7 +65,7 @@ MBK (16 fingers of 5 um by 4 um, an NMOS capacitor from VBP to VSS) therefore ho
 
 The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which makes the signal single-ended. A common-source stage with a current-source load follows, and then an inverter starved from both rails by devices on VBP and VBNO, which holds the crowbar current of a mid-rail input to its starving current.
 
-VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the inverter's starving device on the shared VBN, OUT switching moved the first-stage bleeds, and one mismatch sample of the 40 at 0.6 V oscillated rail to rail with its input held 4 uV above the threshold. The slow ramp of the `offset` bench did not show it, so no bench in CI guards it yet.
+VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the inverter's starving device on the shared VBN, OUT switching moved the first-stage bleeds. In a transient run outside the repository, with the input held just above the threshold, one mismatch sample then oscillated rail to rail, and with VBNO the same sample held still. The slow ramp of the `offset` bench does not show this, and no bench of the repository repeats it yet.
 
 ## Layout of the front
 
@@ -151,7 +151,7 @@ The row runs 40 mismatch samples at 0.3, 0.6 and 0.9 V in every CI run, and it m
 | output stage | 1.82 | 1.24 | 1.18 |
 | total | 4.57 | 3.87 | 4.22 |
 
-The first stage gains only 1.75 at 0.3 V and 2.7 at 0.9 V, so the input pairs carry 6% to 11% of the variance, and the later stages and the PMOS mirrors of the first stage dominate. That is what the first-stage resizing must change.
+The first stage gains only about 1.8 at 0.3 V and 2.75 at 0.9 V (`make plan`), so the input pairs carry 6% to 11% of the predicted variance, and the later stages and the PMOS mirrors of the first stage dominate. That is what the first-stage resizing must change.
 
 Each group's drift is predicted as the sigma of one sample's change, from the change of its sensitivity with temperature. The committed tables hold tt at 27 C only, so the slope is taken from ff at -20 C and ff_rlow at 85 C and applied at tt. It gives 0.13 to 0.29 mV at -20 C and 0.16 to 0.36 mV at 85 C, and it reads up to two times low in the cold at 0.9 V against the 40 samples of the sign-off run (0.25 mV sigma there). Either way the untrimmed drift is well above the 0.1 mV per sample that the trim budget aims at (T1 in `docs/review.md`).
 
