@@ -9,7 +9,7 @@ FRONT_GDS = build/layout/comparator_front.gds
 LIMITS = signoff/comparator.limits.toml
 GMID = build/gmid/tt_nfet_01v8_lvt.tsv.gz
 
-.PHONY: all setup tables check-tables plan check-planner netlist benches layout signoff predict compare crossings mc500 test unit clean
+.PHONY: all setup tables check-tables plan check-planner size check-size check-front netlist benches layout signoff predict compare crossings hysteresis mc500 test unit clean
 
 all: tables plan netlist benches layout signoff
 
@@ -27,6 +27,18 @@ $(SETUP):
 
 plan: | $(SETUP)
 	$(CHAVRA) plan specs/comparator.toml
+
+# The first-stage search writes its proposal to build/, never over the design file
+size: | $(SETUP)
+	$(CHAVRA) size specs/comparator.toml --design $(DESIGN) --output build/size/comparator.toml --jobs 2
+
+# The design file is the search's own output: the same search from it must write it again
+check-size: size
+	cmp build/size/comparator.toml $(DESIGN)
+
+# The first stage's ngspice operating points against the sizing aims of specs/comparator.toml
+check-front: | $(SETUP)
+	$(CHAVRA) check-front specs/comparator.toml --design $(DESIGN)
 
 check-planner: | $(SETUP)
 	$(CHAVRA) plan --check specs/comparator.toml
@@ -73,6 +85,14 @@ CROSSINGS = ss_cold,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,s
 crossings: netlist benches
 	signoff sim signoff/crossings.toml dc powerup --schematic --corner $(CROSSINGS) --out build/signoff/crossings
 
+# Once, outside CI: the offset bench without mismatch at each common mode of its row, at the
+# locked corners of 27 C and at the others taken to 27 C (signoff/hysteresis.toml), for the
+# hysteresis and drift of the nominal sample
+NOMINAL_CORNERS = tt,sf,fs,ss_27,ff_27,ss_rhigh_27,ff_rlow_27
+hysteresis: netlist benches
+	signoff sim signoff/hysteresis.toml offset --schematic --samples 0 --corner $(NOMINAL_CORNERS) --at icm=0.3,0.6,0.9 \
+		--out build/signoff/hysteresis
+
 # Once, outside CI: the offset bench on 500 fixed-seed samples at each common mode of its row.
 # The row is expected to miss while the first stage is resized, so only the report's own
 # check of the runs fails the target.
@@ -83,7 +103,7 @@ mc500: netlist benches
 unit: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
-test: tables netlist benches layout unit check-planner signoff compare check-tables
+test: tables netlist benches layout unit check-planner check-size signoff compare check-tables
 
 clean:
 	rm -rf build

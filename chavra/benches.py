@@ -27,7 +27,9 @@ DELAY = {
     "margin": 0.01,
     "edge": 1e-9,
     "settle": 1e-6,
-    "windows": {"5mv": 2e-6, "500mv": 1e-6},
+    "windows": {"5mv": 6e-6, "500mv": 1e-6},
+    # The transient runs this far past the last window, so that the measure at its end lies inside
+    "tail": 1e-8,
     "step": 1e-9,
     "max_step": 5e-9,
 }
@@ -66,8 +68,9 @@ def render(chosen) -> dict:
     )
     steps, events, stop = delay_events()
     values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages,
-                  steps=[(f"{time:.4g}", level) for time, level in steps], events=events,
-                  stop=f"{stop:.4g}", **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step")})
+                  steps=[(f"{time:.9g}", level) for time, level in steps],
+                  events=[dict(event, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}") for event in events],
+                  stop=f"{stop + DELAY['tail']:.9g}", **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step")})
     return {name: environment.get_template(f"bench_{name}.spice.j2").render(**values) for name in BENCHES}
 
 

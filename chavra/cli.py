@@ -3,11 +3,12 @@ import importlib
 import sys
 from pathlib import Path
 
-from chavra import benches, design, layout, netlist, ngspice, planner, tablecheck, tables
+from chavra import benches, design, frontcheck, layout, netlist, ngspice, planner, tablecheck, tables
 
 
 # Subcommands that parse their own arguments
-DELEGATED = {"compare": "chavra.compare", "mc-report": "chavra.mcreport", "predict": "chavra.predict"}
+DELEGATED = {"compare": "chavra.compare", "mc-report": "chavra.mcreport", "predict": "chavra.predict",
+             "size": "chavra.size"}
 
 
 def main(argv=None):
@@ -15,7 +16,7 @@ def main(argv=None):
     if argv and argv[0] in DELEGATED:
         return importlib.import_module(DELEGATED[argv[0]]).main(argv[1:])
 
-    parser = argparse.ArgumentParser(prog="chavra", epilog="also: compare, mc-report, predict (each with --help)")
+    parser = argparse.ArgumentParser(prog="chavra", epilog="also: compare, mc-report, predict, size (each with --help)")
     commands = parser.add_subparsers(dest="command", required=True)
 
     render = commands.add_parser("netlist", help="render the schematic netlist")
@@ -45,6 +46,12 @@ def main(argv=None):
     check_tables.add_argument("--design", default="design/comparator.toml")
     check_tables.add_argument("--limits", default="signoff/comparator.limits.toml")
     check_tables.add_argument("--runs", default="build/tablecheck", help="folder of the ngspice runs")
+
+    front = commands.add_parser("check-front", help="hold the first stage's operating points to the sizing aims")
+    front.add_argument("specs", nargs="?", default="specs/comparator.toml")
+    front.add_argument("--limits", default="signoff/comparator.limits.toml")
+    front.add_argument("--design", default="design/comparator.toml")
+    front.add_argument("--runs", default="build/frontcheck", help="folder of the ngspice run")
 
     sweep = commands.add_parser("tables", help="build the gm/ID tables with ngspice")
     sweep.add_argument("--design", default="design/comparator.toml")
@@ -80,11 +87,18 @@ def main(argv=None):
                 print(result.line())
             if not all(result.passed for result in results):
                 return 1
+        elif args.command == "check-front":
+            result = frontcheck.run(Path(args.specs), Path(args.limits), Path(args.design), Path(args.runs))
+            print("\n".join(result.lines))
+            for failure in result.failures:
+                print(f"fail: {failure}")
+            if result.failures:
+                return 1
         elif args.command == "tables":
             written = tables.build(Path(args.design), Path(args.limits), Path(args.output), Path(args.runs), args.jobs)
             for path in written:
                 print(path)
-    except (tables.TableError, ngspice.SimulationError) as error:
+    except (tables.TableError, ngspice.SimulationError, frontcheck.FrontError) as error:
         print(f"chavra: {error}", file=sys.stderr)
         return 1
     except layout.LayoutError as error:

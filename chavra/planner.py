@@ -20,6 +20,8 @@ NOMINAL = "tt"
 COMMON_MODES = (0.3, 0.6, 0.9)
 TRIM_PINS = ("TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0")
 PROBED = ("MP1", "MN1", "MND1", "MNB1")
+# The cross-coupled load device, probed when the design has one
+CROSS = "MNX1"
 PARAMETERS = ("id", "gm", "vds", "vbs")
 
 # The trim units are looked up at code zero, with no operating point of their own
@@ -148,17 +150,21 @@ def nominal_corner(limits_path: Path) -> dict:
     return found[0]
 
 
+def probed(chosen) -> tuple:
+    return PROBED + ((CROSS,) if CROSS in chosen.device else ())
+
+
 def op_deck(chosen, corner: dict) -> str:
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined)
     probes = [{"name": f"{device.lower()}_{parameter}", "device": device, "model": chosen.device[device].model,
                "parameter": parameter}
-              for device in PROBED for parameter in PARAMETERS]
+              for device in probed(chosen) for parameter in PARAMETERS]
     return environment.get_template("plan_op.spice.j2").render(
         library=ngspice.model_library(), temp=corner["temp"], vdd=corner["vdd"], netlist=netlist.render(chosen),
         common_modes=COMMON_MODES, trim_pins=TRIM_PINS, probes=probes)
 
 
-def read_op(path: Path, point: int) -> dict[str, Probe]:
+def read_op(path: Path, point: int, devices: tuple = PROBED) -> dict[str, Probe]:
     try:
         text = path.read_text()
     except OSError as error:
@@ -178,7 +184,7 @@ def read_op(path: Path, point: int) -> dict[str, Probe]:
             raise PlanError(f"{path}: {found.group(1)}: {found.group(3)!r} is not a number")
         values[found.group(1)] = value
     probes = {}
-    for device in PROBED:
+    for device in devices:
         missing = [parameter for parameter in PARAMETERS if f"{device.lower()}_{parameter}" not in values]
         if missing:
             raise PlanError(f"{path}: {device}: no {', '.join(missing)}")
@@ -204,7 +210,7 @@ def operating_points(chosen, corner: dict, runs: Path) -> dict[float, dict[str, 
         except ngspice.SimulationError as error:
             raise PlanError(str(error)) from None
         stamp.write_text("")
-    return {icm: read_op(folder / output, point)
+    return {icm: read_op(folder / output, point, probed(chosen))
             for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
 
 
@@ -373,16 +379,18 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
     rows = []
     for icm, probes in points.items():
         pairs_gm = probes["MP1"].gm + probes["MN1"].gm
+        load_gm = probes["MND1"].gm - (probes[CROSS].gm if CROSS in probes else 0.0)
         rows.append([f"{icm:g}", f"{2 * probes['MP1'].id * 1e9:.0f}", f"{2 * probes['MN1'].id * 1e9:.0f}",
                      f"{probes['MP1'].vsb:.3f}", f"{probes['MN1'].vsb:.3f}",
                      f"{probes['MND1'].id * 1e9:.0f}", f"{probes['MNB1'].id * 1e9:.0f}",
                      f"{pairs_gm * 1e6:.2f}", f"{probes['MND1'].gm * 1e6:.2f}",
-                     f"{pairs_gm / probes['MND1'].gm:.2f}"])
+                     f"{load_gm * 1e6:.2f}", f"{pairs_gm / load_gm:.2f}"])
     sections.append(f"First-stage operating point of the netlist, {corner['name']} at {corner['vdd']:g} V and "
                     f"{corner['temp']:g} C, inputs tied, trim code zero. The gain is the gm of both input "
-                    f"devices of one side over that of its diode load.\n"
+                    f"devices of one side over the differential load gm of that side: its diode's gm less that "
+                    f"of the cross-coupled device {CROSS}, where the design has one.\n"
                     + table_text(["icm V", "PMOS tail nA", "NMOS tail nA", "MP1 VSB V", "MN1 VSB V",
-                                  "MND1 nA", "MNB1 nA", "MP1+MN1 gm uS", "MND1 gm uS", "gain"], rows))
+                                  "MND1 nA", "MNB1 nA", "MP1+MN1 gm uS", "MND1 gm uS", "load gm uS", "gain"], rows))
 
     # Trim
     pairs = pair_points(chosen, points)

@@ -1264,7 +1264,9 @@ def _part(rows):
     model, batch, load = _shared["model"], _shared["batch"].take(rows), _shared["load"]
     voltages, center = threshold(model, batch)
     wanted = np.flatnonzero(_shared["offset"][rows])
-    sensitivities = offset_sensitivity(model, batch.take(wanted), voltages[wanted])
+    # A part may hold no point of the offset, and the nodal solve takes no empty batch
+    sensitivities = (offset_sensitivity(model, batch.take(wanted), voltages[wanted]) if len(wanted)
+                     else np.zeros((0, len(model.fets) + len(model.resistors))))
     full = np.flatnonzero(_shared["full"][rows])
     if not len(full):
         return np.zeros(0), np.zeros(0), sensitivities

@@ -22,7 +22,7 @@ POLARITY = {"nfet_01v8_lvt": 1, "pfet_01v8_lvt": -1}
 
 # Sweep grid
 LENGTHS = (0.35, 0.5, 1.0, 2.0, 4.0, 8.0)
-DRAIN = (0.05, 0.2, 0.5, 1.32)
+DRAIN = (0.05, 0.15, 0.5, 1.32)
 BULK = {"nfet_01v8_lvt": (0.0, 0.3, 0.6), "pfet_01v8_lvt": (0.0, 0.3, 0.6)}
 
 # VGS segments as (start, step), the last one running up to the highest supply. The grid reaches

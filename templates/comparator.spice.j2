@@ -26,6 +26,10 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MND2", "OUTP", "OUTP", "VSS", "VSS") }}
 {{ fet("MNB1", "OUTN", "VBN", "VSS", "VSS") }}
 {{ fet("MNB2", "OUTP", "VBN", "VSS", "VSS") }}
+{%- if "MNX1" in device %}
+{{ fet("MNX1", "OUTN", "OUTP", "VSS", "VSS") }}
+{{ fet("MNX2", "OUTP", "OUTN", "VSS", "VSS") }}
+{%- endif %}
 {%- for bit in range(trim.bits) %}
 {{ fet(trim.unit ~ bit, "T" ~ bit, "VTRIM", "VSS", "VSS", count=2 ** bit, size=trim.unit) }}
 {%- endfor %}

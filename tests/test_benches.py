@@ -80,8 +80,22 @@ def test_delay_takes_the_worse_edge_in_either_order(decks, tmp_path):
     assert figures["tpd_5mv_ns"] == figures["tpd_rise_5mv_ns"]
 
 
+def test_delay_source_keeps_every_edge(decks):
+    # The step source as rendered: times never fall, and each step of the input takes its 1 ns
+    # edge, also past 10 us, where four significant digits would merge the two corners of an edge
+    body = decks["delay"].split("pwl(", 1)[1].split(")", 1)[0]
+    points = [line.split()[1:] for line in body.splitlines() if line.startswith("+ ") and len(line.split()) == 3]
+    times = [float(time) for time, _ in points]
+    assert times[-1] > 1e-5
+    assert all(later >= earlier for earlier, later in zip(times, times[1:]))
+    edges = [later - earlier for (earlier, first), (later, second) in zip(zip(times, [level for _, level in points]),
+                                                                         zip(times[1:], [level for _, level in points][1:]))
+             if first != second]
+    assert edges and all(edge == pytest.approx(benches.DELAY["edge"], rel=1e-6) for edge in edges)
+
+
 def test_delay_fails_when_out_misses_its_window(decks, tmp_path):
-    # a 10 us time constant leaves OUT short of the rail at the end of the 2 us window
+    # a 10 us time constant leaves OUT short of the rail at the end of the 6 us window
     with pytest.raises(ngspice.SimulationError):
         run(decks["delay"], "switch_rc_comparator", tmp_path, **{"COUT OUT VSS 80f": "COUT OUT VSS 9.98p"})
 

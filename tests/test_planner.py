@@ -16,6 +16,8 @@ PATCH = ROOT / "tests" / "faults" / "table_n_tau.patch"
 SPECS = ROOT / "specs" / "comparator.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 DESIGN = ROOT / "design" / "comparator.toml"
+# Sizes that the tests on made-up tables and operating points expect
+FIXED = CASES / "design.toml"
 
 
 def run_chavra(*arguments):
@@ -414,23 +416,34 @@ def faked(monkeypatch):
 
 def test_gm_comes_from_the_table(faked):
     state, calls = faked
-    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, FIXED).text
     assert "gm/ID from the tt table at that bias" in text
     # PMOS end: 20 /V x 600 nA = 12.00 uS
     assert "0.3    PMOS  600    0.290  0.410  20.0       12.00" in text
 
 
 def test_operating_point_table(faked):
-    text = planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN).text
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, FIXED).text
     section = text[text.index("First-stage operating point"):]
     line = next(line for line in section.splitlines() if line.startswith("0.3 "))
-    # Tails are twice one input device; the gain is (12.00 + 0.02) uS over 7.00 uS = 1.717
-    assert line.split() == ["0.3", "1200", "2", "0.410", "0.400", "350", "260", "12.02", "7.00", "1.72"]
+    # Tails are twice one input device; with no cross-coupled device the load gm is that of the
+    # diode, and the gain is (12.00 + 0.02) uS over 7.00 uS = 1.717
+    assert line.split() == ["0.3", "1200", "2", "0.410", "0.400", "350", "260", "12.02", "7.00", "7.00", "1.72"]
+
+
+def test_cross_coupled_device_lowers_the_load_gm(faked):
+    state, calls = faked
+    state["points"][0.3]["MNX1"] = probe(100e-9)
+    text = planner.run(CASES / "small_sigma.toml", LIMITS, FIXED).text
+    section = text[text.index("First-stage operating point"):]
+    line = next(line for line in section.splitlines() if line.startswith("0.3 "))
+    # The load gm is 7.00 uS of the diode less 2.00 uS of MNX1, so the gain is 12.02 / 5.00 = 2.404
+    assert line.split()[-3:] == ["7.00", "5.00", "2.40"]
 
 
 def test_lookups_take_the_operating_point(faked):
     state, calls = faked
-    planner.run(CASES / "small_sigma.toml", LIMITS, DESIGN)
+    planner.run(CASES / "small_sigma.toml", LIMITS, FIXED)
     mp1, mn1, unit = calls
     # MP1: 600 nA over 8 fingers of 5 um; MN1 over 8 of 2.5 um; both at the bias of the operating point
     assert mp1 == (5.0, 2.0, pytest.approx(600e-9 / 40), 0.29, 0.41)
@@ -443,7 +456,7 @@ def test_lookups_take_the_operating_point(faked):
 def test_unit_sigma_counts_the_fingers(faked, tmp_path, nf, percent):
     # gm/ID of 20 /V times 5 mV um over the root of 1 x 4 um2 per finger: 5.0% for one finger,
     # 5.0 / sqrt(2) = 3.5% for two
-    text = DESIGN.read_text()
+    text = FIXED.read_text()
     old = '[device.MT]\nmodel = "nfet_01v8_lvt"\nrole = "bias"\nw = 1.0\nl = 4.0\nnf = 1\n'
     assert text.count(old) == 1
     chosen = tmp_path / "comparator.toml"
@@ -521,7 +534,7 @@ def write_op(folder, text):
 
 
 GOOD_OP = "".join(f"{device.lower()}_{parameter}_0 = 1.5e-07\n"
-                  for device in planner.PROBED for parameter in planner.PARAMETERS)
+                  for device in planner.PROBED + (planner.CROSS,) for parameter in planner.PARAMETERS)
 
 
 def test_op_reading(tmp_path):
@@ -542,6 +555,13 @@ def test_op_reading(tmp_path):
 def test_garbled_op_fails(tmp_path, text, reason):
     with pytest.raises(planner.PlanError, match=reason):
         planner.read_op(write_op(tmp_path, text), 0)
+
+
+def test_cross_coupled_device_without_its_probe_fails(tmp_path):
+    text = GOOD_OP.replace("mnx1_gm_0 = 1.5e-07\n", "")
+    assert planner.read_op(write_op(tmp_path, text), 0)["MP1"].id == pytest.approx(1.5e-7)
+    with pytest.raises(planner.PlanError, match="MNX1: no gm"):
+        planner.read_op(write_op(tmp_path, text), 0, planner.PROBED + (planner.CROSS,))
 
 
 def test_missing_op_fails(tmp_path):

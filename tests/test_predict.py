@@ -52,11 +52,11 @@ def test_stage_gain_from_tables():
     # A differential input vd moves the current of MP2 by gm_p vd / 2 into OUT, whose conductance
     # is gm_d + gds_d + gds_p, so dV(OUT)/dvd = gm_p / (2 (gm_d + gds_d + gds_p)).
     # At the operating point (ST = 0.821 V, OUT = 0.573 V) the tt tables give
-    #   MP2: VSG 0.521 V, VSD 0.248 V, VBS 0.379 V: ID 531 nA, gm/ID 17.28/V, gm/gds 24.31,
-    #        so gm_p = 9.17 uS and gds_p = 0.377 uS
-    #   MD2: VGS = VDS = 0.573 V: ID 529 nA, gm/ID 12.87/V, gm/gds 144.8,
-    #        so gm_d = 6.81 uS and gds_d = 0.047 uS
-    # and the gain is 9.17 / (2 x 7.23) = 0.634. A factor of 2 anywhere in the model misses it.
+    #   MP2: VSG 0.521 V, VSD 0.248 V, VBS 0.379 V: ID 528 nA, gm/ID 17.20/V, gm/gds 22.34,
+    #        so gm_p = 9.08 uS and gds_p = 0.406 uS
+    #   MD2: VGS = VDS = 0.573 V: ID 530 nA, gm/ID 12.88/V, gm/gds 144.7,
+    #        so gm_d = 6.83 uS and gds_d = 0.047 uS
+    # and the gain is 9.08 / (2 x 7.28) = 0.624. A factor of 2 anywhere in the model misses it.
     points = predict.read_points(LIMITS)
     model = predict.Model((CASES / "stage.spice").read_text(), "XDUT VDD 0 INP INN OUT stage",
                           points.corners, TABLES, "stage.spice")
@@ -73,7 +73,7 @@ def test_stage_gain_from_tables():
     gm_d = nmos["gm_id"] * nmos["id_w"] * 1.0
     expected = gm_p / (2 * (gm_d + gm_d / nmos["gm_gds"] + gm_p / pmos["gm_gds"]))
 
-    assert expected == pytest.approx(0.634, rel=0.01)
+    assert expected == pytest.approx(0.624, rel=0.01)
     assert gain == pytest.approx(expected, rel=0.03)
     # the tail current is the drop over the resistor
     assert (1.2 - source) / 357926 == pytest.approx(2 * pmos["id_w"] * 8.0, rel=0.02)
@@ -83,18 +83,18 @@ def test_stage_gain_from_tables():
 
 def test_stage_offset_from_tables():
     # The stage of stage.spice at balance, inputs at 0.3 V, with OUT held where it sits. At this
-    # operating point the tt tables give gm_p = 9.17 uS for MP1 and MP2 and gm_d = 6.81 uS for MD2
+    # operating point the tt tables give gm_p = 9.08 uS for MP1 and MP2 and gm_d = 6.83 uS for MD2
     # (see the gain test), and the tail is G = 1 / 357.9 kohm = 2.794 uS.
     #
     # Load MD2: a threshold shift d takes gm_d d from OUT, which MP2 must give back. MP1 takes the
-    # opposite change, so the tail node holds still and the input moves by 2 gm_d / gm_p = 1.485 V/V.
+    # opposite change, so the tail node holds still and the input moves by 2 gm_d / gm_p = 1.504 V/V.
     # MD1 moves only OUTN. The kit draws sigma(VT) = 5.456 mV um / sqrt(1 x 4 x 1) = 2.728 mV and
-    # the NMOS turns 0.99 of it into VGS, so the loads give 1.485 x 0.99 x 2.728 = 4.01 mV.
+    # the NMOS turns 0.99 of it into VGS, so the loads give 1.504 x 0.99 x 2.728 = 4.06 mV.
     #
-    # Pair: a shift of MP1 moves the input by gm_p / (gm_p + G/2) = 0.868, one of MP2 by
-    # (gm_p + G) / (gm_p + G/2) = 1.132, because the tail node follows the side that is not held.
+    # Pair: a shift of MP1 moves the input by gm_p / (gm_p + G/2) = 0.867, one of MP2 by
+    # (gm_p + G) / (gm_p + G/2) = 1.133, because the tail node follows the side that is not held.
     # sigma(VT) = 10.89 mV um / sqrt(4 x 1 x 2) = 3.850 mV, of which the PMOS turns 0.90 into VSG,
-    # so the pair gives sqrt(0.868^2 + 1.132^2) x 0.90 x 3.850 = 1.4265 x 3.465 = 4.94 mV.
+    # so the pair gives sqrt(0.867^2 + 1.133^2) x 0.90 x 3.850 = 1.4267 x 3.465 = 4.94 mV.
     # A factor of 2, a missing sqrt(2) or the 0.90 left out misses by 10% or more.
     points = predict.read_points(LIMITS)
     model = predict.Model((CASES / "stage.spice").read_text(), "XDUT VDD 0 INP INN OUT stage",
@@ -116,7 +116,7 @@ def test_stage_offset_from_tables():
     loads = 2 * gm_d / gm_p * 0.99 * nmos_table.mismatch_mv_um / math.sqrt(1.0 * 4.0 * 1)
     pair = (math.hypot(gm_p / (gm_p + tail / 2), (gm_p + tail) / (gm_p + tail / 2))
             * 0.90 * pmos_table.mismatch_mv_um / math.sqrt(4.0 * 1.0 * 2))
-    assert loads == pytest.approx(4.01, rel=0.01)
+    assert loads == pytest.approx(4.06, rel=0.01)
     assert pair == pytest.approx(4.94, rel=0.01)
     assert math.hypot(part["XMD1"], part["XMD2"]) == pytest.approx(loads, rel=0.03)
     assert math.hypot(part["XMP1"], part["XMP2"]) == pytest.approx(pair, rel=0.03)

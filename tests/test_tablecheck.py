@@ -11,7 +11,7 @@ from chavra import tablecheck, tables
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "tablecheck"
-DESIGN = ROOT / "design" / "comparator.toml"
+DESIGN = CASES / "design.toml"
 LIMITS = ROOT / "signoff" / "comparator.limits.toml"
 ONE_CORNER = CASES / "one_corner.toml"
 
@@ -199,7 +199,7 @@ def test_pair_sigma_by_hand():
     assert tablecheck.pair_sigma_mv(10.89, 5.0, 2.0, 8) == pytest.approx(1.7219, abs=1e-4)
 
 
-def test_input_pair_sizes_from_design():
+def test_input_pair_sizes_from_a_design():
     assert tablecheck.input_pair(DESIGN, "nfet_01v8_lvt") == {"name": "MN1", "w": 2.5, "l": 2.0, "nf": 8}
     assert tablecheck.input_pair(DESIGN, "pfet_01v8_lvt") == {"name": "MP1", "w": 5.0, "l": 2.0, "nf": 8}
 

@@ -1,0 +1,2 @@
+[size
+offset_aim_mv = 6

@@ -5,14 +5,14 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 | # | finding | handled by | state |
 |---|---|---|---|
 | R1 | trim search truncates | The trim planner (`chavra/trim.py`, `tests/test_planner.py`) aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, counts the unit mismatch at the carry from 7 to 8, and says when no unit current meets both aims. `chavra plan` in `make test` prints it for the design. The search itself belongs to the `trimmed` bench, not built, and the rule that it decides every code from the comparator's own decisions is in the row `comparator:spec:offset_trimmed*` (second review, case 2). | partly built |
-| R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.12 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
-| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the handover leaves the first stage without load current at 0.55 V and the delay misses (`comparator:spec:delay_5mv*`). | partly met |
+| R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.63 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
+| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the delay misses at every common mode, from 513 ns at 0.3 V to 3990 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
 | R4 | wildcard pending rows hide regressions | Every `signoff run` compares `signoff/pending` with the lock and fails on a row under which nothing fails. The `drc`, `lvs` and `pex` rows were removed when `comparator_front` passed them. `tests/test_pending.py` holds each `chavra:` row to the part it names. | built |
 | R5 | power-up never simulated | The `powerup` bench ramps the supply from zero in 1 us and in 100 us and gives `started = 1` only when the supply current and OUT are valid after both. `startup/schematic` passes at the seven locked corners and at `ss_cold`, where the reference first failed to start and now starts through MBK (`docs/design.md`, Start-up). `tests/test_bench_noise_powerup.py` shows the bench giving `started = 0` at ff, -20 C for a netlist without the start-up chain and MBK. | built on the schematic |
 | R6 | supply and noise benches miss the threshold | The `dc` bench bisects the 10%, 50% and 90% points of OUT, sweeps through the transition in steps of 0.15 of its width and takes the largest current of every point. `tests/test_benches.py` holds it to a calculated peak on either side of the threshold. The `noise` bench balances the last preamplifier stage and fails a run whose noise, `.ac` and DC gains disagree by more than 15% (`tests/test_bench_noise_powerup.py`, with the planted `tests/faults/noise_unbalanced.patch`). | built |
 | R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own event, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
-| R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). `chavra size`, the faults and their builds are not built (`chavra:faults:*`). | partly built |
-| R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
+| R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entry `half_input_w` halves W of MP1 in the design file that `chavra size` writes, rebuilds the netlist, the benches and the layout, and every `signoff run` in `make test` shows it caught by `spec:offset_untrimmed/schematic` (-24.4 mV at 0.3 V in the last run). The trim faults wait for the trim (`chavra:faults:*`). | partly built |
+| R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09 at 0.9 V, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
 | R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of e48f2d0 took 15 min 10 s (910 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 171 s and the spec check of the sign-off 443 s. Each bench alone over all its corners, common modes and samples, pinned to the same two cores with `signoff sim -j 2`, took 270 s for `offset` (120 sample runs, 4.5 s of one core each), and at 0ece317 102 s for `dc` (56 runs), 83 s for `delay` (56), 28 s for `noise` (24) and 7 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
 
 ## Second review
@@ -42,10 +42,19 @@ The first landing was read and run again, and fourteen points were found wrong o
 | 9 | T0 was a label without a pin shape | `tests/test_layout.py` checks every port label for a pin of real width on metal of its own net, through a netlist that KLayout extracts from the GDS. |
 | 10 | `.ci/run` installed less than the README said | `.ci/run` installs `make`, `patch` and `python3-venv` when they are missing, and stops with a message when an EDA tool or the PDK is missing. KLayout's Python module stays pinned because `tests/test_layout.py` imports it. |
 | 11 | R10 was marked built without a measurement | `.ci/run` prints its duration at the end (R10 above). |
-| 12 | three locked rows were not listed | `chavra:planner:feasible`, `chavra:size` and `chavra:crossings` are in `signoff/pending`, each held to what counts as built in `tests/test_pending.py`. |
+| 12 | three locked rows were not listed | `chavra:planner:feasible`, `chavra:size` and `chavra:crossings` were added to `signoff/pending`, each held to what counts as built in `tests/test_pending.py`. `chavra:size` left it when `chavra size` wrote the design file. |
 | 13 | style of the notes, of `chavra/layout.py`, of `chavra/tablecheck.py` and of a template comment | reworded |
 | 14 | nine survivors of a random draw of mutants | one test each: `test_lookups_take_the_operating_point` (the unit's VDS of 0.3 V), `tests/test_tables.py::test_speed_point_takes_one_row` (the speed-point match), `tests/test_tablecheck.py::test_missing_names_are_counted` (four to six missing names), `test_magic_failure_quotes_the_last_15_lines`, `test_gate_offset_on_the_grid`, `test_row_frame_from_the_rules`, `test_trunk_half_a_pitch_from_its_own_via`, `test_finger_centres_from_the_rules` and `test_one_member_group_is_placed`. Each mutation was applied to a copy of the tree and its test failed there (for the planner, `UNIT_VDS`, which took over the unit's share of `TABLE_VDS`). |
 
-## Trim budget, drift part (T1)
+## Review of the trim change (T1 to T5)
 
-The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are well over the aim: in the sign-off run of `make test` the largest drift of the 40 samples was 0.97 mV at 0.3 V, 0.43 mV at 0.6 V and 0.61 mV at 0.9 V, 1.21 mV in the 500 of `make mc500` at 0.3 V, and the prediction is 0.13 mV to 0.36 mV as a sigma. No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, whose bench is not built (`comparator:spec:offset_trimmed*`).
+A review of the trim raised five findings (T1 to T5). T1 and T3 are handled so far, and T2, T4 and T5 belong to the trim work that follows.
+
+| # | finding | covered by | state |
+|---|---|---|---|
+| T1 | the residual budget cannot close while the untrimmed offset drifts | The `offset` bench measures the drift of every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift (below). | measured, aim not met |
+| T3 | diode loads starve at the common-mode and code ends | `make check-front` (`chavra check-front`) solves the first stage with ngspice at tt at the seven common modes of the corner rows and at codes 0, -15 and +15, and holds the pair gm at the ends within 5%, the load current over the range within 5% and every diode at full code at or above half its code-zero current. `tests/test_frontcheck.py` runs it on the design, holds each aim just inside and just past it in both orders, and gives it missing and garbled printouts (`tests/cases/frontcheck/`). On the design the gm are 2.6% apart, the load current 4.3% apart and the least diode keeps 87% (`docs/design.md`, First stage). `chavra size` predicts the same three figures for every candidate and rejects those that miss, and `tests/test_size.py` holds its predicted gm and load current for the design to these operating points within 3%. | built |
+
+### Drift (T1)
+
+The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.60 mV at 0.3 V, 0.52 mV at 0.6 V and 0.55 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, whose bench is not built (`comparator:spec:offset_trimmed*`).
