@@ -26,7 +26,7 @@ $(SETUP):
 	$(MAKE) setup
 
 plan: | $(SETUP)
-	$(CHAVRA) plan specs/comparator.toml
+	$(CHAVRA) plan specs/comparator.toml --steps build/plan/steps.tsv
 
 # The first-stage search writes its proposal to build/, never over the design file
 size: | $(SETUP)
@@ -76,9 +76,10 @@ predict: tables | $(SETUP)
 
 # Reads the figures of the last signoff run, so it follows the signoff target. The gm/ID
 # tables hold the locked corners only, so the project's own corner ss_cold has no prediction.
-compare: predict
+compare: predict plan
 	$(CHAVRA) compare --predictions build/predict/comparator.tsv --unpredicted ss_cold \
-		--report build/signoff/comparator/report.json --values build/signoff/comparator/spec/values.csv
+		--report build/signoff/comparator/report.json --values build/signoff/comparator/spec/values.csv \
+		--steps build/plan/steps.tsv
 
 # Once, outside CI: the dc and powerup benches at the corners that the locked list does not combine
 CROSSINGS = ss_cold,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_rlow,ff_rhigh

@@ -6,7 +6,7 @@ import jinja2
 
 from chavra.netlist import TEMPLATES
 
-BENCHES = ("dc", "delay", "noise", "powerup", "offset")
+BENCHES = ("dc", "delay", "noise", "powerup", "offset", "trim")
 
 # Search settings shared by the benches, in volts of differential input
 SEARCH = {
@@ -17,6 +17,10 @@ SEARCH = {
     "window": 1e-5,
     "widenings": 12,
 }
+
+
+# Trim bench: the bracket about the last code's threshold in which the next one is sought
+TRIM_BRACKET = {"bracket_below": 1e-3, "bracket_above": 4e-3}
 
 
 # Delay events: the input rests on the far side of the threshold, then steps past it
@@ -60,6 +64,22 @@ def dut_line(chosen) -> str:
     return f"XDUT VDD 0 INP INN OUT {trim_pins} comparator"
 
 
+def trim_pins(chosen) -> list:
+    """Trim pins from the sign down to the least magnitude bit."""
+    return [f"TRIM{bit}" for bit in range(chosen.trim.bits, -1, -1)]
+
+
+def trim_codes(chosen) -> list:
+    """Every signed code with the level of each trim pin: the sign pin is high for a positive code."""
+    bits = chosen.trim.bits
+    full = 2 ** bits - 1
+    codes = []
+    for index, value in enumerate(range(-full, full + 1)):
+        levels = [value > 0] + [bool(abs(value) >> bit & 1) for bit in range(bits - 1, -1, -1)]
+        codes.append({"index": index, "value": value, "pins": list(zip(trim_pins(chosen), levels))})
+    return codes
+
+
 def render(chosen) -> dict:
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
@@ -67,7 +87,10 @@ def render(chosen) -> dict:
         keep_trailing_newline=True,
     )
     steps, events, stop = delay_events()
+    codes = trim_codes(chosen)
     values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages,
+                  trim_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} comparator",
+                  trim_pins=trim_pins(chosen), codes=codes, zero=len(codes) // 2, **TRIM_BRACKET,
                   steps=[(f"{time:.9g}", level) for time, level in steps],
                   events=[dict(event, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}") for event in events],
                   stop=f"{stop + DELAY['tail']:.9g}", **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step")})

@@ -40,6 +40,7 @@ def main(argv=None):
     plan.add_argument("--feasible", action="store_true",
                       help="fail when the design's stage count or trim plan misses its aims")
     plan.add_argument("--runs", default="build/plan", help="folder of the ngspice runs")
+    plan.add_argument("--steps", help="write the predicted trim step at each end of the range to this table")
 
     check_tables = commands.add_parser("check-tables", help="check the gm/ID tables against runs of their own")
     check_tables.add_argument("--folder", default="data/gmid", help="folder of the tables")
@@ -74,6 +75,11 @@ def main(argv=None):
         elif args.command == "plan":
             result = planner.run(Path(args.specs), Path(args.limits), Path(args.design), runs=Path(args.runs))
             print(result.text, end="")
+            if args.steps:
+                if not result.steps:
+                    raise planner.PlanError(f"{args.steps}: the trim plan is not feasible, so it predicts no step")
+                Path(args.steps).parent.mkdir(parents=True, exist_ok=True)
+                Path(args.steps).write_text(planner.steps_text(result))
             failed = (args.check and result.failures) or (args.feasible and result.unmet)
             if args.check and result.failures:
                 print("\n".join(result.failures))

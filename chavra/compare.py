@@ -28,6 +28,8 @@ FIGURES = {
     "delay": Figure("tpd_5mv_ns", "delay_5mv", "ns"),
     "offset": Figure("vos_sigma_mv", "offset_untrimmed", "mV", bounds=True),
 }
+# The trim plan's step, compared where the plan predicts it (the ends of the range at tt)
+STEP = Figure("step_mv", "trim_step", "mV")
 POINT_COLUMNS = ["corner", "icm"]
 VALUE_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 SAMPLES = re.compile(r"(?P<point>[^,]*), 3sigma of (?P<samples>\d+) samples")
@@ -76,10 +78,10 @@ def read_text(path: Path) -> str:
 
 # Predictions
 
-def read_predictions(path: Path) -> dict:
+def read_predictions(path: Path, figures=tuple(FIGURES.values())) -> dict:
     """Predicted values by column and point; an empty cell is no prediction."""
     header = None
-    found = {figure.column: {} for figure in FIGURES.values()}
+    found = {figure.column: {} for figure in figures}
     seen = set()
     for line_number, line in enumerate(read_text(path).splitlines(), 1):
         where = f"{path}: line {line_number}"
@@ -113,10 +115,10 @@ def read_predictions(path: Path) -> dict:
 
 # Signoff figures
 
-def read_values(path: Path, netlist: str) -> dict:
+def read_values(path: Path, netlist: str, figures=tuple(FIGURES.values())) -> dict:
     """Figures by signoff row and point, for the compared rows on the given netlist. A row with bounds
     gives the pair (lower, upper) at each point."""
-    wanted = {figure.row: figure for figure in FIGURES.values()}
+    wanted = {figure.row: figure for figure in figures}
     found = {row: {} for row in wanted}
     try:
         lines = list(csv.reader(read_text(path).splitlines()))
@@ -179,7 +181,7 @@ def sigma(bounds: dict) -> dict:
     return {point: (upper - lower) / 6 for point, (lower, upper) in bounds.items()}
 
 
-def read_report(path: Path, netlist: str) -> dict:
+def read_report(path: Path, netlist: str, compared=tuple(FIGURES.values())) -> dict:
     """The report's spec item and figure of every compared row."""
     try:
         report = json.loads(read_text(path))
@@ -193,7 +195,7 @@ def read_report(path: Path, netlist: str) -> dict:
 
     # Rows measured only on the schematic carry a /schematic item and a .schematic figure
     found = {"verdict": verdict}
-    for figure in FIGURES.values():
+    for figure in compared:
         row = figure.row
         item = f"{row}/schematic" if netlist == "schematic" else row
         name = f"spec.{row}.schematic" if netlist == "schematic" else f"spec.{row}"
@@ -218,13 +220,15 @@ def magnitude(value: float, in_db: bool, where: str) -> float:
     return value
 
 
-def compare(name: str, predicted: dict, measured: dict, sources: tuple, unpredicted=()) -> Comparison:
-    figure = FIGURES[name]
+def compare(name: str, predicted: dict, measured: dict, sources: tuple, unpredicted=(), partial=False) -> Comparison:
+    """With partial, a measured point without a prediction is listed as not compared."""
+    figure = STEP if name == "step" else FIGURES[name]
     predicted_there = sorted(point for point in predicted if point[0] in unpredicted)
     if predicted_there:
         raise CompareError(f"{sources[0]}: {name} at {point_name(predicted_there[0])}, a corner named as unpredicted")
-    skipped = sorted(point for point in measured if point[0] in unpredicted)
-    measured = {point: value for point, value in measured.items() if point[0] not in unpredicted}
+    skipped = sorted(point for point in measured
+                     if point[0] in unpredicted or (partial and point not in predicted))
+    measured = {point: value for point, value in measured.items() if point not in skipped}
     for have, lack, missing in ((sources[0], sources[1], set(predicted) - set(measured)),
                                 (sources[1], sources[0], set(measured) - set(predicted))):
         if missing:
@@ -251,13 +255,20 @@ def describe(entry: tuple, unit: str) -> str:
     return f"{ratio:.4f} at {point_name(point)}, predicted {predicted:g} {unit}, measured {measured:g} {unit}"
 
 
-def run(predictions: Path, report_path: Path, values_path: Path, netlist: str, unpredicted=()) -> tuple[dict, list]:
+def run(predictions: Path, report_path: Path, values_path: Path, netlist: str, unpredicted=(),
+        steps: Path = None) -> tuple[dict, list]:
     predicted = read_predictions(predictions)
     measured = read_values(values_path, netlist)
     report = read_report(report_path, netlist)
+    figures = list(FIGURES.values())
+    if steps is not None:
+        predicted.update(read_predictions(steps, (STEP,)))
+        measured.update(read_values(values_path, netlist, (STEP,)))
+        report.update(read_report(report_path, netlist, (STEP,)))
+        figures.append(STEP)
 
     # The report's figure is the worst value of the row, so it must be one of the values of the same run
-    for figure in FIGURES.values():
+    for figure in figures:
         value = report[figure.row][1]
         numbers = measured[figure.row].values()
         if figure.bounds:
@@ -270,6 +281,9 @@ def run(predictions: Path, report_path: Path, values_path: Path, netlist: str, u
     for name, figure in FIGURES.items():
         values = sigma(measured[figure.row]) if figure.bounds else measured[figure.row]
         results.append(compare(name, predicted[figure.column], values, (predictions, values_path), unpredicted))
+    if steps is not None:
+        results.append(compare("step", predicted[STEP.column], measured[STEP.row], (steps, values_path),
+                               unpredicted, partial=True))
     return report, results
 
 
@@ -282,24 +296,26 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", default="schematic", help="schematic or layout, as in values.csv")
     parser.add_argument("--unpredicted", action="append", default=[], metavar="CORNER",
                         help="a corner that the predictions cannot reach, listed as not compared")
+    parser.add_argument("--steps", help="the trim plan's predicted steps (chavra plan --steps), compared with trim_step")
     args = parser.parse_args(argv)
 
     try:
         report, results = run(Path(args.predictions), Path(args.report), Path(args.values), args.netlist,
-                              tuple(args.unpredicted))
+                              tuple(args.unpredicted), Path(args.steps) if args.steps else None)
     except CompareError as error:
         print(f"compare: FAIL, {error}", file=sys.stderr)
         return 1
 
+    rows = [figure.row for figure in FIGURES.values()] + ([STEP.row] if args.steps else [])
     print(f"{args.report}: signoff verdict {report['verdict']}, spec items "
-          + ", ".join(report[figure.row][0] for figure in FIGURES.values()))
+          + ", ".join(report[row][0] for row in rows))
     for result in results:
         print(f"{result.name}: {result.points} points, worst ratio {describe(result.worst, result.unit)}")
         for entry in result.failing:
             print(f"  beyond {LIMIT:g}: {describe(entry, result.unit)}")
         if result.unpredicted:
             corners = sorted({point[0] for point in result.unpredicted})
-            print(f"  not compared: {len(result.unpredicted)} points at {', '.join(corners)}, which has no prediction")
+            print(f"  not compared: {len(result.unpredicted)} points at {', '.join(corners)}, where there is no prediction")
     failing = sum(len(result.failing) for result in results)
     if failing:
         total = sum(result.points for result in results)

@@ -2,7 +2,7 @@
 
 import math
 import re
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import jinja2
@@ -284,6 +284,8 @@ class Result:
     text: str
     failures: list[str]
     unmet: list[str]
+    # Predicted step (V) at each end of the common-mode range, when the trim plan is feasible
+    steps: dict = field(default_factory=dict)
 
 
 def table_text(header, rows):
@@ -441,4 +443,12 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
     lines.append(("feasible: " if planned.feasible else "NOT FEASIBLE: ") + planned.message)
     sections.append("\n".join(lines))
 
-    return Result("\n\n".join(sections) + "\n", failures, unmet)
+    steps = {point.icm: planned.step(point.gm) for point in pairs} if planned.feasible else {}
+    return Result("\n\n".join(sections) + "\n", failures, unmet, steps)
+
+
+def steps_text(result: Result) -> str:
+    """The predicted steps as a table for chavra compare, at the nominal corner."""
+    lines = ["corner\ticm\tstep_mv"]
+    lines += [f"{NOMINAL}\t{icm:g}\t{step * 1e3:.6g}" for icm, step in sorted(result.steps.items())]
+    return "\n".join(lines) + "\n"

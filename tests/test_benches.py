@@ -117,3 +117,42 @@ def test_large_overdrive_stays_inside_the_rails(decks, tmp_path):
     figures = {name: float(value) for name, value in FIGURE.findall(ngspice.run(text, tmp_path))}
     assert figures["overdrive_mv"] == pytest.approx(350)
     assert figures["tpd_rise_500mv_ns"] == pytest.approx(69.31, rel=0.01)
+
+
+# trim: 31 codes of 0.6 mV about a threshold of 0.3 mV, so 9.0 mV of range each way
+
+def test_trim_matches_the_calculation(decks, tmp_path):
+    figures = run(decks["trim"], "trim_comparator", tmp_path)
+    assert figures["threshold_mv"] == pytest.approx(0.3, abs=0.002)
+    assert figures["shift_up_mv"] == pytest.approx(9.0, abs=0.005)
+    assert figures["range_mv"] == pytest.approx(9.0, abs=0.005)
+    assert figures["step_mv"] == pytest.approx(0.6, abs=0.003)
+    assert figures["monotonic"] == 1
+
+
+@pytest.mark.parametrize("up, down, least", [("0.6m", "0.65m", 9.0), ("0.65m", "0.6m", 9.0)])
+def test_trim_range_is_the_smaller_side_in_either_order(decks, tmp_path, up, down, least):
+    changes = {"0.6m * v(SIGN) * v(MAG)": f"{up} * v(SIGN) * v(MAG)",
+               "- 0.6m * (1 - v(SIGN))": f"- {down} * (1 - v(SIGN))"}
+    figures = run(decks["trim"], "trim_comparator", tmp_path, **changes)
+    assert figures["range_mv"] == pytest.approx(least, abs=0.005)
+    assert figures["step_mv"] == pytest.approx(0.65, abs=0.003)
+
+
+def test_trim_step_is_the_largest_at_the_carry(decks, tmp_path):
+    # 0.2 mV more at codes of 8 and up makes the steps from 7 to 8 and from -8 to -7 0.8 mV
+    figures = run(decks["trim"], "trim_comparator", tmp_path, **{"0.0m * u(": "0.2m * u("})
+    assert figures["step_mv"] == pytest.approx(0.8, abs=0.003)
+    assert figures["range_mv"] == pytest.approx(9.2, abs=0.005)
+
+
+def test_trim_with_the_sign_inverted_is_not_monotonic(decks, tmp_path):
+    figures = run(decks["trim"], "trim_comparator", tmp_path, **{"u(v(TRIM4, VSS) - 0.6)": "u(0.6 - v(TRIM4, VSS))"})
+    assert figures["monotonic"] == 0
+    assert figures["range_mv"] == pytest.approx(-9.0, abs=0.005)
+    assert figures["step_mv"] == pytest.approx(0.6, abs=0.003)
+
+
+def test_trim_fails_when_out_never_crosses(decks, tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run(decks["trim"], "trim_comparator", tmp_path, **{"v(VDD, VSS) / 2 + 1000": "v(VDD, VSS) / 4 + 0"})

@@ -212,3 +212,48 @@ def test_unpredicted_corner_is_not_compared(capsys, tmp_path):
     capsys.readouterr()
     assert compare.main(base + ["--unpredicted", "fs"]) == 0
     assert "not compared: 2 points at fs" in capsys.readouterr().out
+
+
+# The trim plan's step against the trim_step row, at the two ends of the range that the plan predicts
+
+def run_steps(capsys, steps="steps.tsv", values="values_steps.csv", report="report_steps.json"):
+    return run(capsys, "good.tsv", report, values, "--steps", str(CASES / steps))
+
+
+def test_steps_are_compared_where_the_plan_predicts(capsys):
+    code, out, err = run_steps(capsys)
+    assert code == 0, err
+    # 0.748 / 0.738 = 1.0136 at 0.3 V, 0.773 / 0.737 = 1.0488 at 0.9 V; 0.6 V has no prediction
+    assert "step: 2 points, worst ratio 1.0488 at tt icm=0.9, predicted 0.737 mV, measured 0.773 mV" in out
+    assert "not compared: 1 points at tt, where there is no prediction" in out
+    assert "trim_step/schematic pass" in out
+
+
+@pytest.mark.parametrize("steps, passed", [("steps_inside.tsv", True), ("steps_over.tsv", False),
+                                           ("steps_under.tsv", False)])
+def test_step_limit(capsys, steps, passed):
+    # 1.49 and 1.51 times the 0.773 mV measured at 0.9 V, and 0.773 mV over 1.51
+    code, out, err = run_steps(capsys, steps)
+    assert (code == 0) == passed, out + err
+    assert ("beyond 1.5: " in out) != passed
+
+
+@pytest.mark.parametrize("steps, where", [("steps_worst_low.tsv", "tt icm=0.3"), ("steps_worst_high.tsv", "tt icm=0.9")])
+def test_step_worst_in_either_order(capsys, steps, where):
+    # 1.3 at one end and 1.1 at the other
+    code, out, err = run_steps(capsys, steps)
+    assert code == 0, err
+    assert f"step: 2 points, worst ratio 1.3000 at {where}" in out
+
+
+@pytest.mark.parametrize("files, reason", [
+    ({"steps": "steps_garbled.tsv"}, "'small' is not a number"),
+    ({"steps": "absent.tsv"}, "cannot be read"),
+    ({"steps": "steps_extra_point.tsv"}, "no step at tt icm=0.45"),
+    ({"values": "values.csv"}, "no trim_step figure on the schematic netlist"),
+    ({"report": "report.json"}, "no item trim_step/schematic"),
+])
+def test_bad_step_input_fails(capsys, files, reason):
+    code, out, err = run_steps(capsys, **files)
+    assert code == 1
+    assert reason in err

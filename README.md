@@ -25,16 +25,16 @@ Both first install the Python packages of `requirements.txt` and the package its
 | command | what it writes |
 |---|---|
 | `chavra netlist [design]` | `build/netlist/comparator.spice`, the schematic netlist |
-| `chavra benches [design]` | `build/bench/dc.spice`, `delay.spice`, `noise.spice` and `powerup.spice`, the testbenches that `signoff run` simulates |
+| `chavra benches [design]` | `build/bench/dc.spice`, `delay.spice`, `noise.spice`, `powerup.spice`, `offset.spice` and `trim.spice`, the testbenches that `signoff run` simulates |
 | `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
 | `chavra tables [--output data/gmid] [--jobs 2]` | one gm/ID table per corner and device (`tt_nfet_01v8_lvt.tsv.gz` and so on), swept by ngspice at the finger widths of the design file, with the runs under `build/gmid/runs/` |
 | `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, other-column, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
-| `chavra plan [specs] [--check] [--feasible]` | the operating-point run under `build/plan/`, and it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget, the first-stage operating point and the trim plan. With `--check` it exits 1 when the cascade misses Table 2.3, and with `--feasible` when the design's stage count or trim plan misses its aims |
+| `chavra plan [specs] [--check] [--feasible] [--steps FILE]` | the operating-point run under `build/plan/`, and it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget, the first-stage operating point and the trim plan. With `--check` it exits 1 when the cascade misses Table 2.3, and with `--feasible` when the design's stage count or trim plan misses its aims. `--steps` writes the predicted trim step at each end of the range for `chavra compare`, and fails when the plan is not feasible |
 
 | `chavra size [specs] [--design] [--output build/size/comparator.toml] [--jobs 2] [-v]` | the first-stage search of `specs/comparator.toml` (section `size`) on the gm/ID tables, started from the design file and never written over it: each group's share of the predicted offset, the pair gm, load current, supply, delay and the area estimate of each subcircuit against its aims, and the design file of the candidate chosen. `make check-size` holds `design/comparator.toml` equal to its output |
 | `chavra check-front [specs] [--design]` | the run under `build/frontcheck/`: ngspice operating points of the first stage at tt, at the seven common modes and at trim codes 0 and plus and minus full code, with the first stage balanced, held to the pair gm, load current and diode-current aims of the sizing; exits 1 when one misses |
 | `chavra predict [--design] [--limits] [--tables data/gmid] [--output]` | `build/predict/comparator.tsv`, the DC gain and the 5 mV delay predicted from the sizes and the gm/ID tables at every locked corner and common mode |
-| `chavra compare [--predictions] [--report] [--values] [--unpredicted CORNER]` | one line per figure with its worst ratio to the last sign-off run's figure, exiting 1 when any point is off by more than a factor of 1.5 or an input is missing or garbled (`make compare`) |
+| `chavra compare [--predictions] [--report] [--values] [--unpredicted CORNER] [--steps FILE]` | one line per figure with its worst ratio to the last sign-off run's figure, the trim plan's step (`chavra plan --steps`) against the `trim_step` row where the plan predicts it, exiting 1 when any point is off by more than a factor of 1.5 or an input is missing or garbled (`make compare`) |
 
 `make crossings` runs the `dc` and `powerup` benches at the corners that the specification's ranges allow and the locked corners do not combine (`signoff/crossings.toml`). It is not part of CI, and its figures are in `docs/design.md`. `make hysteresis` runs the `offset` bench without mismatch at every locked corner, taken to 27 C where the corner is at another temperature (`signoff/hysteresis.toml`), and `make mc500` runs it on 500 samples and writes `docs/offset_mc500.md`. Neither is part of CI.
 

@@ -60,7 +60,7 @@ At a fixed total current and the 66 dB of `dc_gain`, the solved cascade of `chav
 
 ### Trim
 
-TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. The units mirror the reference diode MBNT, which is 8 fingers of the same unit and is not part of the array.
+TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. The units mirror the reference diode MBNT, which is 6 fingers of the same unit and is not part of the array. It had 8 until the first-stage sizing raised the pair gm, and the range at 8 fell under the 9 mV of `trim_range`. With 6, each unit carries a sixth of the reference current, and the steps that the `trim` bench measures lie within 5% of those that `make plan` predicts for its unit of 10.6 nA (Trim range and step).
 
 The input-referred step is the unit current over the first-stage gm. The multiplier holds the first-stage gm flat by raising its current with temperature. A sink that mirrored the multiplier alone would therefore give a step that rises with temperature, while the threshold mismatch it cancels does not, and a code found at 27 C would no longer hold at 85 C. MBNT therefore takes two currents. MBPT mirrors a share of the multiplier current, and MBPU mirrors VGS(MBNC) over RC, which falls with temperature. MBPC feeds MBNC from the multiplier, and MBNF closes the loop that holds VGS(MBNC) across RC. The two shares are sized so that the step follows the first-stage gm.
 
@@ -121,9 +121,9 @@ The PMOS pair falls 9.1% short of its prediction because the kit shifts the PMOS
 | cascade | the solved half-swing delays match Table 2.3 within 0.001 for n = 1 to 10 (0.6931 at n = 1) |
 | stages | for the 66 dB of `dc_gain` (A = 1995), the least delay at fixed total current is at 4 stages (98.17 tau against 100.99 at 3), beside ln(A)/2 = 3.80. The design's 3 stages lie 2.9% over the least, inside the 3% margin. |
 | budget | a half window of 1154 uV, which is 8.0 bits over a full scale of 0.6 V |
-| trim | not feasible. The first-stage gm at the operating point is 14.17 uS at 0.3 V and 14.38 uS at 0.9 V, and a range of 13.48 mV (4 sigma of the expected offset in `specs/comparator.toml`) needs a unit of at least 12.92 nA, while a step of 0.8 mV allows at most 11.33 nA. |
+| trim | feasible. The first-stage gm at the operating point is 14.17 uS at 0.3 V and 14.38 uS at 0.9 V. A range of 10.33 mV (the mean plus 4 sigma of the 500 samples of `make mc500` at 0.9 V, in `specs/comparator.toml`) needs a unit of at least 9.91 nA, a step of 0.8 mV allows at most 11.33 nA, and the plan takes 10.60 nA, a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V. |
 
-The trim plan cannot close until the expected sigma falls to about 2.25 mV, where the 9 mV aim of the range takes over from 4 sigma, and the pair gm must also agree within the 1.33 that the two aims then allow. The conditions still expect the 3.37 mV of the design before this sizing, against 2.23 to 2.53 mV in the sign-off run now, and the trim is resized next.
+The two aims leave the pair gm a variation of 1.16 over the range, and the design's is 1.015. The `trim` bench measures steps within 5% of the plan's (Trim range and step).
 
 ## Measured figures
 
@@ -176,6 +176,22 @@ The limit is 9 mV either way, so the row has 0.74 mV of margin at 0.3 V. `make m
 The first stage gains 3.8 to 4.0 (`make plan`), and every later stage's offset is divided by that. The stages after the first still carry a third to a half of the variance, and the NMOS loads of the first stage about a quarter (`make size`).
 
 Each group's drift is predicted as the sigma of one sample's change, from the change of its sensitivity with temperature. The committed tables hold tt at 27 C only, so the slope is taken from ff at -20 C and ff_rlow at 85 C and applied at tt. It gives 0.12 to 0.16 mV at -20 C and 0.15 to 0.20 mV at 85 C. In the 40 samples of the sign-off run the largest drift was 0.60 mV at 0.3 V, 0.52 mV at 0.6 V and 0.55 mV at 0.9 V. Both are above the 0.1 mV per sample that the trim budget aims at (T1 in `docs/review.md`).
+
+## Trim range and step
+
+The `trim` bench finds the threshold by bisection on operating points at each of the 31 codes, the first over the span of the `dc` bench and each next one from a bracket about the last. It prints the shift at +15 and -15 against code zero, `range_mv` (the smaller of the two), `step_mv` (the largest step between adjacent codes) and `monotonic`. In the sign-off run of `make test`, at tt:
+
+| common mode | range | largest step |
+|---|---|---|
+| 0.3 V | 11.01 mV | 0.738 mV |
+| 0.6 V | 10.92 mV | 0.733 mV |
+| 0.9 V | 11.48 mV | 0.773 mV |
+
+Over all seven common modes of the rows the range is 10.92 mV to 11.48 mV (at least 9 mV) and the largest step 0.733 mV to 0.773 mV (at most 1 mV), and every code raises the threshold over the last. `make plan` predicts a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V, and `make compare` holds the prediction to the bench within a factor of 1.5 (worst 1.05 at 0.9 V).
+
+The stretch rows print the same figures at every corner at 0.3, 0.6 and 0.9 V. At ss, sf and ss_rhigh at 0.9 V the step is 4.4 mV to 6.9 mV and the range 61 mV to 89 mV, because the NMOS pair leaves saturation there and the first-stage gm falls (First stage). At ss_cold and 0.9 V the trim at code -15 outweighs a differential input of 100 mV, so the bench does not find the threshold and the stretch rows are not measured there.
+
+The carry from code 7 to 8 swaps all 15 units. With the unit's current sigma of 6.9% (1 um by 4 um), `make plan` gives 0.200 mV of one-sigma carry error, against 0.126 mV left under the `offset_trimmed` limit after half a step. The thermometer decoding or a larger unit that closes this budget (T2 in `docs/review.md`) is not built yet.
 
 ## Predicted gain and delay
 
