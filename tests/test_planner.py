@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -672,3 +673,32 @@ def test_table_without_one_stage_fails():
     failures = cascade.check(table, cascade.read_fixture(FIXTURE))
     assert failures == ["cascade: n=1: not solved, so it cannot be held to ln 2",
                         "cascade: n=1: in Table 2.3 but not solved"]
+
+
+# Predicted steps for chavra compare
+
+def read_steps(path):
+    lines = path.read_text().splitlines()
+    assert lines[0] == "corner\ticm\tstep_mv"
+    return {(corner, icm): float(step) for corner, icm, step in (line.split("\t") for line in lines[1:])}
+
+
+@pytest.mark.parametrize("pmos, nmos", [(600e-9, 700e-9), (700e-9, 600e-9)])
+def test_steps_are_the_unit_over_the_gm_of_each_end(faked, tmp_path, capsys, pmos, nmos):
+    # gm is 20 /V times the pair current at each end, and the step is the planned unit over that gm
+    state, calls = faked
+    state["points"] = fake_points(pmos, nmos)
+    steps = tmp_path / "steps.tsv"
+    assert cli.main(["plan", str(write_conditions(tmp_path)), "--design", str(FIXED), "--steps", str(steps)]) == 0
+    unit = float(re.search(r"^unit current ([\d.]+) nA", capsys.readouterr().out, re.MULTILINE).group(1)) * 1e-9
+    found = read_steps(steps)
+    assert set(found) == {("tt", "0.3"), ("tt", "0.9")}
+    assert found[("tt", "0.3")] == pytest.approx(unit / (20.0 * pmos) * 1e3, rel=1e-3)
+    assert found[("tt", "0.9")] == pytest.approx(unit / (20.0 * nmos) * 1e3, rel=1e-3)
+
+
+def test_steps_of_an_infeasible_plan_fail(faked, tmp_path, capsys):
+    steps = tmp_path / "steps.tsv"
+    code = cli.main(["plan", str(write_conditions(tmp_path, sigma_mv=3.01)), "--design", str(FIXED), "--steps", str(steps)])
+    assert code == 2 and not steps.exists()
+    assert "not feasible, so it predicts no step" in capsys.readouterr().err
