@@ -205,13 +205,13 @@ The gain is found as the `dc` bench finds it, from the threshold and the 10% and
 
 | corner | process | supply, temperature | resistors, capacitors | supply current (uA) | gain (dB) | started |
 |---|---|---|---|---|---|---|
-| ss_cold | ss | 1.08 V, -20 C | typical | 3.9 | 69.7 | 1 |
-| ff_hot_low | ff | 1.08 V, 85 C | typical | 8.6 | 85.9 | 1 |
-| sf_hot_low | sf | 1.08 V, 85 C | typical | 7.4 | 98.3 | 1 |
-| fs_hot_low | fs | 1.08 V, 85 C | typical | 9.4 | 78.0 | 1 |
-| sf_cold_high | sf | 1.32 V, -20 C | typical | 5.8 | 103.3 | 1 |
-| fs_cold_high | fs | 1.32 V, -20 C | typical | 6.8 | 95.3 | 1 |
-| ss_rlow | ss | 1.08 V, 85 C | low | 8.6 | 99.8 | 1 |
-| ff_rhigh | ff | 1.32 V, -20 C | high | 5.7 | 95.9 | 1 |
+| ss_cold | ss | 1.08 V, -20 C | typical | 3.7 | 109.9 | 1 |
+| ff_hot_low | ff | 1.08 V, 85 C | typical | 9.0 | 88.9 | 1 |
+| sf_hot_low | sf | 1.08 V, 85 C | typical | 7.8 | 73.3 | 1 |
+| fs_hot_low | fs | 1.08 V, 85 C | typical | 9.8 | 73.3 | 1 |
+| sf_cold_high | sf | 1.32 V, -20 C | typical | 6.1 | 107.4 | 1 |
+| fs_cold_high | fs | 1.32 V, -20 C | typical | 7.2 | 99.3 | 1 |
+| ss_rlow | ss | 1.08 V, 85 C | low | 9.2 | 86.8 | 1 |
+| ff_rhigh | ff | 1.32 V, -20 C | high | 6.0 | 100.5 | 1 |
 
-Every crossing meets the supply, gain and start-up rows. The gain is lowest at ss_cold (69.7 dB at 0.75 V) and at fs with 1.08 V and 85 C (78.0 dB at 0.3 V).
+Every crossing meets the supply, gain and start-up rows. The gain is lowest with 1.08 V and 85 C at sf (73.3 dB at 0.9 V) and at fs (73.3 dB at 0.3 V), and the supply is largest at fs with 1.08 V and 85 C (9.8 uA at 0.9 V).

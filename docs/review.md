@@ -13,7 +13,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 | R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own event, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
 | R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entry `half_input_w` halves W of MP1 in the design file that `chavra size` writes, rebuilds the netlist, the benches and the layout, and every `signoff run` in `make test` shows it caught by `spec:offset_untrimmed/schematic` (-24.4 mV at 0.3 V in the last run). The trim faults wait for the trim (`chavra:faults:*`). | partly built |
 | R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09 at 0.9 V, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
-| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 33c3c53 took 14 min 5 s (845 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 148 s, the search of `make check-size` 131 s, the spec check of the sign-off 221 s and its faults 228 s. Each bench alone over all its corners, common modes and samples, pinned to the same two cores with `signoff sim -j 2`, took 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
+| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 25ad339 took 16 min 33 s (993 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 146 s, the search of `make check-size` 134 s, the spec check of the sign-off 363 s and its three faults 228 s. Each bench alone over all its corners, common modes and samples with `signoff sim -j 2` on two cores took 144 s for `trim` (31 runs, at 25ad339 on cores 2 and 3), and at 33c3c53 pinned to cores 0 and 1 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
 
 ## Second review
 
