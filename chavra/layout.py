@@ -323,9 +323,9 @@ def _arrangements(counts):
                 yield (length, *tail)
 
 
-def trim_array(unit: str, bits: int, dummies: int, rows: int = 1) -> list[list[Slot]]:
-    # Unit p takes bit (bits - 1 - trailing zeros of p). The sequence is a
-    # palindrome, so every bit stays centred when it is folded into rows.
+def trim_array(unit: str, bits: int, dummies: int, rows: int = 1, fingers: int = 1) -> list[list[Slot]]:
+    # Unit p takes bit (bits - 1 - trailing zeros of p), with its fingers side by side. The
+    # sequence is a palindrome, so every bit stays centred when it is folded into rows.
     total = 2**bits - 1
     if rows < 1 or total % rows:
         raise ValueError(f"{total} trim units do not fill {rows} rows")
@@ -333,10 +333,10 @@ def trim_array(unit: str, bits: int, dummies: int, rows: int = 1) -> list[list[S
     for position in range(1, total + 1):
         trailing = (position & -position).bit_length() - 1
         name = f"{unit}{bits - 1 - trailing}"
-        units.append(Slot(name, name))
+        units += [Slot(name, name)] * fingers
     ends = [Slot(None)] * dummies
-    length = total // rows
-    return [ends + units[start:start + length] + ends for start in range(0, total, length)]
+    length = total // rows * fingers
+    return [ends + units[start:start + length] + ends for start in range(0, total * fingers, length)]
 
 
 def centroid(rows: list[list[Slot]], device: str) -> tuple[float, float]:
@@ -428,7 +428,8 @@ def place(chosen: dict, trim_rows: int | None = None) -> list[Group]:
     trim = chosen["trim"]
     kind = devices[trim["unit"]]["model"][:4]
     rows = trim_rows or trim.get("rows", 1)
-    groups.append(Group("trim", kind, trim_array(trim["unit"], trim["bits"], trim["dummies"], rows)))
+    groups.append(Group("trim", kind, trim_array(trim["unit"], trim["bits"], trim["dummies"], rows,
+                                                 devices[trim["unit"]]["nf"])))
     return groups
 
 
@@ -499,7 +500,7 @@ def fingers(chosen: dict, groups: list[Group], transistors: dict[str, Transistor
         if name not in placed:
             raise DesignError(f"{netlist_path}: {name} of {CELL} is in no [[match]] group nor the trim array")
         size = devices[sized[name]]
-        expected = size["nf"] if name in devices else 2 ** int(name[len(trim["unit"]):])
+        expected = size["nf"] * (1 if name in devices else 2 ** int(name[len(trim["unit"]):]))
         if (transistor.model, transistor.w, transistor.l, transistor.m) != (size["model"], size["w"], size["l"], expected):
             raise DesignError(
                 f"{netlist_path}: {name} is W={transistor.w} L={transistor.l} m={transistor.m}, "

@@ -31,7 +31,7 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MNX2", "OUTP", "OUTN", "VSS", "VSS") }}
 {%- endif %}
 {%- for bit in range(trim.bits) %}
-{{ fet(trim.unit ~ bit, "T" ~ bit, "VTRIM", "VSS", "VSS", count=2 ** bit, size=trim.unit) }}
+{{ fet(trim.unit ~ bit, "T" ~ bit, "VTRIM", "VSS", "VSS", count=2 ** bit * device[trim.unit].nf, size=trim.unit) }}
 {%- endfor %}
 .ends comparator_front
 

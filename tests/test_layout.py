@@ -64,7 +64,7 @@ def test_default_counts_follow_the_design(default_groups):
     devices = tomllib.loads(DEFAULT.read_text())["device"]
     for name, group in default_groups.items():
         for device in members(group.rows):
-            expected = devices[device]["nf"] if device in devices else 2 ** int(device[-1])
+            expected = devices[device]["nf"] if device in devices else 2 ** int(device[-1]) * devices["MT"]["nf"]
             assert count(group.rows, device) == expected, (name, device)
 
 
@@ -94,6 +94,22 @@ def test_trim_bits_centred(rows):
     assert len(array) == rows
     assert [count(array, f"MT{bit}") for bit in range(4)] == [1, 2, 4, 8]
     assert_centred(array)
+
+
+@pytest.mark.parametrize("rows", [1, 3, 5])
+def test_trim_unit_fingers_side_by_side(rows):
+    # Two fingers a unit double every bit's count and keep each bit centred
+    array = layout.trim_array("MT", bits=4, dummies=1, rows=rows, fingers=2)
+    assert len(array) == rows
+    assert [count(array, f"MT{bit}") for bit in range(4)] == [2, 4, 8, 16]
+    assert_centred(array)
+    assert_closed(array, 1)
+
+
+def test_trim_row_with_two_fingers_a_unit():
+    row = layout.trim_array("MT", bits=4, dummies=1, fingers=2)[0]
+    bits = "".join(slot.device[-1] if slot.device else "." for slot in row)
+    assert bits == ".332233113322330033223311332233."
 
 
 def test_trim_row_interleaves_bits():
@@ -463,7 +479,8 @@ def test_members_share_the_group_centre_in_the_gds(built, name):
     for group, names in group_members(case.chosen).items():
         centres = {device: [box.center() for owner, _, box in gates if owner == device] for device in names}
         for device, points in centres.items():
-            expected = devices[device]["nf"] if device in devices else 2 ** int(device[len(case.chosen["trim"]["unit"]):])
+            unit = case.chosen["trim"]["unit"]
+            expected = devices[device]["nf"] if device in devices else 2 ** int(device[len(unit):]) * devices[unit]["nf"]
             assert len(points) == expected, (group, device)
         boxes = [box for owner, _, box in gates if owner in names]
         middle = ((min(box.left for box in boxes) + max(box.right for box in boxes)) / 2,

@@ -87,7 +87,8 @@ def test_every_instance_has_its_own_size(rendered):
             assert float(instance.parameters["w"]) == entry["w"], where
             assert float(instance.parameters["l"]) == entry["l"], where
             if entry["model"].endswith("fet_01v8_lvt"):
-                count = TRIM_COUNTS.get(instance.name[1:], entry["nf"]) if cell.name == "comparator_front" else entry["nf"]
+                # A trim unit of bit b is 2^b units of nf fingers each
+                count = entry["nf"] * (TRIM_COUNTS.get(instance.name[1:], 1) if cell.name == "comparator_front" else 1)
                 assert int(instance.parameters["m"]) == count, where
     assert used == set(devices), f"design entries with no instance: {sorted(set(devices) - used)}"
 
@@ -116,7 +117,8 @@ def test_shortest_length_is_the_tables():
 def test_trim_array_counts(rendered):
     front = rendered["comparator_front"]
     counts = {instance.nets[0]: int(instance.parameters["m"]) for instance in front.instances if instance.nets[1] == "VTRIM"}
-    assert counts == {"T0": 1, "T1": 2, "T2": 4, "T3": 8}
+    fingers = tomllib.loads(DEFAULT.read_text())["device"]["MT"]["nf"]
+    assert counts == {"T0": fingers, "T1": 2 * fingers, "T2": 4 * fingers, "T3": 8 * fingers}
 
 
 def test_netlist_command_writes(tmp_path):

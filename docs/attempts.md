@@ -17,7 +17,7 @@ The first stage's gain divides every later offset, but the same gain slows the s
 
 ## Area estimate of 10000 um2 (`size.area_aim_um2`)
 
-The estimate is 12362 um2 (`make size`), under the 15000 um2 limit. The bias subcircuit takes 5012 um2 of it, with RC alone 1596 um2.
+The estimate is 13486 um2 (`make size`), under the 15000 um2 limit. The bias subcircuit takes 5236 um2 of it, with RC alone 1596 um2, and the trim units of 1 um by 8 um, sized for the carry error, take 1124 um2 more than units of 1 um by 4 um would.
 
 | attempt | result |
 |---|---|

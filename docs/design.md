@@ -26,7 +26,7 @@ The tail switch MPS steers the tail current from TP into the NMOS diode MNTD whe
 |---|---|---|
 | pair gm, PMOS at 0.3 V against NMOS at 0.9 V | within 5% | 14.14 uS and 14.51 uS, 2.6% apart |
 | current into each load node over 0.3 V to 0.9 V | within 5% | 617 nA to 644 nA, 4.3% apart |
-| least share of its code-zero current that a diode (MND1, MND2, MPD1, MPD2) keeps at code -15 or +15 | at least 50% | 87% (MPD2 at 0.3 V) |
+| least share of its code-zero current that a diode (MND1, MND2, MPD1, MPD2) keeps at code -15 or +15 | at least 50% | 83% (MPD2 at 0.3 V) |
 
 The load current is least at 0.6 V, where MPT has the least drain voltage while the NMOS pair does not yet take the whole tail. The differential input is set for balance at every code because, with the inputs tied, a full code drives the stage to one side, and the trimmed comparator never runs in that state.
 
@@ -52,7 +52,7 @@ The search reaches a predicted 3 sigma of 7.89 mV at 0.9 V, and the aim of 6 mV 
 | 6, 3, 4 | 7.16 mV | 600 ns | the offset and delay aims |
 | 4, 0, 4 (bleed only) | 12.70 mV | under 485 ns | the offset aim |
 
-The area estimate takes gate area times 5 um2 of cell for each um2 of gate in the front and 3.5 in the rest, and the resistor bodies of RB and RC times 2.8, the densities that the architecture names for the next layout. It gives 12362 um2 for the whole block (front 3420, bias 5012, gain stages 1736, tail 1330, output 828), under the area limit of 15000 um2 but over the aim of 10000 um2. The bias reference (RC alone 1596 um2) and the PMOS mirrors on VBP dominate, and the front's present layout is drawn at about 8.3 um2 a um2 of gate, not at 5 (5643 um2 in the drc run of `signoff run`). Meeting 10000 um2 needs a smaller unit for the VBP mirrors, which also moves every current they set, and is not done (`docs/attempts.md`).
+The area estimate takes gate area times 5 um2 of cell for each um2 of gate in the front and 3.5 in the rest, and the resistor bodies of RB and RC times 2.8, the densities that the architecture names for the next layout. It gives 13486 um2 for the whole block (front 4320, bias 5236, gain stages 1736, tail 1330, output 828), under the area limit of 15000 um2 but over the aim of 10000 um2. The bias reference (RC alone 1596 um2) and the PMOS mirrors on VBP dominate. The trim units of 1 um by 8 um add 1124 um2 to the 12362 um2 that units of 1 um by 4 um gave (`make size` at 25ad339). The front's present layout is drawn at about 8.7 um2 a um2 of gate, not at 5 (7501 um2 in the drc run of `signoff run`, against 5643 um2 with the trim units of 1 um by 4 um). Meeting 10000 um2 needs a smaller unit for the VBP mirrors, which also moves every current they set, and is not done (`docs/attempts.md`).
 
 ### Stage count
 
@@ -60,7 +60,7 @@ At a fixed total current and the 66 dB of `dc_gain`, the solved cascade of `chav
 
 ### Trim
 
-TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. The units mirror the reference diode MBNT, which is 6 fingers of the same unit and is not part of the array. It had 8 until the first-stage sizing raised the pair gm, and the range at 8 fell under the 9 mV of `trim_range`. With 6, each unit carries a sixth of the reference current, and the steps that the `trim` bench measures lie within 5% of those that `make plan` predicts for its unit of 10.6 nA (Trim range and step).
+TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. A unit is 2 fingers of 1 um by 8 um, which carries what one finger of 1 um by 4 um would with a quarter of its current mismatch, so that the carry from code 7 to 8 fits the budget of the trimmed offset (Trim range and step). The units mirror the reference diode MBNT, which is 12 fingers of the same size (6 units) and is not part of the array. It had 8 units until the first-stage sizing raised the pair gm, and the range at 8 fell under the 9 mV of `trim_range`. With 6, each unit carries a sixth of the reference current, and the steps that the `trim` bench measures lie within 5% of those that `make plan` predicts for its unit of 10.6 nA (Trim range and step).
 
 The input-referred step is the unit current over the first-stage gm. The multiplier holds the first-stage gm flat by raising its current with temperature. A sink that mirrored the multiplier alone would therefore give a step that rises with temperature, while the threshold mismatch it cancels does not, and a code found at 27 C would no longer hold at 85 C. MBNT therefore takes two currents. MBPT mirrors a share of the multiplier current, and MBPU mirrors VGS(MBNC) over RC, which falls with temperature. MBPC feeds MBNC from the multiplier, and MBNF closes the loop that holds VGS(MBNC) across RC. The two shares are sized so that the step follows the first-stage gm.
 
@@ -91,7 +91,7 @@ VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the i
 
 ## Layout of the front
 
-`chavra layout` reads the sizes and the matched groups from the design file and the connectivity from the rendered netlist, and writes a Magic script that draws every finger with the kit's device generator. Each matched group is a two-dimensional common centroid (ABBA over BAAB for a pair) with dummy fingers at both ends of every row. A member with fewer fingers than its partner leaves dummies in the sites it does not use, so a design with one input device halved still places. The group `load_n` holds the six NMOS loads of the first stage (MND, MNX and MNB of both sides) in three rows. The trim array holds the 15 units with bits interleaved about the centre. The PMOS devices sit in an n-well ring tied to VDD, the NMOS devices in a p+ ring tied to VSS, and a p+ ring tied to VSS surrounds the whole cell.
+`chavra layout` reads the sizes and the matched groups from the design file and the connectivity from the rendered netlist, and writes a Magic script that draws every finger with the kit's device generator. Each matched group is a two-dimensional common centroid (ABBA over BAAB for a pair) with dummy fingers at both ends of every row. A member with fewer fingers than its partner leaves dummies in the sites it does not use, so a design with one input device halved still places. The group `load_n` holds the six NMOS loads of the first stage (MND, MNX and MNB of both sides) in three rows. The trim array holds the 15 units with bits interleaved about the centre, and the two fingers of each unit side by side. The PMOS devices sit in an n-well ring tied to VDD, the NMOS devices in a p+ ring tied to VSS, and a p+ ring tied to VSS surrounds the whole cell.
 
 The interleaved grid cannot centre every group. A member with an odd finger count needs a site on the group's axis, which a row of paired sites does not have. The bleeds MNB1 and MNB2 of `load_n` (5 fingers each) were off the group centre on the first layout for that reason. Where the interleaved grid does not centre a group, the generator moves the fewest fingers to sites that do (an integer program in SciPy), and failing that it searches for the narrowest grid that centres exactly, both searches limited by count. Every row of a band is drawn at one pitch, so that a centroid in y depends on the row counts alone. `tests/test_layout.py` reads the gate boxes of the built GDS and holds each member's centroid to its group's centre within 0.001 um in both axes, for the design and for the cases with one member halved. One case cannot be exact (members of 5 and 5 fingers in two rows, which no row can share evenly), and it is held to its least offset of 0.1 slot and 0.1 row.
 
@@ -183,15 +183,15 @@ The `trim` bench finds the threshold by bisection on operating points at each of
 
 | common mode | range | largest step |
 |---|---|---|
-| 0.3 V | 11.01 mV | 0.738 mV |
-| 0.6 V | 10.92 mV | 0.733 mV |
-| 0.9 V | 11.48 mV | 0.773 mV |
+| 0.3 V | 11.04 mV | 0.739 mV |
+| 0.6 V | 10.94 mV | 0.735 mV |
+| 0.9 V | 11.51 mV | 0.775 mV |
 
-Over all seven common modes of the rows the range is 10.92 mV to 11.48 mV (at least 9 mV) and the largest step 0.733 mV to 0.773 mV (at most 1 mV), and every code raises the threshold over the last. `make plan` predicts a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V, and `make compare` holds the prediction to the bench within a factor of 1.5 (worst 1.05 at 0.9 V).
+Over all seven common modes of the rows the range is 10.94 mV to 11.51 mV (at least 9 mV) and the largest step 0.735 mV to 0.775 mV (at most 1 mV), and every code raises the threshold over the last. `make plan` predicts a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V, and `make compare` holds the prediction to the bench within a factor of 1.5 (worst 1.05 at 0.9 V).
 
 The stretch rows print the same figures at every corner at 0.3, 0.6 and 0.9 V. At ss, sf and ss_rhigh at 0.9 V the step is 4.4 mV to 6.9 mV and the range 61 mV to 89 mV, because the NMOS pair leaves saturation there and the first-stage gm falls (First stage). At ss_cold and 0.9 V the trim at code -15 outweighs a differential input of 100 mV, so the bench does not find the threshold and the stretch rows are not measured there.
 
-The carry from code 7 to 8 swaps all 15 units. With the unit's current sigma of 6.9% (1 um by 4 um), `make plan` gives 0.200 mV of one-sigma carry error, against 0.126 mV left under the `offset_trimmed` limit after half a step. The thermometer decoding or a larger unit that closes this budget (T2 in `docs/review.md`) is not built yet.
+The carry from code 7 to 8 swaps all 15 units, so its error is about the square root of 15 times that of one unit. A unit of one finger of 1 um by 4 um has a current sigma of 6.9%, which gave 0.200 mV of one-sigma carry error in `make plan`, against 0.126 mV left under the `offset_trimmed` limit after half a step. The unit of 2 fingers of 1 um by 8 um has 3.5% and gives 0.100 mV (`make plan`), so the design keeps the binary weighting with larger units instead of the thermometer decoding (T2 in `docs/review.md`). A unit of 2 um by 8 um would need a width that the NMOS tables do not hold, and a fifth width would take them over 5 MB.
 
 ## Predicted gain and delay
 

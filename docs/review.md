@@ -4,7 +4,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 
 | # | finding | handled by | state |
 |---|---|---|---|
-| R1 | trim search truncates | The trim planner (`chavra/trim.py`, `tests/test_planner.py`) aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, counts the unit mismatch at the carry from 7 to 8, and says when no unit current meets both aims. `chavra plan` in `make test` prints it for the design. The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test` (10.92 mV to 11.48 mV, steps up to 0.773 mV, `docs/design.md`, Trim range and step). `make compare` holds the plan's step to the bench's within a factor of 1.5 (`tests/test_compare.py` has the cases just past 1.5 on either side). The search itself belongs to the `trimmed` bench, not built, and the rule that it decides every code from the comparator's own decisions is in the row `comparator:spec:offset_trimmed*` (second review, case 2). | partly built |
+| R1 | trim search truncates | The trim planner (`chavra/trim.py`, `tests/test_planner.py`) aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, counts the unit mismatch at the carry from 7 to 8, and says when no unit current meets both aims. `chavra plan` in `make test` prints it for the design. The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test` (10.94 mV to 11.51 mV, steps up to 0.775 mV, `docs/design.md`, Trim range and step). `make compare` holds the plan's step to the bench's within a factor of 1.5 (`tests/test_compare.py` has the cases just past 1.5 on either side). The search itself belongs to the `trimmed` bench, not built, and the rule that it decides every code from the comparator's own decisions is in the row `comparator:spec:offset_trimmed*` (second review, case 2). | partly built |
 | R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.63 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
 | R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the delay misses at every common mode, from 513 ns at 0.3 V to 3990 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
 | R4 | wildcard pending rows hide regressions | Every `signoff run` compares `signoff/pending` with the lock and fails on a row under which nothing fails. The `drc`, `lvs` and `pex` rows were removed when `comparator_front` passed them. `tests/test_pending.py` holds each `chavra:` row to the part it names. | built |
@@ -48,13 +48,13 @@ The first landing was read and run again, and fourteen points were found wrong o
 
 ## Review of the trim change (T1 to T5)
 
-A review of the trim raised five findings (T1 to T5). T1 and T3 are handled so far, T2 is measured and open, and T4 and T5 belong to the trim work that follows.
+A review of the trim raised five findings (T1 to T5). T1, T2 and T3 are handled so far, and T4 and T5 belong to the trim work that follows.
 
 | # | finding | covered by | state |
 |---|---|---|---|
 | T1 | the residual budget cannot close while the untrimmed offset drifts | The `offset` bench measures the drift of every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift (below). | measured, aim not met |
-| T2 | the binary carry from 7 to 8 is too coarse | `make plan` prints the one-sigma carry error at 7 to 8 from the unit's current sigma against the room left under the `offset_trimmed` limit after half a step: 0.200 mV against 0.126 mV for the present unit of 1 um by 4 um. Neither the thermometer decoding nor a larger unit is built, and the `trimmed` bench that will show the residual is not built (`comparator:spec:offset_trimmed*`). | measured, open |
-| T3 | diode loads starve at the common-mode and code ends | `make check-front` (`chavra check-front`) solves the first stage with ngspice at tt at the seven common modes of the corner rows and at codes 0, -15 and +15, and holds the pair gm at the ends within 5%, the load current over the range within 5% and every diode at full code at or above half its code-zero current. `tests/test_frontcheck.py` runs it on the design, holds each aim just inside and just past it in both orders, and gives it missing and garbled printouts (`tests/cases/frontcheck/`). On the design the gm are 2.6% apart, the load current 4.3% apart and the least diode keeps 87% (`docs/design.md`, First stage). `chavra size` predicts the same three figures for every candidate and rejects those that miss, and `tests/test_size.py` holds its predicted gm and load current for the design to these operating points within 3%. | built |
+| T2 | the binary carry from 7 to 8 is too coarse | `make plan` prints the one-sigma carry error at 7 to 8 from the unit's current sigma against the room left under the `offset_trimmed` limit after half a step. The unit of 1 um by 4 um gave 0.200 mV against 0.126 mV, and the unit is now 2 fingers of 1 um by 8 um, which gives 0.100 mV, so TRIM[3:0] stays binary (`docs/design.md`, Trim range and step). The `trimmed` bench that will show the residual is not built (`comparator:spec:offset_trimmed*`). | met in the plan, bench not built |
+| T3 | diode loads starve at the common-mode and code ends | `make check-front` (`chavra check-front`) solves the first stage with ngspice at tt at the seven common modes of the corner rows and at codes 0, -15 and +15, and holds the pair gm at the ends within 5%, the load current over the range within 5% and every diode at full code at or above half its code-zero current. `tests/test_frontcheck.py` runs it on the design, holds each aim just inside and just past it in both orders, and gives it missing and garbled printouts (`tests/cases/frontcheck/`). On the design the gm are 2.6% apart, the load current 4.3% apart and the least diode keeps 83% (`docs/design.md`, First stage). `chavra size` predicts the same three figures for every candidate and rejects those that miss, and `tests/test_size.py` holds its predicted gm and load current for the design to these operating points within 3%. | built |
 
 ### Drift (T1)
 
