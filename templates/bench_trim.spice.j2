@@ -1,9 +1,15 @@
-* trim testbench of the comparator: threshold at each of the 31 trim codes
+* trim testbench of the comparator: threshold at each of the 31 trim codes, and the full-code shift at -20 and 85 C
+{%- set temperatures = {"cold": -20, "hot": 85} %}
+{%- set moved = 1e-3 %}
+{%- set reference = 27 %}
 {#- Code c sets TRIM4 high for c > 0 and the magnitude bits to |c|. The threshold at each code
     is found by bisection on operating points, over the span of the dc bench at the lowest code
     and from a bracket about the last threshold after it, widened to the span when the bracket
     does not hold the crossing. Each operating point replaces the last one's plot, because ngspice
-    slows down as the plots pile up. #}
+    slows down as the plots pile up. In a run at 27 C, where the trim is found, the full-code
+    shifts are found again at -20 C and 85 C, unless the span no longer holds the threshold there,
+    which the run then prints instead of trim_drift_mv. A temperature change by option keeps the parsed
+    circuit, and the supply current shows that it took. #}
 {%- macro require(condition, message) %}
 set good = 0
 if {{ condition }}
@@ -19,54 +25,40 @@ destroy all
 alter vd dc = {{ value }}
 op
 {%- endmacro %}
-{{ trim_dut }}
-VDD VDD 0 {vdd}
-VCM CM 0 {icm}
-VD D 0 dc 0
-EP INP CM D 0 0.5
-EN INN CM D 0 -0.5
-{%- for pin in trim_pins %}
-V{{ pin }} {{ pin }} 0 dc 0
-{%- endfor %}
-
-.control
-set num_threads=1
-op
-let level = @vdd[dc]
-set rail = "$&level"
-let level = @vdd[dc] * 0.5
-set half = "$&level"
-let level = @vdd[dc] * 0.1
-set low = "$&level"
-let level = @vdd[dc] * 0.9
-set high = "$&level"
-{%- for code in codes %}
-
-* code {{ code.value }}
+{%- macro code_pins(code) %}
 {%- for pin, level in code.pins %}
 alter v{{ pin | lower }} dc = {{ "$rail" if level else "0" }}
 {%- endfor %}
-{%- if loop.first %}
+{%- endmacro %}
+{%- macro span_ends(code, where) %}
 {{- point(span) }}
-{{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero at code " ~ code.value) }}
+{{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero at code " ~ code.value ~ where) }}
 {{- point("-" ~ span) }}
-{{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero at code " ~ code.value) }}
+{{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero at code " ~ code.value ~ where) }}
 set below = "-{{ span }}"
 set above = "{{ span }}"
-{%- else %}
-let edge = $last + {{ bracket_above }}
-set above = "$&edge"
-{{- point("$above") }}
-if v(out) <= $half
-  set above = "{{ span }}"
+{%- endmacro %}
+{%- macro found_ends(code) %}
+{{- point(span) }}
+set good = 0
+if v(out) > $high
+  set good = 1
 end
-let edge = $last - {{ bracket_below }}
-set below = "$&edge"
-{{- point("$below") }}
-if v(out) > $half
-  set below = "-{{ span }}"
+if $good = 0
+  set drifted = 0
 end
-{%- endif %}
+{{- point("-" ~ span) }}
+set good = 0
+if v(out) < $low
+  set good = 1
+end
+if $good = 0
+  set drifted = 0
+end
+set below = "-{{ span }}"
+set above = "{{ span }}"
+{%- endmacro %}
+{%- macro bisect(code, result, where) %}
 repeat {{ bisections }}
   let gap = $above - $below
   if gap < {{ coarse }}
@@ -82,12 +74,86 @@ repeat {{ bisections }}
   end
 end
 let gap = $above - $below
-{{- require("gap < " ~ coarse, "the search at code " ~ code.value ~ " did not close within " ~ bisections ~ " steps") }}
+{{- require("gap < " ~ coarse, "the search at code " ~ code.value ~ where ~ " did not close within " ~ bisections ~ " steps") }}
 let middle = ($below + $above) / 2
 set last = "$&middle"
 let middle = middle * 1e3
-set threshold_{{ code.index }} = "$&middle"
+set {{ result }} = "$&middle"
+{%- endmacro %}
+{{ trim_dut }}
+VDD VDD 0 {vdd}
+VCM CM 0 {icm}
+VD D 0 dc 0
+EP INP CM D 0 0.5
+EN INN CM D 0 -0.5
+{%- for pin in trim_pins %}
+V{{ pin }} {{ pin }} 0 dc 0
 {%- endfor %}
+
+.control
+set num_threads=1
+set reference = "$temp"
+op
+let level = @vdd[dc]
+set rail = "$&level"
+let level = @vdd[dc] * 0.5
+set half = "$&level"
+let level = @vdd[dc] * 0.1
+set low = "$&level"
+let level = @vdd[dc] * 0.9
+set high = "$&level"
+{%- for code in codes %}
+
+* code {{ code.value }}
+{{- code_pins(code) }}
+{%- if loop.first %}
+{{- span_ends(code, "") }}
+{%- else %}
+let edge = $last + {{ bracket_above }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set above = "{{ span }}"
+end
+let edge = $last - {{ bracket_below }}
+set below = "$&edge"
+{{- point("$below") }}
+if v(out) > $half
+  set below = "-{{ span }}"
+end
+{%- endif %}
+{%- if code.index == zero %}
+{{- point(0) }}
+let current = -i(vdd)
+set idd_reference = "$&current"
+{%- endif %}
+{{- bisect(code, "threshold_" ~ code.index, "") }}
+{%- endfor %}
+
+* full-code shifts at other temperatures, in a run at {{ reference }} C
+set drifted = 0
+if $reference = {{ reference }}
+set drifted = 1
+{%- for name, temperature in temperatures.items() %}
+
+* full-code shift at {{ temperature }} C
+option temp={{ temperature }}
+{%- for code in [codes[0], codes[zero], codes[-1]] %}
+if $drifted = 1
+{{- code_pins(code) }}
+{{- found_ends(code) }}
+{%- if code.index == zero %}
+{{- point(0) }}
+let current = -i(vdd)
+set idd_{{ name }} = "$&current"
+{%- endif %}
+end
+if $drifted = 1
+{{- bisect(code, name ~ "_" ~ code.index, " at " ~ temperature ~ " C") }}
+end
+{%- endfor %}
+{%- endfor %}
+end
 
 * range, largest step and monotonicity
 let shift_up = $threshold_{{ codes[-1].index }} - $threshold_{{ zero }}
@@ -108,6 +174,38 @@ if step > step_mv
   let step_mv = step
 end
 {%- endfor %}
+
+* largest change of either full-code shift from {{ reference }} C
+if $drifted = 1
+let drift_mv = 0
+{%- for name, temperature in temperatures.items() %}
+let change = abs($idd_{{ name }} - $idd_reference) / $idd_reference
+{{- require("change > " ~ moved, "the supply current at " ~ temperature ~ " C is within " ~ moved ~ " of that at $reference C, so the temperature change did not take") }}
+let shift_up_{{ name }} = ${{ name }}_{{ codes[-1].index }} - ${{ name }}_{{ zero }}
+let shift_down_{{ name }} = ${{ name }}_{{ zero }} - ${{ name }}_{{ codes[0].index }}
+let change = abs(shift_up_{{ name }} - shift_up)
+if change > drift_mv
+  let drift_mv = change
+end
+let change = abs(shift_down_{{ name }} - shift_down)
+if change > drift_mv
+  let drift_mv = change
+end
+{%- endfor %}
+echo "trim_drift_mv = $&drift_mv"
+{%- for name in temperatures %}
+echo "shift_up_{{ name }}_mv = $&shift_up_{{ name }}"
+echo "shift_down_{{ name }}_mv = $&shift_down_{{ name }}"
+{%- endfor %}
+{%- for name in ["reference"] + temperatures | list %}
+let idd_ua = $idd_{{ name }} * 1e6
+echo "idd_{{ name }}_ua = $&idd_ua"
+{%- endfor %}
+else
+if $reference = {{ reference }}
+  echo "trim: the threshold at full code is outside the span of {{ span }} V at -20 C or 85 C, so trim_drift_mv is not measured"
+end
+end
 let threshold_mv = $threshold_{{ zero }}
 echo "threshold_mv = $&threshold_mv"
 echo "shift_up_mv = $&shift_up"

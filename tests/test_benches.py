@@ -156,3 +156,39 @@ def test_trim_with_the_sign_inverted_is_not_monotonic(decks, tmp_path):
 def test_trim_fails_when_out_never_crosses(decks, tmp_path):
     with pytest.raises(ngspice.SimulationError):
         run(decks["trim"], "trim_comparator", tmp_path, **{"v(VDD, VSS) / 2 + 1000": "v(VDD, VSS) / 4 + 0"})
+
+
+@pytest.mark.parametrize("scale, drift", [
+    # 1 + 0.002 (27 - T) below 27 C only: the shifts of 9.0 mV grow by 0.002 x 47 x 9.0 = 0.846 mV at -20 C
+    ("1 + 0.002 * (27 - temper) * u(27 - temper)", 0.846),
+    # 1 + 0.001 (T - 27) above 27 C only: they grow by 0.001 x 58 x 9.0 = 0.522 mV at 85 C
+    ("1 + 0.001 * (temper - 27) * u(temper - 27)", 0.522),
+])
+def test_trim_drift_is_the_larger_change_of_either_temperature(decks, tmp_path, scale, drift):
+    figures = run(decks["trim"], "trim_comparator", tmp_path, **{"1 + 0.0 * (temper - 27)": scale})
+    assert figures["trim_drift_mv"] == pytest.approx(drift, abs=0.005)
+    assert figures["range_mv"] == pytest.approx(9.0, abs=0.005)
+
+
+def test_trim_without_drift(decks, tmp_path):
+    figures = run(decks["trim"], "trim_comparator", tmp_path)
+    assert figures["trim_drift_mv"] == pytest.approx(0.0, abs=0.003)
+    assert figures["idd_cold_ua"] == pytest.approx(5 * (1 - 0.003 * 47), rel=1e-3)
+
+
+def test_trim_fails_when_the_temperature_change_does_not_take(decks, tmp_path):
+    with pytest.raises(ngspice.SimulationError):
+        run(decks["trim"], "trim_comparator", tmp_path, **{"5u * (1 + 0.003 * (temper - 27))": "5u"})
+
+
+def test_trim_drift_outside_the_span_is_not_measured(decks, tmp_path):
+    # At -20 C the full-code shift grows past the 0.1 V span: the run still gives range and step
+    # and says that it has no drift figure
+    cells = (CASES / "trim_comparator.spice").read_text().replace(
+        "1 + 0.0 * (temper - 27)", "1 + 1 * (27 - temper) * u(27 - temper)")
+    text = benches.standalone(decks["trim"], cells, models=False, vdd=1.2, icm=0.6, cload="20f")
+    log = ngspice.run(text, tmp_path)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    assert "trim_drift_mv" not in figures
+    assert figures["range_mv"] == pytest.approx(9.0, abs=0.005)
+    assert "trim_drift_mv is not measured" in log

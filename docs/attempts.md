@@ -25,6 +25,19 @@ The estimate is 13486 um2 (`make size`), under the 15000 um2 limit. The bias sub
 
 A smaller VBP unit needs every mirror on VBP and the reference resized together, which is left to the whole-block layout.
 
+## Full-code trim drift of 0.05 mV
+
+The `trim` bench of `make test` gives 0.37 mV to 0.54 mV at tt (`docs/design.md`, Trim range and step). At 0.6 V the full-code shift is 10.94 mV at 27 C, 1.3% more at -20 C and 3.9% more at 85 C, so the curve has its least near 27 C. MBPT takes a share of the multiplier current, which rises with temperature, and MBPU one of VGS(MBNC) over RC, which falls with it. Changing the two shares tilts the curve (scratch runs of the `trim` bench at tt and 0.6 V on copies of the design file with MBNT resized, each change against the run's own shift at 27 C):
+
+| MBPT, MBPU (fingers of 4 um by 2 um) | change at -20 C | change at 85 C |
+|---|---|---|
+| 1, 1 (the design) | +1.3% | +3.9% |
+| 1, 2 | +4.6% | +0.6% |
+| 3, 4 | +2.7% | +2.5% |
+| MBPT at 4 um length, MBPU 1 | +4.5% | +0.8% |
+
+The best mix leaves about 2.6% at both ends, 0.29 mV of an 11 mV shift, against an aim of 0.45%. The 3 to 4 mix also draws about three times the reference current of the design (from its range with 21 fingers of MBNT), and the supply budget has no room for it (predicted 11.86 uA against 11.88 uA in `make size`). Reaching the aim needs a trim reference whose curvature follows that of the first-stage gm, and the design keeps its shares for now.
+
 ## Untrimmed drift of 0.1 mV per sample (T1)
 
 The largest drift of the 40 samples in the sign-off run of `make test` is 0.60 mV at 0.3 V, and of the 500 of `make mc500` 0.77 mV at 0.9 V. No attempt aimed at the drift alone. The sizing aimed at the offset, and the drift followed it from 0.97 mV before the sizing to 0.60 mV.

@@ -191,6 +191,8 @@ Over all seven common modes of the rows the range is 10.94 mV to 11.51 mV (at le
 
 The stretch rows print the same figures at every corner at 0.3, 0.6 and 0.9 V. At ss, sf and ss_rhigh at 0.9 V the step is 4.4 mV to 6.9 mV and the range 61 mV to 89 mV, because the NMOS pair leaves saturation there and the first-stage gm falls (First stage). At ss_cold and 0.9 V the trim at code -15 outweighs a differential input of 100 mV, so the bench does not find the threshold and the stretch rows are not measured there.
 
+In a run at 27 C the bench also finds the full-code shifts at -20 C and 85 C, with the code held, and prints the largest change of either as `trim_drift_mv`. The trim budget aims at about 0.05 mV. In the sign-off run of `make test` it is 0.37 mV to 0.54 mV at tt over the seven common modes, and the shifts are larger at both ends than at 27 C (at 0.6 V, 10.94 mV at 27 C, 11.09 mV at -20 C and 11.37 mV at 85 C). A mix of the two shares of the trim reference can tilt that curve but not flatten it (`docs/attempts.md`). At sf and 0.9 V the threshold at full code leaves the span at -20 C, and the run says so instead of giving the figure.
+
 The carry from code 7 to 8 swaps all 15 units, so its error is about the square root of 15 times that of one unit. A unit of one finger of 1 um by 4 um has a current sigma of 6.9%, which gave 0.200 mV of one-sigma carry error in `make plan`, against 0.126 mV left under the `offset_trimmed` limit after half a step. The unit of 2 fingers of 1 um by 8 um has 3.5% and gives 0.100 mV (`make plan`), so the design keeps the binary weighting with larger units instead of the thermometer decoding (T2 in `docs/review.md`). A unit of 2 um by 8 um would need a width that the NMOS tables do not hold, and a fifth width would take them over 5 MB.
 
 ## Predicted gain and delay

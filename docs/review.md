@@ -13,7 +13,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 | R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own event, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
 | R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entry `half_input_w` halves W of MP1 in the design file that `chavra size` writes, rebuilds the netlist, the benches and the layout, and every `signoff run` in `make test` shows it caught by `spec:offset_untrimmed/schematic` (-24.4 mV at 0.3 V in the last run). The trim faults wait for the trim (`chavra:faults:*`). | partly built |
 | R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09 at 0.9 V, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
-| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 25ad339 took 16 min 33 s (993 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 146 s, the search of `make check-size` 134 s, the spec check of the sign-off 363 s and its three faults 228 s. Each bench alone over all its corners, common modes and samples with `signoff sim -j 2` on two cores took 144 s for `trim` (31 runs, at 25ad339 on cores 2 and 3), and at 33c3c53 pinned to cores 0 and 1 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
+| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of e06a896 took 18 min 11 s (1091 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 146 s, the search of `make check-size` 155 s, the spec check of the sign-off 419 s and its three faults 247 s. Each bench alone over all its corners, common modes and samples with `signoff sim -j 2` on two cores took 155 s for `trim` (31 runs, with the full-code shifts at -20 C and 85 C, on cores 2 and 3), and at 33c3c53 pinned to cores 0 and 1 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
 
 ## Second review
 
@@ -52,7 +52,7 @@ A review of the trim raised five findings (T1 to T5). T1, T2 and T3 are handled 
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| T1 | the residual budget cannot close while the untrimmed offset drifts | The `offset` bench measures the drift of every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift (below). | measured, aim not met |
+| T1 | the residual budget cannot close while the untrimmed offset drifts | The `offset` bench measures the drift of every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift (below). The `trim` bench gives the drift of the full-code shift, 0.37 mV to 0.54 mV at tt against an aim of 0.05 mV (`docs/design.md`, Trim range and step). | measured, aims not met |
 | T2 | the binary carry from 7 to 8 is too coarse | `make plan` prints the one-sigma carry error at 7 to 8 from the unit's current sigma against the room left under the `offset_trimmed` limit after half a step. The unit of 1 um by 4 um gave 0.200 mV against 0.126 mV, and the unit is now 2 fingers of 1 um by 8 um, which gives 0.100 mV, so TRIM[3:0] stays binary (`docs/design.md`, Trim range and step). The `trimmed` bench that will show the residual is not built (`comparator:spec:offset_trimmed*`). | met in the plan, bench not built |
 | T3 | diode loads starve at the common-mode and code ends | `make check-front` (`chavra check-front`) solves the first stage with ngspice at tt at the seven common modes of the corner rows and at codes 0, -15 and +15, and holds the pair gm at the ends within 5%, the load current over the range within 5% and every diode at full code at or above half its code-zero current. `tests/test_frontcheck.py` runs it on the design, holds each aim just inside and just past it in both orders, and gives it missing and garbled printouts (`tests/cases/frontcheck/`). On the design the gm are 2.6% apart, the load current 4.3% apart and the least diode keeps 83% (`docs/design.md`, First stage). `chavra size` predicts the same three figures for every candidate and rejects those that miss, and `tests/test_size.py` holds its predicted gm and load current for the design to these operating points within 3%. | built |
 
