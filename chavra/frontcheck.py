@@ -7,8 +7,6 @@ sizing in specs/comparator.toml: the two pairs' gm at the ends of the common-mod
 the current into each load node is the same at every common mode, and every diode load keeps
 its share of the code-zero current at full code of either sign."""
 
-import math
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -62,23 +60,11 @@ def deck(chosen, corner: dict) -> str:
 def read_point(path: Path) -> dict:
     """Current (A, magnitude) and gm (S) of every probed device from one printed operating point."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise FrontError(f"{path}: {error.strerror}") from None
-    values = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"\s*@m\.xdut\.xfront\.x(\w+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*", line)
-        if not found:
-            raise FrontError(f"{path}: line not understood: {line.strip()!r}")
-        try:
-            value = float(found.group(3))
-        except ValueError:
-            raise FrontError(f"{path}: {found.group(1)} {found.group(2)}: {found.group(3)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise FrontError(f"{path}: {found.group(1)} {found.group(2)}: {found.group(3)!r} is not a number")
-        values[(found.group(1).upper(), found.group(2))] = abs(value)
+        entries = ngspice.read_printout(path, r"\s*@m\.xdut\.xfront\.x(\w+)\.msky130_fd_pr__\w+\[(\w+)\]\s*=\s*(\S+)\s*",
+                                        label=lambda key: f"{key[0]} {key[1]}")
+    except ngspice.SimulationError as error:
+        raise FrontError(str(error)) from None
+    values = {(name.upper(), parameter): abs(value) for (name, parameter), value in entries}
     missing = [f"{name} {parameter}" for name in PROBED for parameter in PARAMETERS if (name, parameter) not in values]
     if missing:
         raise FrontError(f"{path}: no {', '.join(missing)}")

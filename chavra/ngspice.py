@@ -1,5 +1,6 @@
 """Batch ngspice runs, one run folder and one thread each."""
 
+import math
 import os
 import re
 import shutil
@@ -64,3 +65,32 @@ def run(deck: str, folder: Path, outputs=(), name: str = "run") -> str:
         if not path.is_file() or path.stat().st_size == 0:
             raise SimulationError(f"{folder / name}.cir: wrote no {output}")
     return log
+
+
+def read_printout(path: Path, pattern: str, label=lambda groups: groups[0]) -> list:
+    """The (key groups, value) of every line of a printed file. Each line must match pattern, whose
+    last group is a finite number; a blank line is skipped and a key given twice fails."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SimulationError(f"{path}: {error.strerror}") from None
+    entries = []
+    seen = set()
+    for line in text.splitlines():
+        if not line.strip():
+            continue
+        found = re.fullmatch(pattern, line)
+        if not found:
+            raise SimulationError(f"{path}: line not understood: {line.strip()!r}")
+        *key, text_value = found.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise SimulationError(f"{path}: {label(key)}: {text_value!r} is not a number")
+        if tuple(key) in seen:
+            raise SimulationError(f"{path}: {label(key)}: given twice")
+        seen.add(tuple(key))
+        entries.append((tuple(key), value))
+    return entries

@@ -166,23 +166,14 @@ def op_deck(chosen, corner: dict) -> str:
 
 def read_op(path: Path, point: int, devices: tuple = PROBED) -> dict[str, Probe]:
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise PlanError(f"{path}: {error.strerror}") from None
+        entries = ngspice.read_printout(path, r"\s*(\w+)_(\d+)\s*=\s*(\S+)\s*")
+    except ngspice.SimulationError as error:
+        raise PlanError(str(error)) from None
     values = {}
-    for line in text.splitlines():
-        if not line.strip():
-            continue
-        found = re.fullmatch(r"\s*(\w+)_(\d+)\s*=\s*(\S+)\s*", line)
-        if not found or int(found.group(2)) != point:
-            raise PlanError(f"{path}: line not understood: {line.strip()!r}")
-        try:
-            value = float(found.group(3))
-        except ValueError:
-            raise PlanError(f"{path}: {found.group(1)}: {found.group(3)!r} is not a number") from None
-        if not math.isfinite(value):
-            raise PlanError(f"{path}: {found.group(1)}: {found.group(3)!r} is not a number")
-        values[found.group(1)] = value
+    for (name, index), value in entries:
+        if int(index) != point:
+            raise PlanError(f"{path}: line not understood: {name}_{index} in the printout of point {point}")
+        values[name] = value
     probes = {}
     for device in devices:
         missing = [parameter for parameter in PARAMETERS if f"{device.lower()}_{parameter}" not in values]

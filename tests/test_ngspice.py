@@ -93,3 +93,32 @@ def test_model_library_needs_the_kit(tmp_path, monkeypatch):
 def test_model_library_of_this_machine():
     library = ngspice.model_library()
     assert library.name == "sky130.lib.spice" and Path(library).is_file()
+
+
+# Printed files
+
+PRINTED = r"\s*(\w+)_(\d+)\s*=\s*(\S+)\s*"
+
+
+def test_printout_is_read(tmp_path):
+    path = tmp_path / "op_0.txt"
+    path.write_text("mp1_id_0 = 1.5e-07\n\nmn1_gm_0 = -2.0e-06\n")
+    assert ngspice.read_printout(path, PRINTED) == [(("mp1_id", "0"), 1.5e-07), (("mn1_gm", "0"), -2.0e-06)]
+
+
+@pytest.mark.parametrize("text, reason", [
+    ("mp1_id_0 = 1.5e-07\nmp1_id_0 = 1.6e-07\n", "mp1_id: given twice"),
+    ("mp1_id_0 = inf\n", "mp1_id: 'inf' is not a number"),
+    ("mp1_id_0 = 1.5e-07A\n", "'1.5e-07A' is not a number"),
+    ("Error: no such vector\n", "line not understood"),
+])
+def test_bad_printout_fails(tmp_path, text, reason):
+    path = tmp_path / "op_0.txt"
+    path.write_text(text)
+    with pytest.raises(ngspice.SimulationError, match=reason):
+        ngspice.read_printout(path, PRINTED)
+
+
+def test_missing_printout_fails(tmp_path):
+    with pytest.raises(ngspice.SimulationError, match="No such file"):
+        ngspice.read_printout(tmp_path / "op_0.txt", PRINTED)
