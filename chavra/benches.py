@@ -6,7 +6,9 @@ import jinja2
 
 from chavra.netlist import TEMPLATES
 
-BENCHES = ("dc", "delay", "noise", "powerup", "offset", "trim")
+LIMITS = TEMPLATES.parent / "signoff" / "comparator.limits.toml"
+
+BENCHES = ("dc", "delay", "noise", "powerup", "offset", "trim", "trimmed")
 
 # Search settings shared by the benches, in volts of differential input
 SEARCH = {
@@ -21,6 +23,10 @@ SEARCH = {
 
 # Trim bench: the bracket about the last code's threshold in which the next one is sought
 TRIM_BRACKET = {"bracket_below": 1e-3, "bracket_above": 4e-3}
+
+# Trimmed bench: the slow ramp about each threshold, in V and V/s, and the least relative change
+# of the supply current that shows a temperature change took
+TRIMMED = {"rate": 5e-3, "half_width": 5e-4, "ramp_step": 1e-4, "ramp_max_step": 5e-4, "moved": 1e-3}
 
 
 # Delay events: the input rests on the far side of the threshold, then steps past it
@@ -59,9 +65,9 @@ def delay_events(settings=DELAY):
 
 
 def dut_line(chosen) -> str:
-    """The comparator with its trim code at zero."""
+    """The comparator with its trim code at zero and CAL low."""
     trim_pins = " ".join("0" for _ in range(chosen.trim.bits + 1))
-    return f"XDUT VDD 0 INP INN OUT {trim_pins} comparator"
+    return f"XDUT VDD 0 INP INN OUT {trim_pins} 0 comparator"
 
 
 def trim_pins(chosen) -> list:
@@ -80,7 +86,14 @@ def trim_codes(chosen) -> list:
     return codes
 
 
-def render(chosen) -> dict:
+def supply_limit(limits: Path = LIMITS) -> float:
+    """The supply_current limit in A, which the powerup bench holds every settled current to."""
+    from chavra import planner
+
+    return planner.spec_bound(planner.read_toml(limits), limits, "supply_current", "max", "uA") * 1e-6
+
+
+def render(chosen, limits: Path = LIMITS) -> dict:
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -88,8 +101,10 @@ def render(chosen) -> dict:
     )
     steps, events, stop = delay_events()
     codes = trim_codes(chosen)
-    values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages,
-                  trim_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} comparator",
+    values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages, supply_limit=f"{supply_limit(limits):.9g}",
+                  trim_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} 0 comparator",
+                  pins_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} CAL comparator",
+                  cal_pins=trim_pins(chosen) + ["CAL"], trimmed=TRIMMED,
                   trim_pins=trim_pins(chosen), codes=codes, zero=len(codes) // 2, **TRIM_BRACKET,
                   steps=[(f"{time:.9g}", level) for time, level in steps],
                   events=[dict(event, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}") for event in events],

@@ -26,6 +26,7 @@ def main(argv=None):
     testbenches = commands.add_parser("benches", help="render the testbenches that signoff runs")
     testbenches.add_argument("design", nargs="?", default="design/comparator.toml")
     testbenches.add_argument("-o", "--output", default="build/bench")
+    testbenches.add_argument("--limits", default="signoff/comparator.limits.toml")
 
     draw = commands.add_parser("layout", help="write the Magic layout of comparator_front")
     draw.add_argument("design", nargs="?", default="design/comparator.toml")
@@ -68,7 +69,7 @@ def main(argv=None):
             text = netlist.render(chosen)
             netlist.write(text, Path(args.output))
         elif args.command == "benches":
-            for path in benches.write(benches.render(design.load(Path(args.design))), Path(args.output)):
+            for path in benches.write(benches.render(design.load(Path(args.design)), Path(args.limits)), Path(args.output)):
                 print(path)
         elif args.command == "layout":
             print(layout.build(Path(args.design), Path(args.netlist), Path(args.output)))

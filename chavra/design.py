@@ -14,6 +14,8 @@ ROLES = ("signal", "bias", "logic")
 
 # Every transistor, logic included, stays within the lengths that the gm/ID tables cover
 FET_L_MIN = 0.35
+# First-stage outputs that TRIM4 high may sink the trim current from
+TRIM_NODES = ("OUTP", "OUTN")
 STAGES_MAX = 10
 
 
@@ -157,6 +159,7 @@ def check(data: dict, source: str):
         raise DesignError(f"{source}: key trim.unit: {unit!r} is not a device of the design")
     _number(trim, "bits", "trim", source, integer=True, minimum=1)
     _number(trim, "dummies", "trim", source, integer=True, minimum=1)
+    _text(trim, "high_sinks", "trim", source, TRIM_NODES)
 
 
 def read_toml(path: Path, error=None) -> dict:

@@ -323,20 +323,85 @@ def _arrangements(counts):
                 yield (length, *tail)
 
 
+# Half sink: two units in series, named after the unit
+HALF_SINK = ("HA", "HB")
+
+
+def trim_devices(unit: str, bits: int) -> list[str]:
+    # Units in code order, then the two halves of the half sink
+    return [f"{unit}{code}" for code in range(1, 2**bits)] + [unit + part for part in HALF_SINK]
+
+
+def trim_columns(total: int, rows: int) -> int | None:
+    # Columns of a point-symmetric array of total fingers in rows, None if there is none. An odd total
+    # needs a centre site, so odd rows and odd columns. Fillers must not reach a whole row.
+    if rows < 1 or total < 1:
+        return None
+    columns = -(-total // rows)
+    if total % 2:
+        if rows % 2 == 0:
+            return None
+        columns += 1 - columns % 2
+    if rows * columns - total >= columns:
+        return None
+    return columns
+
+
 def trim_array(unit: str, bits: int, dummies: int, rows: int = 1, fingers: int = 1) -> list[list[Slot]]:
-    # Unit p takes bit (bits - 1 - trailing zeros of p), with its fingers side by side. The
-    # sequence is a palindrome, so every bit stays centred when it is folded into rows.
-    total = 2**bits - 1
-    if rows < 1 or total % rows:
-        raise ValueError(f"{total} trim units do not fill {rows} rows")
-    units = []
-    for position in range(1, total + 1):
-        trailing = (position & -position).bit_length() - 1
-        name = f"{unit}{bits - 1 - trailing}"
-        units += [Slot(name, name)] * fingers
+    names = trim_devices(unit, bits)
+    total = len(names) * fingers
+    columns = trim_columns(total, rows)
+    if columns is None or dummies < 0:
+        raise ValueError(f"{len(names)} trim devices of {fingers} fingers do not fill {rows} rows point-symmetric")
+
+    # Site pairs mirrored through the centre, nearest first. The first site of a pair is the upper
+    # one, or the left one in the middle row.
+    def distance(site):
+        return ((2 * site[0] - rows + 1) ** 2 + (2 * site[1] - columns + 1) ** 2, site)
+
+    pairs, centre = [], None
+    for site in sorted(((row, column) for row in range(rows) for column in range(columns)), key=distance):
+        mirror = (rows - 1 - site[0], columns - 1 - site[1])
+        if mirror == site:
+            centre = site
+        elif site < mirror:
+            pairs.append((site, mirror))
+
+    # Fillers take the outermost pairs, and the centre when the fingers are even
+    fillers = rows * columns - total
+    filled = {}
+    if fillers % 2:
+        filled[centre] = None
+    for pair in pairs[len(pairs) - fillers // 2:]:
+        filled |= dict.fromkeys(pair)
+    free = pairs[:len(pairs) - fillers // 2]
+
+    # With odd fingers each device has one finger left over. The first unit's goes to the centre and
+    # the others go in twos to mirrored sites, the lower code on the left, so that units k and k + 1
+    # sit on either side and every pair of them shares the centre.
+    if fingers % 2:
+        filled[centre] = names[0]
+        for first, second in zip(names[1::2], names[2::2]):
+            left, right = sorted(free.pop(0), key=lambda site: (site[1], site[0]))
+            filled[left], filled[right] = first, second
+
+    # The rest go as mirrored pairs. The upper finger of consecutive devices alternates between the
+    # left and the right of the centre, where a pair has sides (not in the middle row or column).
+    def side(pair):
+        (row, column), (other, _) = pair
+        return 0 if row == other else (2 * column > columns - 1) - (2 * column < columns - 1)
+
+    wanted = -1
+    for name in names:
+        for _ in range(fingers // 2):
+            pair = next((pair for pair in free if side(pair) in (0, wanted)), free[0])
+            free.remove(pair)
+            filled |= dict.fromkeys(pair, name)
+        wanted = -wanted
+
     ends = [Slot(None)] * dummies
-    length = total // rows * fingers
-    return [ends + units[start:start + length] + ends for start in range(0, total * fingers, length)]
+    return [ends + [Slot(filled[(row, column)], filled[(row, column)] or unit) for column in range(columns)] + ends
+            for row in range(rows)]
 
 
 def centroid(rows: list[list[Slot]], device: str) -> tuple[float, float]:
@@ -408,11 +473,16 @@ def check_design(chosen) -> None:
     trim = _field(chosen, "trim", "design", source) if "trim" in chosen else None
     if trim is None:
         raise DesignError(f"{source}: key trim: missing")
-    _transistor(_field(trim, "unit", "trim", source), devices, "trim.unit", source)
+    unit = _field(trim, "unit", "trim", source)
+    _transistor(unit, devices, "trim.unit", source)
     bits = _whole(trim, "bits", "trim", source, 1)
     _whole(trim, "dummies", "trim", source, 0)
-    if "rows" in trim and (2**bits - 1) % _whole(trim, "rows", "trim", source, 1):
-        raise DesignError(f"{source}: key trim.rows: {trim['rows']} rows do not divide the {2**bits - 1} units")
+    if "rows" in trim:
+        rows = _whole(trim, "rows", "trim", source, 1)
+        total = len(trim_devices(unit, bits)) * devices[unit]["nf"]
+        if trim_columns(total, rows) is None:
+            raise DesignError(f"{source}: key trim.rows: {rows} rows cannot hold the {total} trim fingers "
+                              "mirrored through the centre with less than a row of fillers")
 
 
 def place(chosen: dict, trim_rows: int | None = None) -> list[Group]:
@@ -487,24 +557,23 @@ def fingers(chosen: dict, groups: list[Group], transistors: dict[str, Transistor
     devices = chosen["device"]
     trim = chosen["trim"]
 
-    # Design device of each instance
+    # Design device of each instance, and of the trim fillers
     sized = {}
     for name in devices:
         if name in transistors:
             sized[name] = name
-    for bit in range(trim["bits"]):
-        sized[f"{trim['unit']}{bit}"] = trim["unit"]
+    for name in [trim["unit"], *trim_devices(trim["unit"], trim["bits"])]:
+        sized[name] = trim["unit"]
 
     placed = {slot.device for group in groups for row in group.rows for slot in row if slot.device}
     for name, transistor in transistors.items():
         if name not in placed:
             raise DesignError(f"{netlist_path}: {name} of {CELL} is in no [[match]] group nor the trim array")
         size = devices[sized[name]]
-        expected = size["nf"] * (1 if name in devices else 2 ** int(name[len(trim["unit"]):]))
-        if (transistor.model, transistor.w, transistor.l, transistor.m) != (size["model"], size["w"], size["l"], expected):
+        if (transistor.model, transistor.w, transistor.l, transistor.m) != (size["model"], size["w"], size["l"], size["nf"]):
             raise DesignError(
                 f"{netlist_path}: {name} is W={transistor.w} L={transistor.l} m={transistor.m}, "
-                f"the design has W={size['w']} L={size['l']} m={expected} (render the netlist again)"
+                f"the design has W={size['w']} L={size['l']} m={size['nf']} (render the netlist again)"
             )
         rail = RAILS[transistor.model[:4]]
         if transistor.body != rail:
@@ -943,12 +1012,12 @@ def area(drawing: Drawing) -> float:
 
 
 def lay_out(chosen: dict, netlist_path: Path) -> tuple[Drawing, dict, list[str]]:
-    # Every trim row count that divides the units, unless the design gives one
+    # Every trim row count that gives a symmetric array, unless the design gives one
     ports, transistors = read_subckt(netlist_path)
     check_design(chosen)
     trim = chosen["trim"]
-    total = 2 ** trim["bits"] - 1
-    options = [trim["rows"]] if "rows" in trim else [rows for rows in range(1, total + 1) if total % rows == 0]
+    total = len(trim_devices(trim["unit"], trim["bits"])) * chosen["device"][trim["unit"]]["nf"]
+    options = [trim["rows"]] if "rows" in trim else [rows for rows in range(1, total + 1) if trim_columns(total, rows)]
     best = None
     for rows in options:
         drawing, labels = draw(fingers(chosen, place(chosen, rows), transistors, netlist_path))

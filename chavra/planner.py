@@ -89,6 +89,9 @@ class Conditions:
     offset_mean: float
     offset_sigma: float
     delay_margin: float
+    residual_sigmas: float
+    untrimmed_drift: float
+    trim_drift: float
 
 
 def read_conditions(path: Path) -> Conditions:
@@ -103,6 +106,9 @@ def read_conditions(path: Path) -> Conditions:
         offset_mean=number(data, "offset.mean_mv", path) * 1e-3,
         offset_sigma=number(data, "offset.sigma_mv", path, minimum=0) * 1e-3,
         delay_margin=number(data, "stages.delay_margin", path, minimum=0),
+        residual_sigmas=number(data, "trim.residual_sigmas", path, minimum=0),
+        untrimmed_drift=number(data, "trim.untrimmed_drift_mv", path, minimum=0) * 1e-3,
+        trim_drift=number(data, "trim.trim_drift_mv", path, minimum=0) * 1e-3,
     )
 
 
@@ -402,7 +408,8 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
         rows.append(row)
     header = ["icm V", "pair", "ID nA", "VDS V", "VSB V", "gm/ID 1/V", "gm uS"]
     header += ["step mV", "range mV"] if planned.feasible else []
-    lines = [f"Signed binary trim, {conditions.bits} magnitude bits, codes -{planned.units} to +{planned.units} "
+    lines = [f"Signed binary trim code, {conditions.bits} magnitude bits decoded into a thermometer of "
+             f"{planned.units} unit sinks, codes -{planned.units} to +{planned.units} "
              f"(Koullias, section 4.2.4, equation 4.27)",
              f"First-stage gm: ID, VDS and VSB of one input device from the operating point above, gm/ID from "
              f"the {NOMINAL} table at that bias.",
@@ -414,28 +421,81 @@ def run(specs_path: Path, limits_path: Path, design_path: Path, fixture_path: Pa
              f"{(abs(conditions.offset_mean) + conditions.range_sigmas * conditions.offset_sigma) * 1e3:.2f} mV)",
              f"the range needs a unit of at least {planned.unit_low * 1e9:.2f} nA and the step allows at most "
              f"{planned.unit_high * 1e9:.2f} nA"]
-    carry_from = 2 ** (conditions.bits - 1) - 1
     unit = chosen.device[chosen.trim.unit]
     sigma_text = (f"unit current sigma {sigma * 100:.1f} percent for {chosen.trim.unit} "
                   f"({unit.nf} x {unit.w:g}/{unit.l:g} um)")
     if planned.feasible:
-        carry = planned.carry_error(sigma)
-        room = limits.offset_trimmed - planned.step(planned.gm_low) / 2
-        lines += [f"unit current {planned.unit * 1e9:.2f} nA, {planned.units * planned.unit * 1e9:.1f} nA at full code",
-                  f"carry error at {carry_from} to {carry_from + 1}: {carry * 1e3:.3f} mV one sigma "
-                  f"({sigma_text}), against {room * 1e3:.3f} mV left under the offset_trimmed limit "
-                  f"after half a step"]
-        if carry > room:
-            lines.append(f"note: one sigma of carry error is more than the room left, so {chosen.trim.unit} "
-                         f"needs more area for less mismatch")
+        lines += [f"unit current {planned.unit * 1e9:.2f} nA, {planned.units * planned.unit * 1e9:.1f} nA "
+                  f"at full code, {sigma_text}"]
     else:
         lines += [sigma_text]
         unmet.append(f"trim: {planned.message}")
     lines.append(("feasible: " if planned.feasible else "NOT FEASIBLE: ") + planned.message)
+    if planned.feasible:
+        widest = min(pairs, key=lambda point: point.gm)
+        lines.append(residual_text(planned, sigma, conditions, limits, limits_path, widest, unmet))
     sections.append("\n".join(lines))
 
     steps = {point.icm: planned.step(point.gm) for point in pairs} if planned.feasible else {}
     return Result("\n\n".join(sections) + "\n", failures, unmet, steps)
+
+
+def room_text(room: float) -> str:
+    return f"{room * 1e3:.3f}" if room >= 0 else f"over by {-room * 1e3:.3f}"
+
+
+def residual_text(planned: trim.Plan, sigma: float, conditions: Conditions, limits: Limits, limits_path: Path,
+                  widest: PairPoint, unmet: list) -> str:
+    """The residual budget of the trim search, thermometer beside binary weighting. A static budget
+    that misses the limit goes into unmet."""
+    sigmas = conditions.residual_sigmas
+    drifts = (conditions.untrimmed_drift, conditions.trim_drift)
+    try:
+        found = planned.residual(sigma, sigmas, limits.offset_trimmed, *drifts)
+        binary = planned.residual(sigma, sigmas, limits.offset_trimmed, *drifts, binary=True)
+    except trim.TrimError as error:
+        raise PlanError(f"trim: residual: {error}") from None
+
+    step = planned.step(widest.gm)
+    carry_from = 2 ** (planned.bits - 1) - 1
+    percent = f"{sigma * 100:.2f}%"
+
+    def both(term):
+        return [f"{getattr(found, term) * 1e3:.3f}", f"{getattr(binary, term) * 1e3:.3f}"]
+
+    rows = [["half the largest step", f"{step * 1e3:.3f} mV / 2", *both("half_step")],
+            ["half sink", f"{sigmas:g} x {percent} / sqrt(2) x {step / 2 * 1e3:.3f} mV", *both("half_sink")],
+            ["adjacent codes", f"{sigmas:g} x {percent} x {step * 1e3:.3f} mV, binary x sqrt({planned.units}) "
+                               f"at {carry_from} to {carry_from + 1}", *both("adjacent")],
+            ["static sum", "", *both("static")],
+            ["offset_trimmed limit", str(limits_path), *both("limit")],
+            ["room", "", room_text(found.room), room_text(binary.room)],
+            ["untrimmed drift", "aim per sample, trim.untrimmed_drift_mv", *both("untrimmed_drift")],
+            ["full-code trim drift", "aim, trim.trim_drift_mv", *both("trim_drift")],
+            ["sum with drift", "", *both("total")],
+            ["room with drift", "", room_text(found.limit - found.total), room_text(binary.limit - binary.total)]]
+
+    static = f"the static residual of {found.static * 1e3:.3f} mV "
+    static += (f"leaves {found.room * 1e3:.3f} mV under" if found.closes else
+               f"is {-found.room * 1e3:.3f} mV past")
+    static += f" the offset_trimmed limit of {found.limit * 1e3:g} mV"
+    static += (f", and binary weighting would give {binary.static * 1e3:.3f} mV "
+               f"({'within' if binary.closes else 'past'} the limit)")
+    if not found.closes:
+        unmet.append(f"trim: {static}")
+    over = found.total - found.limit
+    drift = (f"With the drift aims the residual is {found.total * 1e3:.3f} mV, so the budget "
+             + (f"closes with {-over * 1e3:.3f} mV to spare." if found.closes_with_drift else
+                f"does not close, by {over * 1e3:.3f} mV.")
+             + " The drift terms do not enter --feasible, because the drift is measured by the offset and trim "
+               "benches.")
+
+    return "\n".join([f"Residual after the search at the largest step, {widest.pair} pair at {widest.icm:g} V, "
+                       f"random errors at {sigmas:g} sigma (thermometer decoding, with binary weighting of the "
+                       f"same units for comparison)",
+                       table_text(["term", "from", "thermometer mV", "binary mV"], rows),
+                       ("feasible: " if found.closes else "NOT FEASIBLE: ") + static,
+                       drift])
 
 
 def steps_text(result: Result) -> str:

@@ -1163,7 +1163,7 @@ def offset_group(name: str, chosen) -> tuple:
             if device in group["members"]:
                 return (0, index), group["name"]
         unit = chosen.trim.unit
-        if device.startswith(unit) and device[len(unit):].isdigit():
+        if device.startswith(unit) and (device[len(unit):].isdigit() or device[len(unit):] in ("HA", "HB")):
             return (1,), "trim_units"
         return (1, 1), "front_other"
     stage = re.fullmatch(r"XSTAGE(\d+)", block)

@@ -273,9 +273,9 @@ class Figures:
 
 def trim_line(chosen, sign: int, full: bool) -> str:
     """The bench line of the comparator with its trim pins tied: the sign pin to its level and every
-    magnitude pin high for the full code, or low for code zero."""
+    magnitude pin high for the full code, or low for code zero. CAL is low."""
     magnitude = ["VDD" if full else "0"] * chosen.trim.bits
-    return f"XDUT VDD 0 INP INN OUT {'VDD' if sign > 0 else '0'} {' '.join(magnitude)} comparator"
+    return f"XDUT VDD 0 INP INN OUT {'VDD' if sign > 0 else '0'} {' '.join(magnitude)} 0 comparator"
 
 
 def area_estimate(model, aims: Aims) -> dict:

@@ -1,4 +1,4 @@
-* trim testbench of the comparator: threshold at each of the 31 trim codes, and the full-code shift at -20 and 85 C
+* trim testbench of the comparator: threshold at each of the 31 trim codes, the half step of CAL, and the full-code shift at -20 and 85 C
 {%- set temperatures = {"cold": -20, "hot": 85} %}
 {%- set moved = 1e-3 %}
 {%- set reference = 27 %}
@@ -80,13 +80,13 @@ set last = "$&middle"
 let middle = middle * 1e3
 set {{ result }} = "$&middle"
 {%- endmacro %}
-{{ trim_dut }}
+{{ pins_dut }}
 VDD VDD 0 {vdd}
 VCM CM 0 {icm}
 VD D 0 dc 0
 EP INP CM D 0 0.5
 EN INN CM D 0 -0.5
-{%- for pin in trim_pins %}
+{%- for pin in cal_pins %}
 V{{ pin }} {{ pin }} 0 dc 0
 {%- endfor %}
 
@@ -129,6 +129,24 @@ set idd_reference = "$&current"
 {%- endif %}
 {{- bisect(code, "threshold_" ~ code.index, "") }}
 {%- endfor %}
+
+* CAL at code zero, where it raises the threshold by half a step
+{{- code_pins(codes[zero]) }}
+alter vcal dc = $rail
+let edge = $threshold_{{ zero }} * 1e-3 + {{ bracket_above }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set above = "{{ span }}"
+end
+let edge = $threshold_{{ zero }} * 1e-3 - {{ bracket_below }}
+set below = "$&edge"
+{{- point("$below") }}
+if v(out) > $half
+  set below = "-{{ span }}"
+end
+{{- bisect(codes[zero], "calibrated", " with CAL high") }}
+alter vcal dc = 0
 
 * full-code shifts at other temperatures, in a run at {{ reference }} C
 set drifted = 0
@@ -208,6 +226,10 @@ end
 end
 let threshold_mv = $threshold_{{ zero }}
 echo "threshold_mv = $&threshold_mv"
+let cal_shift_mv = $calibrated - $threshold_{{ zero }}
+let cal_share = cal_shift_mv / (shift_up / {{ codes[-1].value }})
+echo "cal_shift_mv = $&cal_shift_mv"
+echo "cal_share = $&cal_share"
 echo "shift_up_mv = $&shift_up"
 echo "shift_down_mv = $&shift_down"
 echo "range_mv = $&range_mv"

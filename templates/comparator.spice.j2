@@ -13,7 +13,7 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 * comparator, {{ comparator.stages }} preamplifier stages, rendered by chavra netlist from {{ source }}
 
 * front: both input pairs, folded loads, trim sinks
-.subckt comparator_front VDD VSS INP INN OUTP OUTN TP TN VBN VTRIM T0 T1 T2 T3
+.subckt comparator_front VDD VSS INP INN OUTP OUTN TP TN VBN VTRIM {% for unit in units %}U{{ unit }} {% endfor %}H
 {{ fet("MP1", "OUTN", "INP", "TP", "VDD") }}
 {{ fet("MP2", "OUTP", "INN", "TP", "VDD") }}
 {{ fet("MN1", "Y1", "INP", "TN", "VSS") }}
@@ -30,9 +30,13 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MNX1", "OUTN", "OUTP", "VSS", "VSS") }}
 {{ fet("MNX2", "OUTP", "OUTN", "VSS", "VSS") }}
 {%- endif %}
-{%- for bit in range(trim.bits) %}
-{{ fet(trim.unit ~ bit, "T" ~ bit, "VTRIM", "VSS", "VSS", count=2 ** bit * device[trim.unit].nf, size=trim.unit) }}
+{%- for unit in units %}
+{{ fet(trim.unit ~ unit, "U" ~ unit, "VTRIM", "VSS", "VSS", size=trim.unit) }}
 {%- endfor %}
+
+* The half sink is two units in series, so it carries half a unit's current.
+{{ fet(trim.unit ~ "HA", "HM", "VTRIM", "VSS", "VSS", size=trim.unit) }}
+{{ fet(trim.unit ~ "HB", "H", "VTRIM", "HM", "VSS", size=trim.unit) }}
 .ends comparator_front
 
 * bias reference
@@ -86,15 +90,28 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 {{ fet("MNT", "TN", "SW", "VSS", "VSS") }}
 .ends comparator_tail
 
-* trim switches, TRIM4 high sinks from OUTP
-.subckt comparator_trim VDD VSS OUTP OUTN T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
-{%- for bit in range(trim.bits) %}
-{{ fet("MTS" ~ bit, "T" ~ bit, "TRIM" ~ bit, "TS", "VSS", size="MTS") }}
+{%- set high = trim.high_sinks %}
+{%- set low = "OUTN" if high == "OUTP" else "OUTP" %}
+* trim switches: unit k joins TS while the magnitude code is at least k, TRIM4 high steers TS to {{ high }}
+.subckt comparator_trim VDD VSS OUTP OUTN {% for unit in units %}U{{ unit }} {% endfor %}H TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL VBP VBNO
+{%- for switch in switches %}
+{{ fet(switch.name, switch.drain, switch.gate, switch.source, "VSS", size="MTS") }}
 {%- endfor %}
-{{ fet("MTG1", "TS", "TRIM4", "OUTP", "VSS", size="MTG") }}
-{{ fet("MTG2", "TS", "TRIM4B", "OUTN", "VSS", size="MTG") }}
-{{ fet("MTIP", "TRIM4B", "TRIM4", "VDD", "VDD") }}
-{{ fet("MTIN", "TRIM4B", "TRIM4", "VSS", "VSS") }}
+{{ fet("MTG1", "TS", "TRIM4", high, "VSS", size="MTG") }}
+{{ fet("MTG2", "TS", "TRIM4B", low, "VSS", size="MTG") }}
+
+* CAL switches the half sink onto the side opposite the trim
+{{ fet("MTSH", "H", "CAL", "HS", "VSS", size="MTS") }}
+{{ fet("MTGH1", "HS", "TRIM4", low, "VSS", size="MTG") }}
+{{ fet("MTGH2", "HS", "TRIM4B", high, "VSS", size="MTG") }}
+
+* A TRIM4 or CAL pin still settling at mid-rail would draw crowbar current, so the sign
+* inverter is starved by its own bias devices and CAL is pulled down by a bias sink.
+{{ fet("MTIPL", "TIP", "VBP", "VDD", "VDD") }}
+{{ fet("MTIP", "TRIM4B", "TRIM4", "TIP", "VDD") }}
+{{ fet("MTIN", "TRIM4B", "TRIM4", "TIN", "VSS") }}
+{{ fet("MTINL", "TIN", "VBNO", "VSS", "VSS") }}
+{{ fet("MCPD", "CAL", "VBNO", "VSS", "VSS") }}
 .ends comparator_trim
 
 * gain stage
@@ -136,11 +153,11 @@ X{{ name }}_{{ segment }} {{ a if loop.first else name ~ "_" ~ segment }} {{ b i
 .ends comparator_output
 
 * top level
-.subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL
 XBIAS VDD VSS VBP VBN VBNO VTRIM VSW comparator_bias
 XTAIL VDD VSS TP TN VBP VSW comparator_tail
-XFRONT VDD VSS INP INN S1P S1N TP TN VBN VTRIM T0 T1 T2 T3 comparator_front
-XTRIM VDD VSS S1P S1N T0 T1 T2 T3 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator_trim
+XFRONT VDD VSS INP INN S1P S1N TP TN VBN VTRIM {% for unit in units %}U{{ unit }} {% endfor %}H comparator_front
+XTRIM VDD VSS S1P S1N {% for unit in units %}U{{ unit }} {% endfor %}H TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL VBP VBNO comparator_trim
 {%- for stage in range(2, comparator.stages + 1) %}
 XSTAGE{{ stage }} VDD VSS S{{ stage - 1 }}P S{{ stage - 1 }}N S{{ stage }}P S{{ stage }}N VBP VBN comparator_stage
 {%- endfor %}

@@ -17,7 +17,7 @@ end
 
 {{ netlist }}
 
-XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator
+XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 comparator
 VDD VDD 0 {{ vdd }}
 VCM CM 0 {{ common_modes[0] }}
 VINP INP CM dc 0

@@ -4,7 +4,7 @@
 
 {{ netlist }}
 
-XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 comparator
+XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 comparator
 VDD VDD 0 {{ vdd }}
 VINP INP 0 {{ common_modes[0] }}
 VINN INN 0 {{ common_modes[0] }}

@@ -139,6 +139,14 @@ def test_trim_range_is_the_smaller_side_in_either_order(decks, tmp_path, up, dow
     assert figures["step_mv"] == pytest.approx(0.65, abs=0.003)
 
 
+@pytest.mark.parametrize("half, shift, share", [("0.3m", 0.3, 0.5), ("0.27m", 0.27, 0.45)])
+def test_trim_measures_the_half_step_of_cal(decks, tmp_path, half, shift, share):
+    # With TRIM4 low CAL raises the threshold by its own shift, and the mean step is 9.0 mV / 15
+    figures = run(decks["trim"], "trim_comparator", tmp_path, **{"V = 0.3m * u(v(CAL": f"V = {half} * u(v(CAL"})
+    assert figures["cal_shift_mv"] == pytest.approx(shift, abs=0.002)
+    assert figures["cal_share"] == pytest.approx(share, abs=0.004)
+
+
 def test_trim_step_is_the_largest_at_the_carry(decks, tmp_path):
     # 0.2 mV more at codes of 8 and up makes the steps from 7 to 8 and from -8 to -7 0.8 mV
     figures = run(decks["trim"], "trim_comparator", tmp_path, **{"0.0m * u(": "0.2m * u("})

@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -61,11 +62,15 @@ def test_pair_is_abba_over_baab():
 
 
 def test_default_counts_follow_the_design(default_groups):
-    devices = tomllib.loads(DEFAULT.read_text())["device"]
+    chosen = tomllib.loads(DEFAULT.read_text())
+    devices, unit = chosen["device"], chosen["trim"]["unit"]
     for name, group in default_groups.items():
         for device in members(group.rows):
-            expected = devices[device]["nf"] if device in devices else 2 ** int(device[-1]) * devices["MT"]["nf"]
+            expected = devices[device if device in devices else unit]["nf"]
             assert count(group.rows, device) == expected, (name, device)
+    trim = layout.trim_devices(unit, chosen["trim"]["bits"])
+    assert members(default_groups["trim"].rows) == sorted(trim)
+    assert trim[0] == f"{unit}1" and trim[-3:] == [f"{unit}15", f"{unit}HA", f"{unit}HB"]
 
 
 def assert_closed(rows, dummies):
@@ -79,6 +84,7 @@ def assert_closed(rows, dummies):
 def test_dummies_close_every_row(dummies):
     assert_closed(layout.common_centroid({"A": 6, "B": 6, "C": 2, "D": 2}, rows=2, dummies=dummies), dummies)
     assert_closed(layout.trim_array("MT", bits=4, dummies=dummies, rows=3), dummies)
+    assert_closed(layout.trim_array("MT", bits=4, dummies=dummies, rows=5, fingers=2), dummies)
 
 
 def test_default_rows_closed(default_groups):
@@ -88,34 +94,135 @@ def test_default_rows_closed(default_groups):
         assert_closed(group.rows, dummies[name])
 
 
-@pytest.mark.parametrize("rows", [1, 3, 5])
-def test_trim_bits_centred(rows):
-    array = layout.trim_array("MT", bits=4, dummies=1, rows=rows)
-    assert len(array) == rows
-    assert [count(array, f"MT{bit}") for bit in range(4)] == [1, 2, 4, 8]
-    assert_centred(array)
+# Thermometer trim array
+
+TRIM = layout.trim_devices("MT", 4)
+UNITS, HALF = TRIM[:-2], TRIM[-2:]
 
 
-@pytest.mark.parametrize("rows", [1, 3, 5])
-def test_trim_unit_fingers_side_by_side(rows):
-    # Two fingers a unit double every bit's count and keep each bit centred
+def trim_text(rows):
+    return [" ".join(slot.device.removeprefix("MT") if slot.device else "." for slot in row) for row in rows]
+
+
+def assert_point_symmetric(rows):
+    # A device's finger faces a finger of the trim (or a filler faces a filler) through the centre
+    height, width = len(rows), len(rows[0])
+    for row in range(height):
+        for column in range(width):
+            assert rows[row][column].dummy == rows[height - 1 - row][width - 1 - column].dummy, (row, column)
+
+
+def upper_side(rows, device):
+    # Where the device's fingers in the upper rows sit, summed: -1 left of the centre, 1 right, 0 neither
+    height, width = len(rows), len(rows[0])
+    total = sum(2 * column - width + 1 for row, slots in enumerate(rows) if 2 * row < height - 1
+                for column, slot in enumerate(slots) if slot.device == device)
+    return (total > 0) - (total < 0)
+
+
+def test_trim_devices_follow_the_bits():
+    assert layout.trim_devices("MT", 2) == ["MT1", "MT2", "MT3", "MTHA", "MTHB"]
+    assert len(TRIM) == 17 and UNITS == [f"MT{code}" for code in range(1, 16)] and HALF == ["MTHA", "MTHB"]
+
+
+@pytest.mark.parametrize("total, rows, columns", [
+    # 34 fingers (two a device): 7 rows of 5 leave one filler, 8 rows of 5 leave 6, past a row
+    (34, 1, 34), (34, 2, 17), (34, 5, 7), (34, 7, 5), (34, 8, None), (34, 34, 1), (34, 35, None),
+    # 17 fingers: an odd total needs a centre site, so odd rows of odd columns. Three rows of 7
+    # leave 4 fillers, and 5 rows of 5 leave 8, past a row.
+    (17, 1, 17), (17, 2, None), (17, 3, 7), (17, 5, None), (17, 17, 1),
+    (0, 1, None), (17, 0, None),
+])
+def test_trim_columns_at_the_limits(total, rows, columns):
+    assert layout.trim_columns(total, rows) == columns
+
+
+@pytest.mark.parametrize("rows", [1, 2, 3, 4, 5, 6, 7, 9, 12, 17, 34])
+def test_trim_units_centred(rows):
+    # Two fingers a device: every unit and both halves of the half sink on the centre in slots
     array = layout.trim_array("MT", bits=4, dummies=1, rows=rows, fingers=2)
     assert len(array) == rows
-    assert [count(array, f"MT{bit}") for bit in range(4)] == [2, 4, 8, 16]
+    assert [count(array, device) for device in TRIM] == [2] * 17
     assert_centred(array)
+    assert_point_symmetric(array)
     assert_closed(array, 1)
 
 
-def test_trim_row_with_two_fingers_a_unit():
-    row = layout.trim_array("MT", bits=4, dummies=1, fingers=2)[0]
-    bits = "".join(slot.device[-1] if slot.device else "." for slot in row)
-    assert bits == ".332233113322330033223311332233."
+@pytest.mark.parametrize("rows, fingers", [(1, 1), (3, 1), (1, 3), (3, 3), (5, 3)])
+def test_trim_odd_fingers_centred_in_pairs(rows, fingers):
+    # A finger left over a device cannot share the centre alone. The first unit's takes the centre
+    # site, and units 2 and 3, 4 and 5 and so on to 14 and 15 face each other through it, as do the
+    # halves of the half sink, so each of those pairs and the whole array stay centred.
+    array = layout.trim_array("MT", bits=4, dummies=1, rows=rows, fingers=fingers)
+    assert [count(array, device) for device in TRIM] == [fingers] * 17
+    assert_point_symmetric(array)
+    middle = ((len(array[0]) - 1) / 2, (rows - 1) / 2)
+    assert array[rows // 2][len(array[0]) // 2].device == "MT1"
+    for group in [["MT1"], *zip(TRIM[1::2], TRIM[2::2])]:
+        places = [(column, row) for row, slots in enumerate(array) for column, slot in enumerate(slots)
+                  if slot.device in group]
+        x = sum(column for column, _ in places) / len(places)
+        y = sum(row for _, row in places) / len(places)
+        assert abs(x - middle[0]) <= EXACT and abs(y - middle[1]) <= EXACT, (group, x, y)
 
 
-def test_trim_row_interleaves_bits():
-    row = layout.trim_array("MT", bits=4, dummies=1)[0]
-    bits = "".join(slot.device[-1] if slot.device else "." for slot in row)
-    assert bits == ".323132303231323."
+def test_trim_row_with_one_finger_a_device():
+    # Consecutive codes alternate about the unit 1 in the middle
+    (row,) = trim_text(layout.trim_array("MT", bits=4, dummies=1))
+    assert row == ". HA 14 12 10 8 6 4 2 1 3 5 7 9 11 13 15 HB ."
+
+
+def test_trim_row_with_two_fingers_a_device():
+    # In one row every device is its own mirror image, nearest the centre in code order
+    (row,) = trim_text(layout.trim_array("MT", bits=4, dummies=1, fingers=2))
+    half = "HB HA 15 14 13 12 11 10 9 8 7 6 5 4 3 2 1"
+    assert row == f". {half} {' '.join(half.split()[::-1])} ."
+
+
+def test_trim_array_of_the_design_shape():
+    # Five rows of seven, the shape the default design takes. The filler is the centre site, units
+    # 1 and 5 straddle it in the middle column and 2, 6 and 13 in the middle row, and every other
+    # device has its upper finger on the other side of the centre from the devices before and after it.
+    array = layout.trim_array("MT", bits=4, dummies=1, rows=5, fingers=2)
+    assert trim_text(array) == [
+        ". HB 11 7 5 8 12 HA .",
+        ". 15 9 3 1 4 10 14 .",
+        ". 13 6 2 . 2 6 13 .",
+        ". 14 10 4 1 3 9 15 .",
+        ". HA 12 8 5 7 11 HB .",
+    ]
+    sides = [upper_side(array, device) for device in TRIM]
+    assert sides == [0, 0, -1, 1, 0, 0, -1, 1, -1, 1, -1, 1, 0, 1, -1, 1, -1]
+
+
+@pytest.mark.parametrize("rows", [2, 3, 4, 5, 6, 7])
+def test_trim_consecutive_codes_alternate(rows):
+    # No two consecutive devices put their upper fingers on one side of the centre, and with an even
+    # row count only the centre column has no side
+    array = layout.trim_array("MT", bits=4, dummies=1, rows=rows, fingers=2)
+    sides = [upper_side(array, device) for device in TRIM]
+    for index, (first, second) in enumerate(zip(sides, sides[1:])):
+        assert first * second <= 0, (TRIM[index], TRIM[index + 1], sides)
+    if rows % 2 == 0:
+        width = len(array[0]) - 2
+        straddling = sum(side == 0 for side in sides)
+        assert straddling <= (width % 2) * rows // 2, sides
+
+
+def test_trim_fillers_outermost_and_sized_by_the_unit():
+    # Four rows of nine take 36 sites for 34 fingers: the two fillers are the outermost pair of
+    # corners, and the fingers that fill them are drawn at the unit's size
+    array = layout.trim_array("MT", bits=4, dummies=1, rows=4, fingers=2)
+    fillers = [(row, column) for row, slots in enumerate(array) for column, slot in enumerate(slots[1:-1])
+               if slot.dummy]
+    assert fillers == [(0, 8), (3, 0)]
+    assert {array[row][column + 1].site for row, column in fillers} == {"MT"}
+
+
+@pytest.mark.parametrize("rows, fingers", [(2, 1), (8, 2), (0, 2)])
+def test_trim_array_without_a_symmetric_shape_raises(rows, fingers):
+    with pytest.raises(ValueError, match="point-symmetric"):
+        layout.trim_array("MT", bits=4, dummies=1, rows=rows, fingers=fingers)
 
 
 @pytest.mark.parametrize("counts, rows, sites", [
@@ -257,10 +364,49 @@ def test_bad_group_stops_the_command():
     assert str(path) in result.stderr and "match[0].rows" in result.stderr
 
 
+@pytest.mark.parametrize("rows, fits", [(1, True), (2, False), (3, True), (4, False), (5, False)])
+def test_design_trim_rows_at_the_limits(rows, fits, tmp_path):
+    # 17 fingers of one finger a device: odd rows only, and 5 rows of 5 leave 8 fillers, past a row
+    path = tmp_path / "trim_rows.toml"
+    path.write_text((CASES / "trim_rows.toml").read_text().replace("rows = 2\nhigh", f"rows = {rows}\nhigh"))
+    chosen = design.load(path)
+    assert chosen["trim"]["rows"] == rows
+    if fits:
+        trim = layout.place(chosen)[-1]
+        assert trim.name == "trim" and len(trim.rows) == rows
+        return
+    with pytest.raises(design.DesignError) as caught:
+        layout.place(chosen)
+    assert str(path) in str(caught.value) and "trim.rows" in str(caught.value)
+
+
 def test_stale_netlist_fails():
     chosen = design.load(CASES / "half_nf.toml")
     with pytest.raises(design.DesignError, match="XMB|MB is"):
         layout.lay_out(chosen, CASES / "half_w.spice")
+
+
+@pytest.mark.parametrize("case, message", [
+    # The binary groups that the thermometer array replaced
+    ("binary_trim", "MT0 of comparator_front is in no"),
+    # A unit past the 15 of four bits
+    ("stray_unit", "MT16 of comparator_front is in no"),
+    ("missing_half", "MTHB is placed but not in"),
+    ("double_unit", "MT7 is W=1.0 L=4.0 m=2"),
+])
+def test_trim_netlist_off_the_array_fails(case, message):
+    path = CASES / f"{case}.spice"
+    with pytest.raises(design.DesignError) as caught:
+        layout.lay_out(design.load(CASES / "half_nf.toml"), path)
+    assert str(path) in str(caught.value) and message in str(caught.value)
+
+
+def test_trim_netlist_off_the_array_stops_the_command(tmp_path):
+    design_path, netlist_path = CASES / "half_nf.toml", CASES / "stray_unit.spice"
+    result = subprocess.run([sys.executable, "-m", "chavra", "layout", str(design_path), "--netlist", str(netlist_path),
+                             "--output", str(tmp_path)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "MT16" in result.stderr
+    assert not list(tmp_path.iterdir())
 
 
 # Drawing rules
@@ -373,9 +519,9 @@ def test_label_covers_a_single_via_wire():
     # TRACK_END = 0.25 past the via on both sides, and its label is that wire:
     # 2.75 to 3.25 by the 0.28 um track width
     drawing = layout.Drawing()
-    channel = layout.Channel(["T0"], {"T0": 1.0})
-    labels = layout._route(drawing, [channel], {(id(channel), "T0"): [3.0]}, 10.0, 12.0)
-    assert labels["T0"] == ("m2", pytest.approx(2.75), pytest.approx(0.86), pytest.approx(3.25), pytest.approx(1.14))
+    channel = layout.Channel(["U1"], {"U1": 1.0})
+    labels = layout._route(drawing, [channel], {(id(channel), "U1"): [3.0]}, 10.0, 12.0)
+    assert labels["U1"] == ("m2", pytest.approx(2.75), pytest.approx(0.86), pytest.approx(3.25), pytest.approx(1.14))
 
 
 def fake_magic(folder, lines, code):
@@ -415,18 +561,26 @@ class Built:
     netlist: Path
 
 
-def _half_mn2(text):
-    start = text.index("[device.MN2]")
-    return text[:start] + text[start:].replace("nf = 8", "nf = 4", 1)
+def _halved(text, device, key):
+    # The design file with one key of one device halved, which must change the file
+    start = text.index(f"[device.{device}]")
+    stop = text.index("\n[", start + 1)
+    table = tomllib.loads(text[start:stop])["device"][device]
+    value = table[key] // 2 if isinstance(table[key], int) else table[key] / 2
+    body = re.sub(rf"^{key} = .*$", f"{key} = {value}", text[start:stop], count=1, flags=re.MULTILINE)
+    assert body != text[start:stop], (device, key)
+    return text[:start] + body + text[stop:]
 
 
 @pytest.fixture(scope="module")
 def built():
-    # The default design, the default with MN2 halved, and the two layout cases
+    # The default design, the default with MN2's fingers halved and with the trim unit's width
+    # halved (the half_trim_unit fault), and the two layout cases
     assert shutil.which("magic"), "magic is not on PATH"
     result = {}
     text = DEFAULT.read_text()
-    for name, source in (("default", text), ("half_mn2", _half_mn2(text))):
+    variants = (("default", text), ("half_mn2", _halved(text, "MN2", "nf")), ("half_mt_w", _halved(text, "MT", "w")))
+    for name, source in variants:
         folder = RUNS / name
         folder.mkdir(parents=True, exist_ok=True)
         design_path = folder / "comparator.toml"
@@ -463,33 +617,74 @@ def read_gates(gds):
 
 
 def group_members(chosen):
-    groups = {group["name"]: group["members"] for group in chosen["match"]}
-    unit, bits = chosen["trim"]["unit"], chosen["trim"]["bits"]
-    groups["trim"] = [f"{unit}{bit}" for bit in range(bits)]
+    # Members of each group that must share its centre. With an odd finger count a trim device
+    # cannot, so unit 1 alone, units 2 and 3, 4 and 5 and so on, and the two halves of the half
+    # sink stand in for single devices.
+    groups = {group["name"]: [[member] for member in group["members"]] for group in chosen["match"]}
+    unit = chosen["trim"]["unit"]
+    trim = layout.trim_devices(unit, chosen["trim"]["bits"])
+    if chosen["device"][unit]["nf"] % 2:
+        groups["trim"] = [trim[:1], *map(list, zip(trim[1::2], trim[2::2]))]
+    else:
+        groups["trim"] = [[device] for device in trim] + [trim[-2:]]
     return groups
 
 
-@pytest.mark.parametrize("name", ["default", "half_mn2", "half_nf", "half_w"])
+def group_middle(gates, names):
+    boxes = [box for owner, _, box in gates if owner in names]
+    return ((min(box.left for box in boxes) + max(box.right for box in boxes)) / 2,
+            (min(box.bottom for box in boxes) + max(box.top for box in boxes)) / 2)
+
+
+@pytest.mark.parametrize("name", ["default", "half_mn2", "half_mt_w", "half_nf", "half_w"])
 def test_members_share_the_group_centre_in_the_gds(built, name):
     # Centroid of the gate centres of each member against the middle of the box
     # about all member gates of its group, in both axes
     case = built[name]
     dbu, gates = read_gates(case.gds)
     devices = case.chosen["device"]
-    for group, names in group_members(case.chosen).items():
-        centres = {device: [box.center() for owner, _, box in gates if owner == device] for device in names}
-        for device, points in centres.items():
-            unit = case.chosen["trim"]["unit"]
-            expected = devices[device]["nf"] if device in devices else 2 ** int(device[len(unit):]) * devices[unit]["nf"]
-            assert len(points) == expected, (group, device)
-        boxes = [box for owner, _, box in gates if owner in names]
-        middle = ((min(box.left for box in boxes) + max(box.right for box in boxes)) / 2,
-                  (min(box.bottom for box in boxes) + max(box.top for box in boxes)) / 2)
-        for device, points in centres.items():
+    unit = case.chosen["trim"]["unit"]
+    for group, sets in group_members(case.chosen).items():
+        names = {device for members in sets for device in members}
+        for device in names:
+            expected = devices[device if device in devices else unit]["nf"]
+            assert sum(owner == device for owner, _, _ in gates) == expected, (group, device)
+        middle = group_middle(gates, names)
+        for members in sets:
+            points = [box.center() for owner, _, box in gates if owner in members]
             x = sum(point.x for point in points) / len(points)
             y = sum(point.y for point in points) / len(points)
             offset = ((x - middle[0]) * dbu, (y - middle[1]) * dbu)
-            assert abs(offset[0]) <= TOLERANCE_UM and abs(offset[1]) <= TOLERANCE_UM, (name, group, device, offset)
+            assert abs(offset[0]) <= TOLERANCE_UM and abs(offset[1]) <= TOLERANCE_UM, (name, group, members, offset)
+
+
+@pytest.mark.parametrize("name", ["default", "half_mt_w", "half_nf"])
+def test_trim_array_point_symmetric_in_the_gds(built, name):
+    # Every trim gate has a trim gate of the same size mirrored through the array's middle
+    case = built[name]
+    _, gates = read_gates(case.gds)
+    trim = set(layout.trim_devices(case.chosen["trim"]["unit"], case.chosen["trim"]["bits"]))
+    boxes = {(box.left, box.bottom, box.right, box.top) for owner, _, box in gates if owner in trim}
+    assert len(boxes) == sum(owner in trim for owner, _, _ in gates)
+    x, y = group_middle(gates, trim)
+    for left, bottom, right, top in boxes:
+        assert (2 * x - right, 2 * y - top, 2 * x - left, 2 * y - bottom) in boxes, (name, left, bottom)
+
+
+def test_trim_consecutive_codes_alternate_in_the_gds(built):
+    # The upper gate of each unit against the array's middle: two consecutive codes never both left
+    # or both right of it
+    case = built["default"]
+    _, gates = read_gates(case.gds)
+    trim = layout.trim_devices(case.chosen["trim"]["unit"], case.chosen["trim"]["bits"])
+    x, y = group_middle(gates, set(trim))
+    sides = []
+    for device in trim:
+        upper = [box.center().x - x for owner, _, box in gates if owner == device and box.center().y > y]
+        total = sum(upper)
+        sides.append((total > 0) - (total < 0))
+    assert all(first * second <= 0 for first, second in zip(sides, sides[1:])), sides
+    assert sum(side != 0 for side in sides) >= len(trim) // 2, sides
 
 
 def connectivity(gds):
@@ -530,7 +725,7 @@ def read_ports(source):
     return ports
 
 
-@pytest.mark.parametrize("name", ["default", "half_nf", "half_w"])
+@pytest.mark.parametrize("name", ["default", "half_mt_w", "half_nf", "half_w"])
 def test_every_port_has_a_pin_on_its_own_net(built, name):
     case = built[name]
     schematic = spice.parse(case.netlist.read_text())[layout.CELL]

@@ -1,3 +1,4 @@
+import re
 import subprocess
 import sys
 import tomllib
@@ -12,8 +13,9 @@ CASES = ROOT / "tests" / "cases" / "design"
 DEFAULT = ROOT / "design" / "comparator.toml"
 
 KIT_DEVICES = {f"sky130_fd_pr__{model}" for model in design.MODELS}
-COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0"]
-FRONT_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "TP", "TN", "VBN", "VTRIM", "T0", "T1", "T2", "T3"]
+COMPARATOR_PORTS = ["VDD", "VSS", "INP", "INN", "OUT", "TRIM4", "TRIM3", "TRIM2", "TRIM1", "TRIM0", "CAL"]
+UNITS = [f"U{unit}" for unit in range(1, 16)]
+FRONT_PORTS = ["VDD", "VSS", "INP", "INN", "OUTP", "OUTN", "TP", "TN", "VBN", "VTRIM", *UNITS, "H"]
 
 
 def run_chavra(*arguments):
@@ -43,12 +45,10 @@ def test_kit_devices_only(rendered):
 
 # Instances whose design entry has another name; every other instance is named after its entry
 SIZED_BY = {
-    ("comparator_front", "MT0"): "MT", ("comparator_front", "MT1"): "MT",
-    ("comparator_front", "MT2"): "MT", ("comparator_front", "MT3"): "MT",
     ("comparator_bias", "MBS1"): "MBS", ("comparator_bias", "MBS2"): "MBS",
-    ("comparator_trim", "MTS0"): "MTS", ("comparator_trim", "MTS1"): "MTS",
-    ("comparator_trim", "MTS2"): "MTS", ("comparator_trim", "MTS3"): "MTS",
+    ("comparator_trim", "MTSH"): "MTS",
     ("comparator_trim", "MTG1"): "MTG", ("comparator_trim", "MTG2"): "MTG",
+    ("comparator_trim", "MTGH1"): "MTG", ("comparator_trim", "MTGH2"): "MTG",
     ("comparator_stage", "MT"): "MST",
     ("comparator_stage", "MP1"): "MSP", ("comparator_stage", "MP2"): "MSP",
     ("comparator_stage", "MD1"): "MSD", ("comparator_stage", "MD2"): "MSD",
@@ -58,8 +58,6 @@ SIZED_BY = {
     ("comparator_clamp", "MCL1"): "MCL", ("comparator_clamp", "MCL2"): "MCL",
     ("comparator_bias", "MBPNO"): "MBPN", ("comparator_bias", "MBNNO"): "MBNN",
 }
-# Binary-weighted trim units take 2^bit copies of the unit instead of its nf
-TRIM_COUNTS = {"MT0": 1, "MT1": 2, "MT2": 4, "MT3": 8}
 
 
 def design_entry(cell, instance):
@@ -68,6 +66,11 @@ def design_entry(cell, instance):
         return SIZED_BY[cell, name]
     if instance.model.startswith("sky130_fd_pr__res_"):
         return name.rsplit("_", 1)[0]
+    # Trim units and the two units of the half sink, and the switches of the unit networks
+    if cell == "comparator_front" and re.fullmatch(r"MT(\d+|HA|HB)", name):
+        return "MT"
+    if cell == "comparator_trim" and re.fullmatch(r"MTS\d+", name):
+        return "MTS"
     return name
 
 
@@ -87,9 +90,7 @@ def test_every_instance_has_its_own_size(rendered):
             assert float(instance.parameters["w"]) == entry["w"], where
             assert float(instance.parameters["l"]) == entry["l"], where
             if entry["model"].endswith("fet_01v8_lvt"):
-                # A trim unit of bit b is 2^b units of nf fingers each
-                count = entry["nf"] * (TRIM_COUNTS.get(instance.name[1:], 1) if cell.name == "comparator_front" else 1)
-                assert int(instance.parameters["m"]) == count, where
+                assert int(instance.parameters["m"]) == entry["nf"], where
     assert used == set(devices), f"design entries with no instance: {sorted(set(devices) - used)}"
 
 
@@ -116,9 +117,54 @@ def test_shortest_length_is_the_tables():
 
 def test_trim_array_counts(rendered):
     front = rendered["comparator_front"]
-    counts = {instance.nets[0]: int(instance.parameters["m"]) for instance in front.instances if instance.nets[1] == "VTRIM"}
-    fingers = tomllib.loads(DEFAULT.read_text())["device"]["MT"]["nf"]
-    assert counts == {"T0": fingers, "T1": 2 * fingers, "T2": 4 * fingers, "T3": 8 * fingers}
+    units = {instance.nets[0] for instance in front.instances if instance.nets[1] == "VTRIM"}
+    assert units == set(UNITS) | {"H", "HM"}
+
+
+def switched_on(cell, levels: dict) -> dict:
+    """Nets joined by the switches of a cell whose gates are high, as a net to group map."""
+    group = {}
+
+    def find(net):
+        while group.setdefault(net, net) != net:
+            net = group[net]
+        return net
+
+    switches = [instance for instance in cell.instances if instance.name.startswith(("XMTS", "XMTG"))]
+    assert all(instance.model.endswith("nfet_01v8_lvt") for instance in switches)
+    for instance in switches:
+        drain, gate, source, _ = instance.nets
+        if levels.get(gate):
+            group[find(drain)] = find(source)
+    return find
+
+
+@pytest.mark.parametrize("code", range(-15, 16))
+@pytest.mark.parametrize("cal", [0, 1])
+def test_each_code_joins_that_many_units(rendered, code, cal):
+    # Every gate of the switch networks is a pin or the sign inverter's output
+    trim = rendered["comparator_trim"]
+    levels = {"TRIM4": code > 0, "TRIM4B": code <= 0, "CAL": bool(cal)}
+    levels.update({f"TRIM{bit}": bool(abs(code) >> bit & 1) for bit in range(4)})
+    find = switched_on(trim, levels)
+    raised = "OUTP" if code > 0 else "OUTN"
+    lowered = "OUTN" if code > 0 else "OUTP"
+    joined = [unit for unit in UNITS if find(unit) == find(raised)]
+    assert joined == UNITS[:abs(code)]
+    assert not any(find(unit) == find(lowered) for unit in UNITS)
+    assert (find("H") == find(lowered)) == bool(cal)
+    assert find("H") != find(raised)
+
+
+def test_trim_sign_follows_the_design(tmp_path):
+    data = DEFAULT.read_text().replace('high_sinks = "OUTP"', 'high_sinks = "OUTN"')
+    assert 'high_sinks = "OUTN"' in data
+    path = tmp_path / "comparator.toml"
+    path.write_text(data)
+    trim = spice.parse(netlist.render(design.load(path)))["comparator_trim"]
+    find = switched_on(trim, {"TRIM4": True, "TRIM3": True, "CAL": True})
+    assert find("U1") == find("OUTN")
+    assert find("H") == find("OUTP")
 
 
 def test_netlist_command_writes(tmp_path):

@@ -98,6 +98,9 @@ BUILT = {
     "chavra:views:veriloga": lambda: any((ROOT / "views").glob("*.va")),
     "chavra:views:datasheet": lambda: (ROOT / "docs" / "datasheet.md").exists(),
     "chavra:preamp": lambda: (ROOT / "signoff" / "preamp.toml").exists(),
+    "chavra:predict:drift": lambda: compared("drift"),
+    "chavra:startup:zero_state": lambda: "zero_state" in (ROOT / "templates" / "bench_powerup.spice.j2").read_text(),
+    "chavra:bench:hold": lambda: "held_still" in (ROOT / "templates" / "bench_offset.spice.j2").read_text(),
 }
 for fault in ("table_n_tau", "half_input_w", "trim_sign", "half_trim_unit", "no_guard_ring", "missing_dummy"):
     BUILT[f"chavra:faults:{fault}"] = lambda fault=fault: fault in fault_names()
@@ -114,8 +117,14 @@ def test_project_row_follows_its_part(key):
     assert listed != built, f"{key}: {'listed although built' if listed else 'not built and not listed'}"
 
 
+# Stretch rows gate nothing in signoff, so a missed one stands here with its worst figure.
+# make check-stretch holds each to the last sign-off run.
+STRETCH = {"chavra:stretch:delay_spread", "chavra:stretch:input_noise", "chavra:stretch:trim_corners"}
+
+
 def test_no_unknown_project_rows():
-    unknown = [key for key in rows(PENDING.read_text()) if key.startswith("chavra:") and key not in BUILT]
+    unknown = [key for key in rows(PENDING.read_text())
+               if key.startswith("chavra:") and key not in BUILT and key not in STRETCH]
     assert not unknown
 
 

@@ -290,7 +290,7 @@ def test_plan_prints_every_part():
     result = run_chavra("plan", "--check", SPECS)
     assert result.returncode == 0, result.stderr
     for heading in ("Half-swing delay", "Chain delay", "Uncertainty window", "First-stage operating point",
-                    "Signed binary trim"):
+                    "Signed binary trim", "Residual after the search"):
         assert heading in result.stdout
     assert "least delay at n = 4, against ln(A)/2 = 3.80" in result.stdout
 
@@ -327,6 +327,11 @@ def test_step_aim_at_the_limit():
     ("absent.toml", "file not found"),
     ("missing_margin.toml", "stages.delay_margin: missing"),
     ("negative_margin.toml", "stages.delay_margin: -0.01 is under the least allowed, 0"),
+    ("missing_residual_sigmas.toml", "trim.residual_sigmas: missing"),
+    ("negative_residual_sigmas.toml", "trim.residual_sigmas: -3 is under the least allowed, 0"),
+    ("missing_trim_drift.toml", "trim.trim_drift_mv: missing"),
+    ("garbled_trim_drift.toml", "trim.trim_drift_mv: '50 uV' is not a number"),
+    ("negative_untrimmed_drift.toml", "trim.untrimmed_drift_mv: -0.1 is under the least allowed, 0"),
 ])
 def test_bad_conditions_fail(name, key):
     result = run_chavra("plan", CASES / name)
@@ -466,10 +471,13 @@ def test_unit_sigma_counts_the_fingers(faked, tmp_path, nf, percent):
     assert f"unit current sigma {percent} percent for MT ({nf} x 1/4 um)" in result.text
 
 
-def write_conditions(folder, sigma_mv=2.0, margin=0.05):
+def write_conditions(folder, sigma_mv=2.0, margin=0.05, residual_sigmas=3, untrimmed_drift_mv=0.1):
     text = (CASES / "small_sigma.toml").read_text()
-    text = text.replace("sigma_mv = 2.0", f"sigma_mv = {sigma_mv}").replace("delay_margin = 0.05",
-                                                                             f"delay_margin = {margin}")
+    for old, new in [("sigma_mv = 2.0", f"sigma_mv = {sigma_mv}"), ("delay_margin = 0.05", f"delay_margin = {margin}"),
+                     ("residual_sigmas = 3", f"residual_sigmas = {residual_sigmas}"),
+                     ("untrimmed_drift_mv = 0.1", f"untrimmed_drift_mv = {untrimmed_drift_mv}")]:
+        assert text.count(old) == 1
+        text = text.replace(old, new)
     path = folder / "conditions.toml"
     path.write_text(text)
     return path
@@ -514,6 +522,79 @@ def test_stage_count_of_the_design(faked, tmp_path, capsys):
     assert cli.main(["plan", "--feasible", str(write_conditions(tmp_path, margin=0.028)), "--design", str(DESIGN)]) == 1
     assert "not feasible: stages: 3 stages take" in capsys.readouterr().out
 
+
+# Residual budget of the trim. On the fixed design the unit MT is one finger of 1 by 4 um, so its
+# sigma is 20 /V x 5 mV um / 2 um = 5%. With both pairs at 600 nA (12 uS) the unit is
+# sqrt(9.6 x 7.2) = 8.3138 nA and the step 0.69282 mV. Each sigma of the count adds
+# 0.05 / sqrt(2) x 0.34641 + 0.05 x 0.69282 = 0.046888 mV to the 0.34641 mV of half a step, so the
+# static budget reaches the 0.5 mV limit at 3.2756 sigma.
+
+def residual_rows(text):
+    """Term to its thermometer and binary cells, cut at the header's columns."""
+    lines = text[text.index("Residual after the search"):].splitlines()[1:12]
+    source, thermometer, binary = (lines[0].index(name) for name in ("from", "thermometer mV", "binary mV"))
+    return {line[:source].strip(): [line[thermometer:binary].strip(), line[binary:].strip()] for line in lines[1:]}
+
+
+def test_residual_table_by_hand(faked, tmp_path, capsys):
+    # At 3 sigma: half sink 3 x 0.012247 = 0.036742, one unit 3 x 0.034641 = 0.103923, so 0.487075 mV.
+    # The binary carry at 7 to 8 is sqrt(15) x 0.103923 = 0.402492, so 0.785644 mV.
+    assert cli.main(["plan", "--feasible", str(write_conditions(tmp_path)), "--design", str(FIXED)]) == 0
+    rows = residual_rows(capsys.readouterr().out)
+    assert rows["half the largest step"] == ["0.346", "0.346"]
+    assert rows["half sink"] == ["0.037", "0.037"]
+    assert rows["adjacent codes"] == ["0.104", "0.402"]
+    assert rows["static sum"] == ["0.487", "0.786"]
+    assert rows["offset_trimmed limit"] == ["0.500", "0.500"]
+    assert rows["room"] == ["0.013", "over by 0.286"]
+    assert rows["sum with drift"] == ["0.637", "0.936"]
+    assert rows["room with drift"] == ["over by 0.137", "over by 0.436"]
+
+
+@pytest.mark.parametrize("sigmas, feasible", [(3.27, True), (3.28, False)])
+def test_static_residual_at_the_limit(faked, tmp_path, capsys, sigmas, feasible):
+    conditions = write_conditions(tmp_path, residual_sigmas=sigmas, untrimmed_drift_mv=0)
+    assert cli.main(["plan", "--feasible", str(conditions), "--design", str(FIXED)]) == (0 if feasible else 1)
+    output = capsys.readouterr().out
+    assert ("not feasible: trim: the static residual of 0.500 mV is" in output) != feasible
+    assert ("\nfeasible: the static residual of 0.500 mV leaves" in output) == feasible
+
+
+def test_binary_misses_where_the_thermometer_closes(faked, tmp_path, capsys):
+    assert cli.main(["plan", "--feasible", str(write_conditions(tmp_path)), "--design", str(FIXED)]) == 0
+    output = capsys.readouterr().out
+    assert ("feasible: the static residual of 0.487 mV leaves 0.013 mV under the offset_trimmed limit of 0.5 mV, "
+            "and binary weighting would give 0.786 mV (past the limit)") in output
+    assert "over by 0.286" in output
+
+
+def test_drift_does_not_enter_feasible(faked, tmp_path, capsys):
+    # 1 mV of untrimmed drift takes the budget far past the limit, and --feasible still passes
+    conditions = write_conditions(tmp_path, untrimmed_drift_mv=1.0)
+    assert cli.main(["plan", "--feasible", str(conditions), "--design", str(FIXED)]) == 0
+    output = capsys.readouterr().out
+    assert ("With the drift aims the residual is 1.537 mV, so the budget does not close, by 1.037 mV. "
+            "The drift terms do not enter --feasible") in output
+
+
+def test_drift_closes_with_room(faked, tmp_path, capsys):
+    # 0.013 mV of static room less 0.05 mV of trim drift: no untrimmed drift still misses by 0.037 mV,
+    # so the check is made at 2 sigma, 0.34641 + 2 x 0.046888 = 0.44019 mV, with 0.00981 mV to spare
+    conditions = write_conditions(tmp_path, residual_sigmas=2, untrimmed_drift_mv=0)
+    assert cli.main(["plan", str(conditions), "--design", str(FIXED)]) == 0
+    assert "the budget closes with 0.010 mV to spare" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("pmos, nmos, pair", [(600e-9, 700e-9, "PMOS pair at 0.3 V"),
+                                              (700e-9, 600e-9, "NMOS pair at 0.9 V")])
+def test_residual_takes_the_largest_step(faked, tmp_path, capsys, pmos, nmos, pair):
+    # 12 and 14 uS: the unit is sqrt(9.6 x 8.4) = 8.9800 nA and the step at 12 uS 0.74833 mV
+    state, calls = faked
+    state["points"] = fake_points(pmos, nmos)
+    assert cli.main(["plan", str(write_conditions(tmp_path)), "--design", str(FIXED)]) == 0
+    output = capsys.readouterr().out
+    assert f"Residual after the search at the largest step, {pair}," in output
+    assert residual_rows(output)["half the largest step"] == ["0.374", "0.374"]
 
 @pytest.mark.parametrize("delays", [{3: 103.0, 4: 100.0}, {4: 100.0, 3: 103.0}])
 def test_stage_margin_edge(delays):

@@ -2,7 +2,7 @@
 * input. The input difference drives a 1 ms high-pass (1 uF into 1 kohm) and the threshold moves
 * by 98 times its output, so a ramp crosses 98 ms times its rate past the dc threshold. The
 * supply current is 5 uA at 27 C and rises by 0.3 percent per kelvin.
-.subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
+.subckt comparator VDD VSS INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 CAL
 BIN DIN VSS V = v(INP, INN)
 CHP DIN H 1u
 RHP H VSS 1k

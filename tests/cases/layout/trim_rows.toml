@@ -1,4 +1,4 @@
-# The matched group folds the trim array into rows that do not divide its 15 units
+# The trim array of 17 one-finger devices in two rows, which have no centre site for the odd finger
 [comparator]
 stages = 1
 
@@ -34,3 +34,4 @@ unit = "MT"
 bits = 4
 dummies = 1
 rows = 2
+high_sinks = "OUTP"

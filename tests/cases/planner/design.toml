@@ -436,3 +436,4 @@ dummies = 1
 unit = "MT"
 bits = 4
 dummies = 1
+high_sinks = "OUTP"

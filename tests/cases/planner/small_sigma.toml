@@ -11,6 +11,9 @@ delay_margin = 0.05
 bits = 4
 step_aim_mv = 0.8
 range_sigmas = 4
+residual_sigmas = 3
+untrimmed_drift_mv = 0.1
+trim_drift_mv = 0.05
 
 [offset]
 mean_mv = 0.0

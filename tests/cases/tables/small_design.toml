@@ -21,3 +21,4 @@ nf = 1
 unit = "MN"
 bits = 4
 dummies = 1
+high_sinks = "OUTP"

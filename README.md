@@ -1,6 +1,6 @@
 # Chavra
 
-Chavra sizes low-offset continuous-time comparators on the sky130A low-threshold devices at 1.2 V. Its first block is a comparator that sits beside a biopotential front end to detect spikes and lead-off. The comparator is a chain of differential preamplifier stages followed by a current-limited rail-to-rail output stage. The first stage (`comparator_front`) has a PMOS and an NMOS input pair summed in folded loads, with a tail-current switch that hands the current from one pair to the other over the input common mode, and a sign-magnitude trim of 15 unit current sinks. A constant-gm beta multiplier on `res_high_po` biases every stage.
+Chavra sizes low-offset continuous-time comparators on the sky130A low-threshold devices at 1.2 V. Its first block is a comparator that sits beside a biopotential front end to detect spikes and lead-off. The comparator is a chain of differential preamplifier stages followed by a current-limited rail-to-rail output stage. The first stage (`comparator_front`) has a PMOS and an NMOS input pair summed in folded loads, with a tail-current switch that hands the current from one pair to the other over the input common mode, and a sign-magnitude trim of 15 unit current sinks with a half-unit sink for calibration. A constant-gm beta multiplier on `res_high_po` biases every stage.
 
 The chosen sizes live in `design/comparator.toml`. The schematic netlist is rendered from it by `templates/comparator.spice.j2`, and the layout by a Magic script that the tool writes from the same file.
 
@@ -10,7 +10,8 @@ The chosen sizes live in `design/comparator.toml`. The schematic netlist is rend
 | VSS | ground | substrate and guard rings |
 | INP, INN | input | common mode 0.3 V to 0.9 V |
 | OUT | output | high when INP exceeds INN by more than the offset |
-| TRIM4 to TRIM0 | input | static trim code, TRIM4 the sign and TRIM3 to TRIM0 the magnitude |
+| TRIM4 to TRIM0 | input | static trim code, TRIM4 the sign (high raises the threshold) and TRIM3 to TRIM0 the magnitude, thermometer-decoded inside |
+| CAL | input | high during the trim search, moves the threshold by half a trim step against the trim, weak pull-down |
 
 ## Set-up and use
 
@@ -25,11 +26,11 @@ Both first install the Python packages of `requirements.txt` and the package its
 | command | what it writes |
 |---|---|
 | `chavra netlist [design]` | `build/netlist/comparator.spice`, the schematic netlist |
-| `chavra benches [design]` | `build/bench/dc.spice`, `delay.spice`, `noise.spice`, `powerup.spice`, `offset.spice` and `trim.spice`, the testbenches that `signoff run` simulates |
+| `chavra benches [design] [--limits]` | `build/bench/dc.spice`, `delay.spice`, `noise.spice`, `powerup.spice`, `offset.spice`, `trim.spice` and `trimmed.spice`, the testbenches that `signoff run` simulates (the `powerup` bench holds the supply to the `supply_current` limit of the limits file) |
 | `chavra layout [design]` | `build/layout/comparator_front.gds`, the Magic layout of the front |
 | `chavra tables [--output data/gmid] [--jobs 2]` | one gm/ID table per corner and device (`tt_nfet_01v8_lvt.tsv.gz` and so on), swept by ngspice at the finger widths of the design file, with the runs under `build/gmid/runs/` |
 | `chavra check-tables [--folder data/gmid]` | the runs under `build/tablecheck/`, and one line each for the bias-point, other-column, weak-inversion and mismatch checks of the gm/ID tables, exiting 1 when one fails |
-| `chavra plan [specs] [--check] [--feasible] [--steps FILE]` | the operating-point run under `build/plan/`, and it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget, the first-stage operating point and the trim plan. With `--check` it exits 1 when the cascade misses Table 2.3, and with `--feasible` when the design's stage count or trim plan misses its aims. `--steps` writes the predicted trim step at each end of the range for `chavra compare`, and fails when the plan is not feasible |
+| `chavra plan [specs] [--check] [--feasible] [--steps FILE]` | the operating-point run under `build/plan/`, and it prints the cascade delays beside Table 2.3 of Koullias, Analog Comparator Design and Testing Techniques in a Linear Array Fabricated Using a Complementary Bipolar Technology, the stage count of least delay, the error budget, the first-stage operating point, the trim plan and the residual budget of the trimmed offset. With `--check` it exits 1 when the cascade misses Table 2.3, and with `--feasible` when the design's stage count or trim plan misses its aims or the static part of the residual budget does not fit the `offset_trimmed` limit. `--steps` writes the predicted trim step at each end of the range for `chavra compare`, and fails when the plan is not feasible |
 
 | `chavra size [specs] [--design] [--output build/size/comparator.toml] [--jobs 2] [-v]` | the first-stage search of `specs/comparator.toml` (section `size`) on the gm/ID tables, started from the design file and never written over it: each group's share of the predicted offset, the pair gm, load current, supply, delay and the area estimate of each subcircuit against its aims, and the design file of the candidate chosen. `make check-size` holds `design/comparator.toml` equal to its output |
 | `chavra check-front [specs] [--design]` | the run under `build/frontcheck/`: ngspice operating points of the first stage at tt, at the seven common modes and at trim codes 0 and plus and minus full code, with the first stage balanced, held to the pair gm, load current and diode-current aims of the sizing; exits 1 when one misses |

@@ -48,3 +48,12 @@ The largest drift of the 40 samples in the sign-off run of `make test` is 0.60 m
 |---|---|
 | NMOS tail of 16 to 19 fingers on a diode of 16, PMOS tails of 23 to 27 fingers, NMOS pairs of 8 to 12 fingers (scratch runs of `chavra size -v`) | the load current stayed 5.1% apart at every candidate with a cross-coupled pair, because a step of one finger moves the NMOS tail by 6% |
 | Tail diode of 11 fingers with an NMOS tail of 12 (`make size`) | 4.3% apart on ngspice operating points (`make check-front`), adopted |
+
+## Thermometer decoding within the sizing's delay aim
+
+The first thermometer netlist drew one series and parallel network for each unit, 49 switches of which 32 touched the node TS that the sign switches join to a first-stage output. In a scratch run of `chavra size -v` on that netlist the design's candidate (NMOS pair of 12 fingers) predicted 486 ns at ss_rhigh and 0.75 V, over the aim of 485 ns (3% under `delay_5mv`), where the binary array had given 480 ns. The search then chose a pair of 10 fingers with a predicted 3 sigma of 8.19 mV instead of 7.89 mV.
+
+| attempt | result |
+|---|---|
+| One network a unit, 49 switches, 32 on TS (scratch run of `chavra size -v`) | 486 ns, pair of 10 fingers chosen |
+| Shared series switches, and a unit's own parallel switch taken to the far side of the shared one on the same bit, 32 switches, 4 on TS (`make size`) | 481 ns, pair of 12 fingers kept, adopted |

@@ -8,8 +8,8 @@ The comparator is three preamplifier stages and an output stage. Every size name
 |---|---|
 | `comparator_bias` | weak-inversion beta multiplier with its start-up chain and kick, and the reference diodes for VBN, VTRIM and VSW |
 | `comparator_tail` | the 1.2 uA PMOS tail of the first stage, the tail-current switch and the NMOS tail mirror |
-| `comparator_front` | both input pairs, their folded loads with the cross-coupled pair, and the 15 trim sinks (laid out) |
-| `comparator_trim` | the bit switches and the sign steering of the trim current |
+| `comparator_front` | both input pairs, their folded loads with the cross-coupled pair, the 15 trim units and the half sink (laid out) |
+| `comparator_trim` | the pass networks that decode the trim code, the sign steering, the CAL switch and pull-down, and the starved sign inverter |
 | `comparator_stage` | a gain stage, instantiated for stages 2 to n |
 | `comparator_clamp` | back-to-back NMOS diodes across the outputs of every preamplifier stage |
 | `comparator_output` | differential to single-ended stage, common-source stage and current-starved inverter |
@@ -52,7 +52,7 @@ The search reaches a predicted 3 sigma of 7.89 mV at 0.9 V, and the aim of 6 mV 
 | 6, 3, 4 | 7.16 mV | 600 ns | the offset and delay aims |
 | 4, 0, 4 (bleed only) | 12.70 mV | under 485 ns | the offset aim |
 
-The area estimate takes gate area times 5 um2 of cell for each um2 of gate in the front and 3.5 in the rest, and the resistor bodies of RB and RC times 2.8, the densities that the architecture names for the next layout. It gives 13486 um2 for the whole block (front 4320, bias 5236, gain stages 1736, tail 1330, output 828), under the area limit of 15000 um2 but over the aim of 10000 um2. The bias reference (RC alone 1596 um2) and the PMOS mirrors on VBP dominate. The trim units of 1 um by 8 um add 1124 um2 to the 12362 um2 that units of 1 um by 4 um gave (`make size` at 25ad339). The front's present layout is drawn at about 8.7 um2 a um2 of gate, not at 5 (7501 um2 in the drc run of `signoff run`, against 5643 um2 with the trim units of 1 um by 4 um). Meeting 10000 um2 needs a smaller unit for the VBP mirrors, which also moves every current they set, and is not done (`docs/attempts.md`).
+The area estimate takes gate area times 5 um2 of cell for each um2 of gate in the front and 3.5 in the rest, and the resistor bodies of RB and RC times 2.8, the densities that the architecture names for the next layout. It gives 13776 um2 for the whole block (front 4480 with the half sink, bias 5236, gain stages 1736, tail 1330, output 828, trim switches 139), under the area limit of 15000 um2 but over the aim of 10000 um2. The bias reference (RC alone 1596 um2) and the PMOS mirrors on VBP dominate. The trim units of 1 um by 8 um add 1124 um2 to the 12362 um2 that units of 1 um by 4 um gave (`make size` at 25ad339). The front's present layout is drawn at about 9.3 um2 a um2 of gate, not at 5 (8334 um2 in the lvs run of `signoff run`). Each trim unit now has a drain net of its own, so the rows of the trim array carry about eight wiring tracks where the binary array had five. Meeting 10000 um2 needs a smaller unit for the VBP mirrors, which also moves every current they set, and is not done (`docs/attempts.md`).
 
 ### Stage count
 
@@ -60,7 +60,15 @@ At a fixed total current and the 66 dB of `dc_gain`, the solved cascade of `chav
 
 ### Trim
 
-TRIM3 to TRIM0 switch 8, 4, 2 and 1 unit sinks (MT) onto one node, and TRIM4 steers that node onto OUTP (TRIM4 high, threshold raised) or OUTN. A unit is 2 fingers of 1 um by 8 um, which carries what one finger of 1 um by 4 um would with a quarter of its current mismatch, so that the carry from code 7 to 8 fits the budget of the trimmed offset (Trim range and step). The units mirror the reference diode MBNT, which is 12 fingers of the same size (6 units) and is not part of the array. It had 8 units until the first-stage sizing raised the pair gm, and the range at 8 fell under the 9 mV of `trim_range`. With 6, each unit carries a sixth of the reference current, and the steps that the `trim` bench measures lie within 5% of those that `make plan` predicts for its unit of 10.6 nA (Trim range and step).
+The trim has 15 unit sinks (MT1 to MT15, each one unit of 2 fingers of 1 um by 8 um) on drains of their own, U1 to U15. TRIM3 to TRIM0 are decoded into a thermometer code, so code k joins units 1 to k to the node TS and each step adds exactly one unit. TRIM4 steers TS onto the first-stage output named by `trim.high_sinks` (OUTP, so TRIM4 high raises the threshold) or onto the other one. With binary weighting the step from 7 to 8 would turn 7 units off and 8 on, and its error would be the root sum of all 15 unit errors. Here every step carries the error of one unit (Trim range and step).
+
+The decoding is drawn as NMOS pass switches on the pins, with no logic gate. Unit k must conduct while the code is at least k, which needs bits set and never bits clear, so series and parallel switches give it. Units that need the same bit in series share that switch, and a unit that needs a bit in parallel reaches the far side of the shared switch through a switch of its own on the same bit. There are 32 switches, and only four of them touch TS, one per bit. At code zero the first stage therefore carries the same switch load as the binary array did. With one network per unit, 32 switch terminals sat on TS, and that capacitance alone took the sizing's predicted delay over its aim (`docs/attempts.md`). With the shared switches `make size` predicts 481 ns at ss_rhigh and 0.75 V against the aim of 485 ns, and keeps the NMOS pair of 12 fingers. At full code every unit network hangs on TS, which the `delay` bench does not see, because it runs at code zero. `tests/test_trimcode.py` and `tests/test_netlist.py` join the switches that each of the 31 codes turns on and check that exactly units 1 to k reach the side that TRIM4 selects, with CAL low and high.
+
+The half sink for calibration is two units in series (MTHA and MTHB) drawn in the same array, so it carries half a unit's current. CAL switches it onto the output opposite the trim, so during the search it moves the threshold by half a step against the trim and the search stops on the nearest code (Trimmed offset). The series pair gives a little less than half. The `trim` bench measures the shift of CAL at code zero (`cal_shift_mv`) and its share of the mean step (`cal_share`, see Trim range and step).
+
+A pin that floats or settles slowly must not draw current. CAL is pulled down by MCPD, a bias sink of one finger of 1 um by 8 um on VBNO, so an open CAL is low. The sign inverter (MTIP, MTIN) is starved by MTIPL on VBP and MTINL on VBNO, so a TRIM4 at mid-rail draws only their current. In `tests/test_bench_noise_powerup.py` a TRIM4 at 0.6 V adds 0.05 uA at tt, and without the starving devices more than 0.5 uA. The pass switches draw nothing static at any pin level.
+
+The units mirror the reference diode MBNT, which is 12 fingers of the same size (6 units) and is not part of the array. It had 8 units until the first-stage sizing raised the pair gm, and the range at 8 fell under the 9 mV of `trim_range`. With 6, each unit carries a sixth of the reference current, and the steps that the `trim` bench measures lie within 5% of those that `make plan` predicts for its unit of 10.6 nA (Trim range and step).
 
 The input-referred step is the unit current over the first-stage gm. The multiplier holds the first-stage gm flat by raising its current with temperature. A sink that mirrored the multiplier alone would therefore give a step that rises with temperature, while the threshold mismatch it cancels does not, and a code found at 27 C would no longer hold at 85 C. MBNT therefore takes two currents. MBPT mirrors a share of the multiplier current, and MBPU mirrors VGS(MBNC) over RC, which falls with temperature. MBPC feeds MBNC from the multiplier, and MBNF closes the loop that holds VGS(MBNC) across RC. The two shares are sized so that the step follows the first-stage gm.
 
@@ -91,7 +99,7 @@ VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the i
 
 ## Layout of the front
 
-`chavra layout` reads the sizes and the matched groups from the design file and the connectivity from the rendered netlist, and writes a Magic script that draws every finger with the kit's device generator. Each matched group is a two-dimensional common centroid (ABBA over BAAB for a pair) with dummy fingers at both ends of every row. A member with fewer fingers than its partner leaves dummies in the sites it does not use, so a design with one input device halved still places. The group `load_n` holds the six NMOS loads of the first stage (MND, MNX and MNB of both sides) in three rows. The trim array holds the 15 units with bits interleaved about the centre, and the two fingers of each unit side by side. The PMOS devices sit in an n-well ring tied to VDD, the NMOS devices in a p+ ring tied to VSS, and a p+ ring tied to VSS surrounds the whole cell.
+`chavra layout` reads the sizes and the matched groups from the design file and the connectivity from the rendered netlist, and writes a Magic script that draws every finger with the kit's device generator. Each matched group is a two-dimensional common centroid (ABBA over BAAB for a pair) with dummy fingers at both ends of every row. A member with fewer fingers than its partner leaves dummies in the sites it does not use, so a design with one input device halved still places. The group `load_n` holds the six NMOS loads of the first stage (MND, MNX and MNB of both sides) in three rows. The trim array holds the 15 units and the two units of the half sink, 5 rows of 7 sites in the design with a dummy at the centre and at both ends of every row. Every finger faces a finger of the same device mirrored through the centre, so each unit, and each half of the half sink, has its centroid on the centre. Units are placed from the centre outward in code order, and unit k+1 starts on the other side of the centre from unit k, so a gradient does not add up along the code. The PMOS devices sit in an n-well ring tied to VDD, the NMOS devices in a p+ ring tied to VSS, and a p+ ring tied to VSS surrounds the whole cell.
 
 The interleaved grid cannot centre every group. A member with an odd finger count needs a site on the group's axis, which a row of paired sites does not have. The bleeds MNB1 and MNB2 of `load_n` (5 fingers each) were off the group centre on the first layout for that reason. Where the interleaved grid does not centre a group, the generator moves the fewest fingers to sites that do (an integer program in SciPy), and failing that it searches for the narrowest grid that centres exactly, both searches limited by count. Every row of a band is drawn at one pitch, so that a centroid in y depends on the row counts alone. `tests/test_layout.py` reads the gate boxes of the built GDS and holds each member's centroid to its group's centre within 0.001 um in both axes, for the design and for the cases with one member halved. One case cannot be exact (members of 5 and 5 fingers in two rows, which no row can share evenly), and it is held to its least offset of 0.1 slot and 0.1 row.
 
