@@ -9,7 +9,7 @@ FRONT_GDS = build/layout/comparator_front.gds
 LIMITS = signoff/comparator.limits.toml
 GMID = build/gmid/tt_nfet_01v8_lvt.tsv.gz
 
-.PHONY: all setup tables check-tables plan check-planner size check-size check-front netlist benches layout signoff predict compare crossings hysteresis mc500 test unit clean
+.PHONY: all setup tables check-tables plan check-planner size check-size check-front netlist benches layout signoff predict compare check-stretch trimmed-report crossings hysteresis mc500 test unit clean
 
 all: tables plan netlist benches layout signoff
 
@@ -81,6 +81,15 @@ compare: predict plan
 		--report build/signoff/comparator/report.json --values build/signoff/comparator/spec/values.csv \
 		--steps build/plan/steps.tsv
 
+# Reads the last signoff run, so it follows the signoff target: every stretch row that misses or
+# is not measured stands in signoff/pending with its chavra:stretch: key, and none that is met
+check-stretch: | $(SETUP)
+	$(CHAVRA) check-stretch --report build/signoff/comparator/report.json --limits $(LIMITS) --pending signoff/pending
+
+# Reads the trimmed runs of the last signoff run and writes their report for the design notes
+trimmed-report: | $(SETUP)
+	$(CHAVRA) trimmed-report build/signoff/comparator/spec/trimmed --limits $(LIMITS) -o docs/offset_trimmed.md
+
 # Once, outside CI: the dc and powerup benches at the corners that the locked list does not combine
 CROSSINGS = ss_cold,ff_hot_low,sf_hot_low,fs_hot_low,sf_cold_high,fs_cold_high,ss_rlow,ff_rhigh
 crossings: netlist benches
@@ -104,7 +113,7 @@ mc500: netlist benches
 unit: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
-test: tables netlist benches layout unit check-planner check-size signoff compare check-tables
+test: tables netlist benches layout unit check-planner check-size signoff compare check-stretch check-tables
 
 clean:
 	rm -rf build

@@ -8,7 +8,7 @@ from chavra import benches, design, frontcheck, layout, netlist, ngspice, planne
 
 # Subcommands that parse their own arguments
 DELEGATED = {"compare": "chavra.compare", "mc-report": "chavra.mcreport", "predict": "chavra.predict",
-             "size": "chavra.size"}
+             "size": "chavra.size", "trimmed-report": "chavra.trimreport", "check-stretch": "chavra.stretch"}
 
 
 def main(argv=None):

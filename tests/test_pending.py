@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from chavra import stretch
+
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "comparator.toml"
 PENDING = ROOT / "signoff" / "pending"
@@ -119,7 +121,7 @@ def test_project_row_follows_its_part(key):
 
 # Stretch rows gate nothing in signoff, so a missed one stands here with its worst figure.
 # make check-stretch holds each to the last sign-off run.
-STRETCH = {"chavra:stretch:delay_spread", "chavra:stretch:input_noise", "chavra:stretch:trim_corners"}
+STRETCH = set(stretch.KEYS)
 
 
 def test_no_unknown_project_rows():

@@ -40,7 +40,7 @@ The best mix leaves about 2.6% at both ends, 0.29 mV of an 11 mV shift, against 
 
 ## Untrimmed drift of 0.1 mV per sample (T1)
 
-The largest drift of the 40 samples in the sign-off run of `make test` is 0.60 mV at 0.3 V, and of the 500 of `make mc500` 0.77 mV at 0.9 V. No attempt aimed at the drift alone. The sizing aimed at the offset, and the drift followed it from 0.97 mV before the sizing to 0.60 mV.
+The largest drift of the 40 samples in the sign-off run of `make test` is 0.65 mV at 0.3 V, and of the 500 of `make mc500` 0.77 mV at 0.9 V. No attempt aimed at the drift alone. The sizing aimed at the offset, and the drift followed it from 0.97 mV before the sizing to 0.60 mV.
 
 ## Load current within 5% with a tail diode of 16 fingers
 

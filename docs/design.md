@@ -81,7 +81,7 @@ The delay bench starts from 100 mV on the far side of the threshold, so every st
 - MSB went from 8 to 4 fingers. The diode current at balance roughly doubles, and each gain stage gives up about 5 dB. With the first-stage sizing the stage tail went from 24 to 20 fingers and MSB to 3.
 - A clamp (`comparator_clamp`, two NMOS diodes MCL of 2.5 um by 0.5 um) sits across the outputs of every preamplifier stage. It holds the collapsed side within one NMOS VGS of the other side, and it is off at balance.
 
-Before the first-stage sizing, the earlier sizes (8 bleed fingers, no clamps) gave 417 ns at ss_rhigh and 0.45 V in the `delay` bench, and the clamps brought it to 250 ns. The bench also prints when each stage output crosses balance. With the present sizes, at ss_rhigh and 0.75 V (476 ns, the worst of the locked corners), the first stage crosses 388 ns after the input on the falling edge, the second 409 ns, the third 434 ns and OUT 476 ns, so the first stage takes most of the time. The figures are from the `delay` runs of the sign-off of `make test`.
+Before the first-stage sizing, the earlier sizes (8 bleed fingers, no clamps) gave 417 ns at ss_rhigh and 0.45 V in the `delay` bench, and the clamps brought it to 250 ns. The bench also prints when each stage output crosses balance. With the present sizes, at ss_rhigh and 0.75 V (480 ns on the rising edge, the worst of the locked corners), the first stage crosses 387 ns after the input, the second 408 ns, the third 425 ns and OUT 480 ns, so the first stage takes most of the time. The figures are from the `delay` runs of the sign-off of `make test`.
 
 The first stage takes its gain from the cross-coupled pair instead (First stage), because its gain divides the offset of every later stage.
 
@@ -139,19 +139,19 @@ The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches
 
 | corner | supply (uA) | gain (dB) | delay at 5 mV (ns) | spread (ns) | noise (uVrms) | started |
 |---|---|---|---|---|---|---|
-| tt | 7.5 | 102.7 | 445 | 309 | 31.7 | 1 |
-| ss | 8.0 | 87.9 | 436 | 306 | 182.9 | 1 |
-| ff | 6.9 | 101.3 | 460 | 313 | 27.7 | 1 |
-| sf | 6.8 | 88.2 | 447 | 323 | 225.9 | 1 |
-| fs | 8.1 | 93.1 | 452 | 317 | 30.0 | 1 |
-| ss_rhigh | 7.1 | 89.1 | 476 | 336 | 153.7 | 1 |
+| tt | 7.5 | 102.7 | 446 | 309 | 31.7 | 1 |
+| ss | 8.0 | 87.9 | 437 | 313 | 182.9 | 1 |
+| ff | 6.9 | 101.3 | 460 | 314 | 27.7 | 1 |
+| sf | 6.8 | 88.2 | 448 | 321 | 225.9 | 1 |
+| fs | 8.1 | 93.1 | 456 | 324 | 30.0 | 1 |
+| ss_rhigh | 7.1 | 89.1 | 480 | 342 | 153.7 | 1 |
 | ff_rlow | 11.6 | 96.4 | 322 | 240 | 30.3 | 1 |
-| ss_cold | 3.7 | 109.9 | 3990 | 3260 | 151.7 | 1 |
+| ss_cold | 3.7 | 109.9 | 4070 | 3339 | 151.7 | 1 |
 | limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
 
-Every locked row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.63 uA), where the bias current is highest. The worst delay is 476 ns at ss_rhigh and 0.75 V, which leaves only 5% of the limit for the wiring that extraction will add. Both stretch rows miss. The spread is 240 ns to 336 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
+Every locked row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.63 uA), where the bias current is highest. The worst delay is 480 ns at ss_rhigh and 0.75 V, which leaves only 4% of the limit for the wiring that extraction will add, against the 15% that the plan's budgets keep. At af9efd3 it was 476 ns. The likely cause is the half sink's switches, whose terminals the steering switch joins to OUTP at code zero. Both stretch rows miss. The spread is 240 ns to 336 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
 
-The project's own corner `ss_cold` misses the delay at every common mode, from 513 ns at 0.3 V to 845 ns at 0.6 V, 2584 ns at 0.75 V and 3990 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it (3680 ns of the 3990 ns at 0.9 V). At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. Before the first-stage sizing the worst figure there was 955 ns at 0.55 V. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
+The project's own corner `ss_cold` misses the delay at every common mode, from 513 ns at 0.3 V to 855 ns at 0.6 V, 2589 ns at 0.75 V and 4070 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it. At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. Before the first-stage sizing the worst figure there was 955 ns at 0.55 V. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
 
 The `noise` bench biases the comparator where the last preamplifier stage is balanced, and it refers the noise at that stage's output to the input. It checks its own bias point: the gain of the noise analysis, an `.ac` gain and the incremental DC gain of two operating points must agree within 15%, or the run fails. In the sign-off run of `make test` they agreed within 0.03 dB in every run.
 
@@ -163,11 +163,11 @@ The row runs 40 mismatch samples at 0.3, 0.6 and 0.9 V in every CI run, and it p
 
 | common mode | mean | sigma | mean - 3 sigma | mean + 3 sigma | predicted sigma |
 |---|---|---|---|---|---|
-| 0.3 V | -0.67 mV | 2.53 mV | -8.26 mV | 6.91 mV | 2.43 mV |
-| 0.6 V | -0.46 mV | 2.23 mV | -7.16 mV | 6.25 mV | 2.21 mV |
-| 0.9 V | -0.23 mV | 2.40 mV | -7.44 mV | 6.97 mV | 2.63 mV |
+| 0.3 V | -0.30 mV | 2.41 mV | -7.53 mV | 6.93 mV | 2.43 mV |
+| 0.6 V | -0.12 mV | 2.27 mV | -6.94 mV | 6.69 mV | 2.21 mV |
+| 0.9 V | 0.11 mV | 2.59 mV | -7.67 mV | 7.89 mV | 2.63 mV |
 
-The limit is 9 mV either way, so the row has 0.74 mV of margin at 0.3 V. `make mc500` repeats the bench on 500 samples outside CI and writes `docs/offset_mc500.md` (sigma 2.40, 2.16 and 2.57 mV, every mean plus or minus 3 sigma within 7.8 mV, largest drift 0.77 mV at 0.9 V).
+The limit is 9 mV either way, so the row has 1.11 mV of margin at 0.9 V. The trim networks and the half sink added devices to the netlist, so every fixed seed now draws another set of samples than before, and these figures differ from those of af9efd3 by the draw. `make mc500` repeats the bench on 500 samples outside CI and writes `docs/offset_mc500.md` (sigma 2.40, 2.16 and 2.57 mV, every mean plus or minus 3 sigma within 7.8 mV, largest drift 0.77 mV at 0.9 V).
 
 `chavra predict` also gives the offset sigma of every group. At the threshold point that it solves, it linearizes the circuit with OUT held at VDD/2 and finds how far the threshold moves for a gate shift of each transistor and a relative change of each resistor. Each device's shift has the kit's coefficient over the root of its gate area, so a pair's sqrt(2) comes out of the sum. The kit applies the mismatch as a threshold shift, and at fixed current VSG moves by only about 0.90 of it for the PMOS (0.85 at 2 uA, lower at the smallest sizes) and 0.99 for the NMOS, so those factors are applied. `make compare` holds the predicted sigma to the Monte Carlo within a factor of 1.5, and the worst ratio is 1.09 at 0.9 V.
 
@@ -183,25 +183,57 @@ The limit is 9 mV either way, so the row has 0.74 mV of margin at 0.3 V. `make m
 
 The first stage gains 3.8 to 4.0 (`make plan`), and every later stage's offset is divided by that. The stages after the first still carry a third to a half of the variance, and the NMOS loads of the first stage about a quarter (`make size`).
 
-Each group's drift is predicted as the sigma of one sample's change, from the change of its sensitivity with temperature. The committed tables hold tt at 27 C only, so the slope is taken from ff at -20 C and ff_rlow at 85 C and applied at tt. It gives 0.12 to 0.16 mV at -20 C and 0.15 to 0.20 mV at 85 C. In the 40 samples of the sign-off run the largest drift was 0.60 mV at 0.3 V, 0.52 mV at 0.6 V and 0.55 mV at 0.9 V. Both are above the 0.1 mV per sample that the trim budget aims at (T1 in `docs/review.md`).
+Each group's drift is predicted as the sigma of one sample's change, from the change of its sensitivity with temperature. The committed tables hold tt at 27 C only, so the slope is taken from ff at -20 C and ff_rlow at 85 C and applied at tt. It gives 0.12 to 0.16 mV at -20 C and 0.15 to 0.20 mV at 85 C. In the 40 samples of the sign-off run the largest drift was 0.65 mV at 0.3 V, 0.64 mV at 0.6 V and 0.60 mV at 0.9 V. Both are above the 0.1 mV per sample that the trim budget aims at (T1 in `docs/review.md`).
 
 ## Trim range and step
 
 The `trim` bench finds the threshold by bisection on operating points at each of the 31 codes, the first over the span of the `dc` bench and each next one from a bracket about the last. It prints the shift at +15 and -15 against code zero, `range_mv` (the smaller of the two), `step_mv` (the largest step between adjacent codes) and `monotonic`. In the sign-off run of `make test`, at tt:
 
-| common mode | range | largest step |
-|---|---|---|
-| 0.3 V | 11.04 mV | 0.739 mV |
-| 0.6 V | 10.94 mV | 0.735 mV |
-| 0.9 V | 11.51 mV | 0.775 mV |
+| common mode | range | largest step | CAL shift | CAL share of the mean step |
+|---|---|---|---|---|
+| 0.3 V | 11.04 mV | 0.741 mV | 0.388 mV | 0.528 |
+| 0.6 V | 10.95 mV | 0.736 mV | 0.385 mV | 0.527 |
+| 0.9 V | 11.51 mV | 0.777 mV | 0.404 mV | 0.526 |
 
-Over all seven common modes of the rows the range is 10.94 mV to 11.51 mV (at least 9 mV) and the largest step 0.735 mV to 0.775 mV (at most 1 mV), and every code raises the threshold over the last. `make plan` predicts a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V, and `make compare` holds the prediction to the bench within a factor of 1.5 (worst 1.05 at 0.9 V).
+Over all seven common modes of the rows the range is 10.95 mV to 11.51 mV (at least 9 mV) and the largest step 0.736 mV to 0.777 mV (at most 1 mV), and every code raises the threshold over the last. `make plan` predicts a step of 0.748 mV at 0.3 V and 0.737 mV at 0.9 V, and `make compare` holds the prediction to the bench within a factor of 1.5 (worst 1.054 at 0.9 V).
+
+After the codes the bench sets code zero again, raises CAL and finds the threshold once more. The shift (`cal_shift_mv`) is 0.526 to 0.528 of the mean step at tt (`cal_share`), not 0.5, so the half sink of the nominal sample moves the rounding point by about 0.02 mV. The residual budget of `make plan` counts only the random error of the half sink, so these 0.02 mV come out of its room of 0.021 mV (Trimmed offset).
 
 The stretch rows print the same figures at every corner at 0.3, 0.6 and 0.9 V. At ss, sf and ss_rhigh at 0.9 V the step is 4.4 mV to 6.9 mV and the range 61 mV to 89 mV, because the NMOS pair leaves saturation there and the first-stage gm falls (First stage). At ss_cold and 0.9 V the trim at code -15 outweighs a differential input of 100 mV, so the bench does not find the threshold and the stretch rows are not measured there.
 
-In a run at 27 C the bench also finds the full-code shifts at -20 C and 85 C, with the code held, and prints the largest change of either as `trim_drift_mv`. The trim budget aims at about 0.05 mV. In the sign-off run of `make test` it is 0.37 mV to 0.54 mV at tt over the seven common modes, and the shifts are larger at both ends than at 27 C (at 0.6 V, 10.94 mV at 27 C, 11.09 mV at -20 C and 11.37 mV at 85 C). A mix of the two shares of the trim reference can tilt that curve but not flatten it (`docs/attempts.md`). At sf and 0.9 V the threshold at full code leaves the span at -20 C, and the run says so instead of giving the figure.
+In a run at 27 C the bench also finds the full-code shifts at -20 C and 85 C, with the code held, and prints the largest change of either as `trim_drift_mv`. The trim budget aims at about 0.05 mV. In the sign-off run of `make test` it is 0.37 mV to 0.54 mV at tt over the seven common modes, and the shifts are larger at both ends than at 27 C. A mix of the two shares of the trim reference can tilt that curve but not flatten it (`docs/attempts.md`). At sf and 0.9 V the threshold at full code leaves the span at -20 C, and the run says so instead of giving the figure.
 
-The carry from code 7 to 8 swaps all 15 units, so its error is about the square root of 15 times that of one unit. A unit of one finger of 1 um by 4 um has a current sigma of 6.9%, which gave 0.200 mV of one-sigma carry error in `make plan`, against 0.126 mV left under the `offset_trimmed` limit after half a step. The unit of 2 fingers of 1 um by 8 um has 3.5% and gives 0.100 mV (`make plan`), so the design keeps the binary weighting with larger units instead of the thermometer decoding (T2 in `docs/review.md`). A unit of 2 um by 8 um would need a width that the NMOS tables do not hold, and a fifth width would take them over 5 MB.
+A step carries the error of one unit, because the thermometer decoding adds one unit a code. The unit of 2 fingers of 1 um by 8 um has a current sigma of 3.45% (`make plan`), so at 3 sigma the largest step may be 0.077 mV off. With binary weighting the carry from 7 to 8 would swap all 15 units and give 0.300 mV, which alone would take the room left after half a step. The units keep their size of 2 fingers of 1 um by 8 um, because the budget has no room for the 0.155 mV that a unit of one finger of 1 um by 4 um would give at 3 sigma (6.9% in `make plan` at 25ad339).
+
+## Trimmed offset
+
+The `trimmed` bench trims each mismatch sample the way the chip will be trimmed, and then measures what is left. With the inputs tied, CAL high and every TRIM pin low, it takes OUT at an operating point. OUT high means the threshold lies below zero, so TRIM4 is set high, which raises it. It then sets TRIM3 to TRIM0 in turn and keeps each bit while OUT has not flipped from its first decision. The half sink holds the threshold half a step against the trim during these decisions, so the search stops on the nearest code and not on the last one before the flip (R1 in `docs/review.md`). The sign is set in a fixed direction, so a circuit with an inverted sign drives the search to full code instead of being followed. With CAL low, the bench finds the threshold by bisection and ramps the input up and back down by 0.5 mV about it at 5 mV/s. The residual is the crossing farther from zero, and a ramp that misses either crossing fails the run. The code is then held, and the bisection and the ramp are repeated at -20 C, 37 C and 85 C. The run fails when the supply current at any of them is within 0.1% of that at 27 C, because the temperature change has then not taken. `residual_mv` is the residual farthest from zero over the four temperatures. One sample takes about 7.5 s of one core.
+
+The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and misses on the schematic. In the sign-off run of `make test` (`docs/offset_trimmed.md`, written by `make trimmed-report` from that run), every one of the 120 samples lies within 0.5 mV at 27 C and at 37 C, and 88 of them at all four temperatures. The worst residual is 0.932 mV at 85 C and 0.6 V.
+
+| common mode | largest residual at 27 C | largest change to -20 C | largest change to 85 C | samples within 0.5 mV at all four temperatures |
+|---|---|---|---|---|
+| 0.3 V | 0.365 mV | -0.607 mV | 0.460 mV | 30 of 40 |
+| 0.6 V | -0.393 mV | -0.531 mV | 0.658 mV | 28 of 40 |
+| 0.9 V | 0.380 mV | 0.482 mV | 0.648 mV | 30 of 40 |
+
+The search and the rounding leave at most 0.393 mV at 27 C, inside the static part of the budget below. What takes the row over its limit is the drift of the held code, which grows with the size of the code (sample 29, the worst at 85 C, took code +8 at 0.3 V and 0.6 V). Both parts of that drift are measured: the untrimmed offset moves by up to 0.65 mV in the `offset` bench (Untrimmed offset), and the full-code trim shift by 0.37 mV to 0.54 mV in the `trim` bench (Trim range and step).
+
+`make plan` prints the residual budget. The random errors are counted at 3 sigma of the unit's current mismatch (3.45%), and the drift terms are the aims of `specs/comparator.toml`.
+
+| term | from | mV |
+|---|---|---|
+| half the largest step | 0.748 mV / 2, PMOS pair at 0.3 V | 0.374 |
+| half sink | 3 x 3.45% / sqrt(2) x 0.374 mV | 0.027 |
+| adjacent codes | 3 x 3.45% x 0.748 mV (binary weighting: 0.300) | 0.077 |
+| static sum | | 0.479 |
+| untrimmed drift | aim per sample | 0.100 |
+| full-code trim drift | aim | 0.050 |
+| sum with the drift aims | | 0.629 |
+
+The static part leaves 0.021 mV under the limit of 0.5 mV, and `chavra plan --feasible` fails when it leaves none. The budget with the drift aims does not close, by 0.129 mV, so even drifts held to their aims would leave samples outside the limit at a step of 0.75 mV. The measured CAL share of 0.527 (Trim range and step) takes a further 0.02 mV of the static room. Closing the budget needs a smaller step (the range of 9 mV allows 0.6 mV) or drift well under the aims, and both belong to the drift work that follows. Until then `comparator:spec:offset_trimmed*` stays in `signoff/pending`.
+
+The planted fault `trim_sign` moves the trim current from OUTP to OUTN in the design file. The sign-off cannot count it as caught while the row already fails without it, so `comparator:faults:trim_sign` stays in `signoff/pending` too. `tests/test_bench_trimmed.py` shows the search on a behavioural comparator whose trim moves the wrong way running to full code.
 
 ## Predicted gain and delay
 

@@ -4,26 +4,26 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 
 | # | finding | handled by | state |
 |---|---|---|---|
-| R1 | trim search truncates | The trim planner (`chavra/trim.py`, `tests/test_planner.py`) aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, counts the unit mismatch at the carry from 7 to 8, and says when no unit current meets both aims. `chavra plan` in `make test` prints it for the design. The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test` (10.94 mV to 11.51 mV, steps up to 0.775 mV, `docs/design.md`, Trim range and step). `make compare` holds the plan's step to the bench's within a factor of 1.5 (`tests/test_compare.py` has the cases just past 1.5 on either side). The search itself belongs to the `trimmed` bench, not built, and the rule that it decides every code from the comparator's own decisions is in the row `comparator:spec:offset_trimmed*` (second review, case 2). | partly built |
+| R1 | trim search truncates | CAL switches a half-unit sink (two units in series) onto the output opposite the trim while the search runs, so keeping a bit while the decision has not flipped stops on the nearest code (`docs/design.md`, Trim). The `trimmed` bench searches that way from the comparator's own decisions with the inputs tied, never trying every code, and `tests/test_bench_trimmed.py` holds it on a behavioural comparator to the hand-worked nearest code, including the sample of -4.4 mV with a step of 0.9 mV, which takes code +5 and leaves +0.1 mV, and samples just either side of a half-step boundary. The trim planner aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, and prints the residual budget (T2). The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test`. `make compare` holds the plan's step to the bench's within a factor of 1.5. The row `offset_trimmed` misses on the schematic through drift over temperature, not through the rounding (`docs/design.md`, Trimmed offset). | search built, row missed by drift |
 | R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.63 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
-| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the delay misses at every common mode, from 513 ns at 0.3 V to 3990 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
+| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the delay misses at every common mode, from 513 ns at 0.3 V to 4070 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
 | R4 | wildcard pending rows hide regressions | Every `signoff run` compares `signoff/pending` with the lock and fails on a row under which nothing fails. The `drc`, `lvs` and `pex` rows were removed when `comparator_front` passed them. `tests/test_pending.py` holds each `chavra:` row to the part it names. | built |
 | R5 | power-up never simulated | The `powerup` bench ramps the supply from zero in 1 us and in 100 us and gives `started = 1` only when the supply current and OUT are valid after both. `startup/schematic` passes at the seven locked corners and at `ss_cold`, where the reference first failed to start and now starts through MBK (`docs/design.md`, Start-up). `tests/test_bench_noise_powerup.py` shows the bench giving `started = 0` at ff, -20 C for a netlist without the start-up chain and MBK. | built on the schematic |
 | R6 | supply and noise benches miss the threshold | The `dc` bench bisects the 10%, 50% and 90% points of OUT, sweeps through the transition in steps of 0.15 of its width and takes the largest current of every point. `tests/test_benches.py` holds it to a calculated peak on either side of the threshold. The `noise` bench balances the last preamplifier stage and fails a run whose noise, `.ac` and DC gains disagree by more than 15% (`tests/test_bench_noise_powerup.py`, with the planted `tests/faults/noise_unbalanced.patch`). | built |
 | R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own event, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
-| R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entry `half_input_w` halves W of MP1 in the design file that `chavra size` writes, rebuilds the netlist, the benches and the layout, and every `signoff run` in `make test` shows it caught by `spec:offset_untrimmed/schematic` (-24.4 mV at 0.3 V in the last run). The trim faults wait for the trim (`chavra:faults:*`). | partly built |
+| R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entries `half_input_w`, `half_trim_unit` and `trim_sign` change the design file, rebuild the netlist, the benches and the layout, and are run by every `signoff run` in `make test`. `half_input_w` is caught by `spec:offset_untrimmed/schematic` and `half_trim_unit` by `spec:trim_range/schematic`. `trim_sign` moves the trim from OUTP to OUTN in `trim.high_sinks`, from which the netlist takes the steering of the trim and of the half sink (`tests/test_netlist.py::test_trim_sign_follows_the_design`). The `trimmed` bench sets the sign in a fixed direction, and `tests/test_bench_trimmed.py` shows it running to full code on a comparator whose trim moves the wrong way. The sign-off cannot count `trim_sign` as caught while `spec:offset_trimmed/schematic` fails without it, so `comparator:faults:trim_sign` stays in `signoff/pending`. | built, trim_sign waits for its row |
 | R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09 at 0.9 V, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
 | R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of e06a896 took 18 min 11 s (1091 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 146 s, the search of `make check-size` 155 s, the spec check of the sign-off 419 s and its three faults 247 s. Each bench alone over all its corners, common modes and samples with `signoff sim -j 2` on two cores took 155 s for `trim` (31 runs, with the full-code shifts at -20 C and 85 C, on cores 2 and 3), and at 33c3c53 pinned to cores 0 and 1 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
 
 ## Second review
 
-A second reading of the plan raised three cases. Each is kept below with what was run and what follows for the design.
+A second reading of the plan raised three cases. Each is kept below with what covers it now.
 
 | case | finding | state |
 |---|---|---|
-| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. The trim reference now also takes a current that falls with temperature (`docs/design.md`, Trim). The schematic runs that sized it were made outside the repository, so no figure is kept here. The bench that holds the code found at 27 C is not built, and its rule is in the row `comparator:spec:offset_trimmed*`. | fixed in the circuit, bench not built |
-| 2 | A search that sees only the comparator's decisions with the inputs tied stops on the last code before the decision flips, so it truncates. Measuring the found code and the next by ramp picks the nearer one, which an on-chip calibration cannot do. A half-step sink that opposes the trim during the magnitude search turns truncation into rounding. It needs a calibration input that the plan's port list does not have, so neither the sink nor the bench is built, and the rule is in the row `comparator:spec:offset_trimmed*`. | not built |
-| 3 | A latching stage gives hysteresis that the midpoint of the two ramp crossings averages out, so a trimmed sample whose rising threshold is 0.75 mV still reads 0.4 mV. The gain stages of the first sizing have diode loads with a bleed and no cross-coupled pair, so they do not latch, but the trimmed bench must still take the crossing farther from zero and fail when a ramp misses either crossing. That rule is in the row `comparator:spec:offset_trimmed*`. | not built |
+| 1 | The trim sinks mirror the constant-gm bias, whose current rises with absolute temperature, while the first-stage gm is held flat. A code found at 27 C therefore shifts the offset at other temperatures, and the trimmed row cannot see it because it searches and measures at one temperature. The trim reference also takes a current that falls with temperature (`docs/design.md`, Trim). The `trimmed` bench now holds the code found at 27 C and measures the residual again at -20 C, 37 C and 85 C, and the row takes the worst. The full-code shift still moves by 0.37 mV to 0.54 mV at tt (`trim_drift_mv`, Trim range and step), and the row misses (Trimmed offset). | bench built, drift not met |
+| 2 | A search that sees only the comparator's decisions with the inputs tied stops on the last code before the decision flips, so it truncates. The CAL port switches a half-unit sink against the trim during the search, which turns truncation into rounding (R1 above). | built |
+| 3 | A latching stage gives hysteresis that the midpoint of the two ramp crossings averages out. The `trimmed` bench takes the crossing farther from zero at each temperature, and a ramp that misses either crossing fails the run. `tests/test_bench_trimmed.py` has a behavioural comparator with hysteresis wider than the ramp, whose run must fail, and one with a small hysteresis, whose residual is the farther crossing. | built |
 
 ## Review of the first landing
 
@@ -48,14 +48,16 @@ The first landing was read and run again, and fourteen points were found wrong o
 
 ## Review of the trim change (T1 to T5)
 
-A review of the trim raised five findings (T1 to T5). T1, T2 and T3 are handled so far, and T4 and T5 belong to the trim work that follows.
+A review of the trim raised five findings (T1 to T5).
 
 | # | finding | covered by | state |
 |---|---|---|---|
-| T1 | the residual budget cannot close while the untrimmed offset drifts | The `offset` bench measures the drift of every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift (below). The `trim` bench gives the drift of the full-code shift, 0.37 mV to 0.54 mV at tt against an aim of 0.05 mV (`docs/design.md`, Trim range and step). | measured, aims not met |
-| T2 | the binary carry from 7 to 8 is too coarse | `make plan` prints the one-sigma carry error at 7 to 8 from the unit's current sigma against the room left under the `offset_trimmed` limit after half a step. The unit of 1 um by 4 um gave 0.200 mV against 0.126 mV, and the unit is now 2 fingers of 1 um by 8 um, which gives 0.100 mV, so TRIM[3:0] stays binary (`docs/design.md`, Trim range and step). The `trimmed` bench that will show the residual is not built (`comparator:spec:offset_trimmed*`). | met in the plan, bench not built |
+| T1 | the residual budget cannot close while the untrimmed offset drifts | `chavra plan` prints the residual budget term by term (half the largest step, the half sink's and one unit's error at 3 sigma, and the drift aims of `specs/comparator.toml`), and `tests/test_trim.py` and `tests/test_planner.py` hold its terms to hand calculations. Without the drift it leaves 0.021 mV under the `offset_trimmed` limit, and with the aims of 0.1 mV and 0.05 mV it does not close, by 0.129 mV (`docs/design.md`, Trimmed offset). The `offset` bench measures the untrimmed drift of every sample, the `trim` bench the drift of the full-code shift, and the `trimmed` bench the residual at each temperature. | measured, aims not met |
+| T2 | the binary carry from 7 to 8 is too coarse | TRIM3 to TRIM0 are decoded into a thermometer code by NMOS pass switches (`chavra/trimcode.py`), so every step adds one unit. `tests/test_trimcode.py` and `tests/test_netlist.py` check for each of the 31 codes that exactly that many units reach the selected side. `make plan` gives 0.077 mV of adjacent-code error at 3 sigma, where binary weighting of the same units would give 0.300 mV, and `chavra plan --feasible` fails when the static part of the budget does not fit the limit, which binary weighting at 3 sigma would not. | built |
 | T3 | diode loads starve at the common-mode and code ends | `make check-front` (`chavra check-front`) solves the first stage with ngspice at tt at the seven common modes of the corner rows and at codes 0, -15 and +15, and holds the pair gm at the ends within 5%, the load current over the range within 5% and every diode at full code at or above half its code-zero current. `tests/test_frontcheck.py` runs it on the design, holds each aim just inside and just past it in both orders, and gives it missing and garbled printouts (`tests/cases/frontcheck/`). On the design the gm are 2.6% apart, the load current 4.3% apart and the least diode keeps 83% (`docs/design.md`, First stage). `chavra size` predicts the same three figures for every candidate and rejects those that miss, and `tests/test_size.py` holds its predicted gm and load current for the design to these operating points within 3%. | built |
+| T4 | a temperature change inside one run may not take | The `trimmed` bench prints the supply current at 27 C, -20 C, 37 C and 85 C, which stands for the bias current because every branch is mirrored from the reference, and fails the run when any of them is within 0.1% of that at 27 C. `tests/test_bench_trimmed.py` has a behavioural comparator whose supply does not move, and cases just inside and just past 0.1% at each temperature. | built |
+| T5 | CAL or TRIM4 floating or mid-rail at power-up | CAL is pulled down by a bias sink and the sign inverter is starved by its own bias devices (`docs/design.md`, Trim). `tests/test_bench_noise_powerup.py` shows an open CAL held at 0 V and a TRIM4 at mid-rail adding 0.05 uA at tt, against more than 0.5 uA without the starving devices. The `powerup` bench ramps the supply with every TRIM pin and CAL tied low and tied to the supply, and gives `started = 1` only when every settled current lies under the `supply_current` limit (cases just inside and just past it in the same test file). `startup/schematic` passes at every corner of the configuration. | built |
 
 ### Drift (T1)
 
-The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.60 mV at 0.3 V, 0.52 mV at 0.6 V and 0.55 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, whose bench is not built (`comparator:spec:offset_trimmed*`).
+The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.65 mV at 0.3 V, 0.64 mV at 0.6 V and 0.60 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, where 32 of the 120 samples of the sign-off run leave the limit (`docs/offset_trimmed.md`, and `comparator:spec:offset_trimmed*`).
