@@ -61,6 +61,15 @@ def test_pair_is_abba_over_baab():
     assert text(rows) == [".ABBAABBA.", ".BAABBAAB."]
 
 
+def test_members_spread_evenly_along_the_half_row():
+    # A and B take three places each in the half row, at 1/6, 1/2 and 5/6 of
+    # it, and C and D one each at 1/2. A tie goes to the lower rank, negated at
+    # every second place of a member, so the half is AB BACD AB and the row
+    # mirrors it.
+    rows = layout.common_centroid({"A": 6, "B": 6, "C": 2, "D": 2}, rows=1, dummies=1)
+    assert text(rows) == [".ABBACDABBADCABBA."]
+
+
 def test_default_counts_follow_the_design(default_groups):
     chosen = tomllib.loads(DEFAULT.read_text())
     devices, unit = chosen["device"], chosen["trim"]["unit"]
@@ -273,6 +282,25 @@ def test_fewer_fingers_leave_dummies_in_their_sites():
     placed = layout.common_centroid({"A": 8, "B": 4}, rows=2, dummies=1)
     fillers = [slot for row in placed for slot in row if slot.dummy and slot.site]
     assert len(fillers) == 4 and {slot.site for slot in fillers} == {"B"}
+
+
+def test_fewer_fingers_take_pairs_from_the_rows_in_turn():
+    # B gets the 12 sites of A, four a row. Its sites in row 0 pair through
+    # the centre with those of row 2, and those of row 1 pair across the row.
+    # Rows are visited 0, 2, 1 and each gives its next pair, so B's three pairs
+    # are the two outermost of row 0 and the innermost of row 1.
+    placed = layout.common_centroid({"A": 12, "B": 6}, rows=3, dummies=1)
+    assert text(placed) == [".AB.AA.BA.", "..AABBAA..", ".AB.AA.BA."]
+
+
+def test_fewer_fingers_alternate_the_row_ends():
+    # A gets the 16 sites of B, in ABBAABBA over BAABBAAB twice. No site of A
+    # faces another through the centre, so every pair lies across its row.
+    # Rows are visited 0, 3, 1, 2, and an even row gives its outermost pair
+    # first and an odd row its innermost, so A takes columns 0 and 7 of row 0
+    # and columns 2 and 5 of row 3.
+    placed = layout.common_centroid({"A": 4, "B": 16}, rows=4, dummies=1)
+    assert text(placed) == [".ABB..BBA.", ".B..BB..B.", "..BB..BB..", ".B.ABBA.B."]
 
 
 def test_mixed_lengths_centred_in_slots_of_their_own():
