@@ -136,13 +136,28 @@ def test_the_design_file_is_the_text_of_its_own_choice():
     assert size.design_text(data, header, size.comments(text)) == text
 
 
+def own_choice(data):
+    device = data["device"]
+    return size.Choice(device["MPT"]["nf"], device["MP1"]["nf"], device["MN1"]["nf"], device["MNT"]["nf"],
+                       device["MPD1"]["nf"], (device["MND1"]["nf"], device["MNX1"]["nf"], device["MNB1"]["nf"]))
+
+
+def test_apply_of_its_own_choice_gives_the_design_file():
+    # apply takes the cross-coupled pair out and puts it back after the bleeds, which is where the
+    # design file has it, so the text written is the file itself, as make check-size needs
+    text = DESIGN.read_text()
+    data = design.read_toml(DESIGN)
+    sized = size.apply(data, AIMS, own_choice(data))
+    assert list(sized["device"]) == list(data["device"])
+    assert size.design_text(sized, text.splitlines()[0], size.comments(text)) == text
+
+
 @pytest.fixture(scope="module")
 def committed():
     """The sizes of the design file as one candidate, evaluated on the tables."""
     data = design.read_toml(DESIGN)
     device = data["device"]
-    choice = size.Choice(device["MPT"]["nf"], device["MP1"]["nf"], device["MN1"]["nf"], device["MNT"]["nf"],
-                         device["MPD1"]["nf"], (device["MND1"]["nf"], device["MNX1"]["nf"], device["MNB1"]["nf"]))
+    choice = own_choice(data)
     assert size.apply(data, AIMS, choice)["device"] == device
     points = predict.read_points(LIMITS)
     corners = [corner for corner in points.corners if corner.name == "tt"]
@@ -155,6 +170,19 @@ def test_the_committed_design_meets_the_aims_of_its_choice(committed):
     assert committed.failures == []
     assert 3 * max(committed.sigma) == pytest.approx(7.89, abs=0.01)
     assert math.isfinite(committed.delay_ns) and committed.delay_ns < 485
+
+
+def test_a_search_that_finds_a_candidate_exits_0(committed, tmp_path, monkeypatch, capsys):
+    # The search is replaced by its known result, the committed design, so that the rest of the
+    # command runs in a second. The paths are those of make size, which the header names.
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr(size, "search", lambda *arguments: (committed, [committed]))
+    output = tmp_path / "comparator.toml"
+    code = size.main(["specs/comparator.toml", "--design", "design/comparator.toml", "--output", str(output),
+                      "--jobs", "1"])
+    assert code == 0
+    assert output.read_text() == DESIGN.read_text()
+    assert f"{output}: 1 candidates" in capsys.readouterr().out
 
 
 def test_predicted_gm_and_load_current_against_ngspice(committed, tmp_path):
