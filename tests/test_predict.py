@@ -144,6 +144,27 @@ def test_offset_groups():
         assert predict.offset_group(name, chosen)[1] == group, name
 
 
+# Triode factor
+
+@pytest.mark.xfail(strict=True, reason="the Newton fit of the triode factor can settle in a cycle of two points, and "
+                   "from its start at a knee of 0.05 V it recovers 300 of these 450 curves")
+def test_triode_fit_recovers_knee_and_sharpness():
+    # Curves of the fitted form x / (1 + x^n)^(1/n), x = VDS / knee, whose log rises by a further
+    # 0.05 per V, read at the first two VDS of the grid. Knees of 20 mV to 600 mV and sharpness of
+    # 1.2 to 4 cover what the tables give.
+    knee, sharpness = np.meshgrid(np.linspace(0.02, 0.6, 30), np.linspace(1.2, 4.0, 15), indexing="ij")
+    drains = np.array([0.05, 0.15])
+    log_id, gds_id = [], []
+    for vds in drains:
+        ratio = (vds / knee) ** sharpness
+        log_id.append(np.log(vds / knee) - np.log1p(ratio) / sharpness + 0.05 * vds)
+        gds_id.append(1 / (vds * (1 + ratio)) + 0.05)
+    found_knee, found_sharpness = predict._knee(np.stack(log_id, axis=1), np.stack(gds_id, axis=1), drains)
+    recovered = (np.isclose(found_knee[:, 0], knee, rtol=1e-6, atol=0)
+                 & np.isclose(found_sharpness[:, 0], sharpness, rtol=1e-6, atol=0))
+    assert recovered.sum() == recovered.size, f"{recovered.sum()} of {recovered.size} curves recovered"
+
+
 # Edges
 
 def test_worse_edge_either_order():
