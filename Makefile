@@ -110,8 +110,9 @@ mc500: netlist benches
 	-signoff sim signoff/comparator.toml offset --schematic --samples 500 --out build/signoff/mc500
 	$(CHAVRA) mc-report build/signoff/mc500/spec/offset -o docs/offset_mc500.md
 
+# One pytest worker for each core that this make may use
 unit: | $(SETUP)
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(shell nproc)
 
 test: tables netlist benches layout unit check-planner check-size signoff compare check-stretch check-tables
 

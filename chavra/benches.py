@@ -21,8 +21,9 @@ SEARCH = {
 }
 
 
-# Trim bench: the bracket about the last code's threshold in which the next one is sought
-TRIM_BRACKET = {"bracket_below": 1e-3, "bracket_above": 4e-3}
+# Trim bench brackets: about the threshold that the last step predicts, then about the last
+# threshold, and about the threshold at 27 C for the full-code shifts at other temperatures
+TRIM_BRACKET = {"bracket_predicted": 1.5e-4, "bracket_below": 1e-3, "bracket_above": 4e-3, "bracket_drift": 2e-3}
 
 # Trimmed bench: the slow ramp about each threshold, in V and V/s, and the least relative change
 # of the supply current that shows a temperature change took

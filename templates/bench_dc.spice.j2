@@ -43,6 +43,8 @@ set {{ result }} = "$&middle"
 {%- endmacro %}
 {{ dut }}
 VDD VDD 0 {vdd}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {icm}
 VD D1 0 dc 0
 VF D D1 dc 0

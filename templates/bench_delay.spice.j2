@@ -17,6 +17,8 @@ end
 {{ dut }}
 CL OUT 0 {cload}
 VDD VDD 0 {vdd}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {icm}
 .param margin = {{ margin }}
 .param large = {min({{ large }}, 2 * min(icm, vdd - icm) - margin)}

@@ -55,6 +55,8 @@ set threshold_{{ name }} = "$&middle"
 {%- endmacro %}
 {{ dut }}
 VDD VDD 0 {vdd}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {icm}
 VD D1 0 dc 0
 VR D D1 dc 0 pwl(0 -{{ half_width }} {{ leg }} {{ half_width }} {{ 2 * leg }} -{{ half_width }})

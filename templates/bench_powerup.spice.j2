@@ -45,6 +45,8 @@ meas tran {{ name }} {{ what }}
 .param ramp = {{ number(ramps[0][1]) }}
 .param pins = 0
 VDD VDD 0 dc {vdd} pwl(0 0 {ramp} {vdd})
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 
 * The common mode tracks half the supply, so the inputs stay inside the rails during the ramp and
 * no input junction can feed the bias. The differential of {{ number(differential * 1000) }} mV is well beyond the

@@ -4,8 +4,9 @@
 {%- set reference = 27 %}
 {#- Code c sets TRIM4 high for c > 0 and the magnitude bits to |c|. The threshold at each code
     is found by bisection on operating points, over the span of the dc bench at the lowest code
-    and from a bracket about the last threshold after it, widened to the span when the bracket
-    does not hold the crossing. Each operating point replaces the last one's plot, because ngspice
+    and after it from a narrow bracket about the threshold that the last step predicts. An end of
+    the bracket that does not hold the crossing becomes the other end of a wider bracket about the
+    last threshold, and then of the span. Each operating point replaces the last one's plot, because ngspice
     slows down as the plots pile up. In a run at 27 C, where the trim is found, the full-code
     shifts are found again at -20 C and 85 C, unless the span no longer holds the threshold there,
     which the run then prints instead of trim_drift_mv. A temperature change by option keeps the parsed
@@ -38,25 +39,70 @@ alter v{{ pin | lower }} dc = {{ "$rail" if level else "0" }}
 set below = "-{{ span }}"
 set above = "{{ span }}"
 {%- endmacro %}
-{%- macro found_ends(code) %}
-{{- point(span) }}
-set good = 0
-if v(out) > $high
-  set good = 1
+{#- The full-code shifts at another temperature are sought about the threshold at 27 C, and an
+    end that does not hold the crossing gives way to the span, which must hold it. #}
+{%- macro found_ends(near) %}
+let edge = {{ near }} + {{ bracket_drift }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set below = $above
+  set above = "{{ span }}"
+  {{- point(span) | indent(2) }}
+  set good = 0
+  if v(out) > $high
+    set good = 1
+  end
+  if $good = 0
+    set drifted = 0
+  end
+else
+  let edge = {{ near }} - {{ bracket_drift }}
+  set below = "$&edge"
+  {{- point("$below") | indent(2) }}
+  if v(out) > $half
+    set above = $below
+    set below = "-{{ span }}"
+    {{- point("-" ~ span) | indent(4) }}
+    set good = 0
+    if v(out) < $low
+      set good = 1
+    end
+    if $good = 0
+      set drifted = 0
+    end
+  end
 end
-if $good = 0
-  set drifted = 0
+{%- endmacro %}
+{#- Bracket about a predicted threshold, each end tested and widened in turn #}
+{%- macro bracket(predicted, near) %}
+let edge = {{ predicted }} + {{ bracket_predicted }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set below = $above
+  let edge = {{ near }} + {{ bracket_above }}
+  set above = "$&edge"
+  {{- point("$above") | indent(2) }}
+  if v(out) <= $half
+    set below = $above
+    set above = "{{ span }}"
+  end
+else
+  let edge = {{ predicted }} - {{ bracket_predicted }}
+  set below = "$&edge"
+  {{- point("$below") | indent(2) }}
+  if v(out) > $half
+    set above = $below
+    let edge = {{ near }} - {{ bracket_below }}
+    set below = "$&edge"
+    {{- point("$below") | indent(4) }}
+    if v(out) > $half
+      set above = $below
+      set below = "-{{ span }}"
+    end
+  end
 end
-{{- point("-" ~ span) }}
-set good = 0
-if v(out) < $low
-  set good = 1
-end
-if $good = 0
-  set drifted = 0
-end
-set below = "-{{ span }}"
-set above = "{{ span }}"
 {%- endmacro %}
 {%- macro bisect(code, result, where) %}
 repeat {{ bisections }}
@@ -76,12 +122,15 @@ end
 let gap = $above - $below
 {{- require("gap < " ~ coarse, "the search at code " ~ code.value ~ where ~ " did not close within " ~ bisections ~ " steps") }}
 let middle = ($below + $above) / 2
+set previous = "$last"
 set last = "$&middle"
 let middle = middle * 1e3
 set {{ result }} = "$&middle"
 {%- endmacro %}
 {{ pins_dut }}
 VDD VDD 0 {vdd}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {icm}
 VD D 0 dc 0
 EP INP CM D 0 0.5
@@ -93,6 +142,7 @@ V{{ pin }} {{ pin }} 0 dc 0
 .control
 set num_threads=1
 set reference = "$temp"
+set last = 0
 op
 let level = @vdd[dc]
 set rail = "$&level"
@@ -108,19 +158,12 @@ set high = "$&level"
 {{- code_pins(code) }}
 {%- if loop.first %}
 {{- span_ends(code, "") }}
+{%- elif loop.index == 2 %}
+{{- bracket("$last", "$last") }}
 {%- else %}
-let edge = $last + {{ bracket_above }}
-set above = "$&edge"
-{{- point("$above") }}
-if v(out) <= $half
-  set above = "{{ span }}"
-end
-let edge = $last - {{ bracket_below }}
-set below = "$&edge"
-{{- point("$below") }}
-if v(out) > $half
-  set below = "-{{ span }}"
-end
+let edge = $last + ($last - $previous)
+set predicted = "$&edge"
+{{- bracket("$predicted", "$last") }}
 {%- endif %}
 {%- if code.index == zero %}
 {{- point(0) }}
@@ -133,18 +176,11 @@ set idd_reference = "$&current"
 * CAL at code zero, where it raises the threshold by half a step
 {{- code_pins(codes[zero]) }}
 alter vcal dc = $rail
-let edge = $threshold_{{ zero }} * 1e-3 + {{ bracket_above }}
-set above = "$&edge"
-{{- point("$above") }}
-if v(out) <= $half
-  set above = "{{ span }}"
-end
-let edge = $threshold_{{ zero }} * 1e-3 - {{ bracket_below }}
-set below = "$&edge"
-{{- point("$below") }}
-if v(out) > $half
-  set below = "-{{ span }}"
-end
+let edge = $threshold_{{ zero }} * 1e-3
+set near = "$&edge"
+let edge = ($threshold_{{ zero }} + $threshold_{{ zero + 1 }}) * 0.5e-3
+set predicted = "$&edge"
+{{- bracket("$predicted", "$near") }}
 {{- bisect(codes[zero], "calibrated", " with CAL high") }}
 alter vcal dc = 0
 
@@ -159,7 +195,7 @@ option temp={{ temperature }}
 {%- for code in [codes[0], codes[zero], codes[-1]] %}
 if $drifted = 1
 {{- code_pins(code) }}
-{{- found_ends(code) }}
+{{- found_ends("$threshold_" ~ code.index ~ " * 1e-3") }}
 {%- if code.index == zero %}
 {{- point(0) }}
 let current = -i(vdd)

@@ -93,6 +93,8 @@ set falling_{{ name }} = "$&value"
 {%- endmacro %}
 {{ pins_dut }}
 VDD VDD 0 {vdd}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {icm}
 VD D1 0 dc 0
 VR D D1 dc 0 pwl(0 -{{ trimmed.half_width }} {{ leg }} {{ trimmed.half_width }} {{ 2 * leg }} -{{ trimmed.half_width }})

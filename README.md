@@ -52,7 +52,7 @@ A design file with a missing key, a garbled value, an unknown device or a transi
 | Magic 8.3 and Netgen | layout generation, extraction and LVS (run by `signoff`) |
 | KLayout | the kit's DRC deck (run by `signoff`) |
 | sky130A in `$PDK_ROOT` | models, device generators and rules |
-| Python 3.11 | the `chavra` package, with Jinja2, NumPy and SciPy, and for the tests pytest and KLayout's Python module, which reads the built GDS |
+| Python 3.11 | the `chavra` package, with Jinja2, NumPy and SciPy, and for the tests pytest with pytest-xdist, which runs one worker a core, and KLayout's Python module, which reads the built GDS |
 
 Only a `signoff run` whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has failed items that are all on `signoff/pending`, and every one of them is still open. The pending list is printed at the end of every CI run.
 
