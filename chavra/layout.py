@@ -646,6 +646,20 @@ def snap(value: float) -> float:
     return round(round(value / GRID) * GRID, 3)
 
 
+@dataclass(frozen=True)
+class Junction:
+    area: float
+    perimeter: float
+
+
+def junction(w: float) -> Junction:
+    # One diffusion of a finger of width w, in um2 and um. Every finger is a kit cell of its
+    # own, FINGER_GAP from the next, so no diffusion is shared and each one reaches
+    # DIFF_EXTENSION past the gate. The perimeter includes the gate edge, as the kit's BSIM4
+    # cards (permod 1) take it and as Magic extracts it.
+    return Junction(round(w * DIFF_EXTENSION, 6), round(2 * (w + DIFF_EXTENSION), 6))
+
+
 def _gate_offset(kind):
     # The kit generator centres its cell on poly and contacts together, so with
     # only the top gate contact the gate sits half that contact's reach below the origin.

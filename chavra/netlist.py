@@ -2,7 +2,7 @@ from pathlib import Path
 
 import jinja2
 
-from chavra import design, trimcode
+from chavra import design, layout, trimcode
 
 TEMPLATES = Path(__file__).resolve().parent.parent / "templates"
 
@@ -22,7 +22,7 @@ def render(chosen: dict) -> str:
                                  f"{len(MAGNITUDE_PINS)} magnitude pins of the comparator")
     pins = dict(enumerate(MAGNITUDE_PINS))
     return environment.get_template("comparator.spice.j2").render(
-        **chosen, units=list(range(1, 2 ** bits)), switches=trimcode.networks(bits, pins))
+        **chosen, units=list(range(1, 2 ** bits)), switches=trimcode.networks(bits, pins), junction=layout.junction)
 
 
 def write(text: str, output: Path):

@@ -1,8 +1,11 @@
 {#- Schematic netlist of the comparator, rendered by `chavra netlist` from design/comparator.toml. -#}
+{#- Junctions are given per finger in um2 and um, which the kit's scale option takes to m2 and m,
+    and m multiplies them with the finger. -#}
 {%- macro fet(name, d, g, s, b, count=none, size=none) -%}
 {%- set dev = device[size or name] -%}
 {%- set m = count if count is not none else dev.nf -%}
-X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} W={{ dev.w }} L={{ dev.l }} m={{ m }} mult={{ m }}
+{%- set side = junction(dev.w) -%}
+X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} sky130_fd_pr__{{ dev.model }} W={{ dev.w }} L={{ dev.l }} ad={{ side.area }} as={{ side.area }} pd={{ side.perimeter }} ps={{ side.perimeter }} m={{ m }} mult={{ m }}
 {%- endmacro -%}
 {%- macro res(name, a, b, body) -%}
 {%- set dev = device[name] -%}

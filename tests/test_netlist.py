@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from chavra import design, netlist, spice
+from chavra import design, layout, netlist, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "design"
@@ -92,6 +92,22 @@ def test_every_instance_has_its_own_size(rendered):
             if entry["model"].endswith("fet_01v8_lvt"):
                 assert int(instance.parameters["m"]) == entry["nf"], where
     assert used == set(devices), f"design entries with no instance: {sorted(set(devices) - used)}"
+
+
+def test_junction_of_one_finger():
+    # W = 5 um: 5 x 0.29 = 1.45 um2 and 2 x (5 + 0.29) = 10.58 um
+    assert layout.junction(5.0) == layout.Junction(1.45, 10.58)
+    assert layout.junction(1.0) == layout.Junction(0.29, 2.58)
+
+
+def test_every_transistor_has_its_junctions(rendered):
+    # Values of one finger, which m multiplies with the rest of the finger
+    for cell in rendered.values():
+        for instance in cell.instances:
+            if instance.model.endswith("fet_01v8_lvt"):
+                side = layout.junction(float(instance.parameters["w"]))
+                found = [float(instance.parameters[key]) for key in ("ad", "as", "pd", "ps")]
+                assert found == [side.area, side.area, side.perimeter, side.perimeter], f"{cell.name}: {instance.name}"
 
 
 def test_resistor_segments_follow_nf(rendered):
