@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from chavra import design, layout, netlist, spice
+from chavra import design, layout, netlist, ngspice, spice
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "design"
@@ -108,6 +108,44 @@ def test_every_transistor_has_its_junctions(rendered):
                 side = layout.junction(float(instance.parameters["w"]))
                 found = [float(instance.parameters[key]) for key in ("ad", "as", "pd", "ps")]
                 assert found == [side.area, side.area, side.perimeter, side.perimeter], f"{cell.name}: {instance.name}"
+
+
+JUNCTION_DECK = """\
+* one MP1 finger as the netlist renders it, without its junctions, with them, and two by m
+.lib "{library}" tt
+VS S 0 1.2
+VG G 0 0.6
+VD D 0 0.6
+XBARE D G S S {bare} m=1 mult=1
+XONE D G S S {finger} m=1 mult=1
+XTWO D G S S {finger} m=2 mult=2
+.control
+op
+{prints}
+.endc
+.end
+"""
+
+
+def test_junctions_reach_the_model(tmp_path):
+    # The kit's scale option reads ad in um2 and pd in um, and ngspice reports them in m2 and m.
+    # With VS at the body, capbs is the source junction at zero bias.
+    line = next(line for line in netlist.render(design.load(DEFAULT)).splitlines() if line.startswith("XMP1 "))
+    words = line.split()[5:]
+    finger = " ".join(word for word in words if not word.startswith(("m=", "mult=")))
+    bare = " ".join(word for word in words if word.split("=")[0] in ("sky130_fd_pr__pfet_01v8_lvt", "W", "L"))
+    probe = "@m.x{}.msky130_fd_pr__pfet_01v8_lvt[{}]"
+    names = [("bare", "capbs"), ("one", "capbs"), ("two", "capbs"), ("one", "ad"), ("one", "pd")]
+    prints = "\n".join(f"print {probe.format(*name)}" for name in names)
+    log = ngspice.run(JUNCTION_DECK.format(library=ngspice.model_library(), bare=bare, finger=finger, prints=prints),
+                      tmp_path)
+    found = {name: float(re.search(re.escape(probe.format(*name)) + r" = (\S+)", log).group(1)) for name in names}
+    assert found["one", "ad"] == pytest.approx(1.45e-12)
+    assert found["one", "pd"] == pytest.approx(10.58e-6)
+    # About 1.6 fF a finger, where ad taken as m2 would add twelve orders more
+    added = found["one", "capbs"] - found["bare", "capbs"]
+    assert 1e-15 < added < 3e-15
+    assert found["two", "capbs"] == pytest.approx(2 * found["one", "capbs"])
 
 
 def test_resistor_segments_follow_nf(rendered):
