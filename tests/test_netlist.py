@@ -142,7 +142,7 @@ def test_junctions_reach_the_model(tmp_path):
     found = {name: float(re.search(re.escape(probe.format(*name)) + r" = (\S+)", log).group(1)) for name in names}
     assert found["one", "ad"] == pytest.approx(1.45e-12)
     assert found["one", "pd"] == pytest.approx(10.58e-6)
-    # About 1.6 fF a finger, where ad taken as m2 would add twelve orders more
+    # About 1.6 fF a finger. Read as m2 the same ad would add twelve orders more, and written in m2 nothing.
     added = found["one", "capbs"] - found["bare", "capbs"]
     assert 1e-15 < added < 3e-15
     assert found["two", "capbs"] == pytest.approx(2 * found["one", "capbs"])
