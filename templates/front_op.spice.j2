@@ -19,6 +19,8 @@ end
 
 XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 comparator
 VDD VDD 0 {{ vdd }}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VCM CM 0 {{ common_modes[0] }}
 VINP INP CM dc 0
 VINN INN CM dc 0
@@ -40,10 +42,12 @@ alter V{{ pin }} dc = {{ level }}
 alter VCM dc = {{ icm }}
 alter VINP dc = {{ span / 2 }}
 alter VINN dc = -{{ span / 2 }}
+destroy all
 op
 {{- require("v(xdut.s1p) > v(xdut.s1n)", "S1P is not above S1N with the input " ~ span ~ " V high at code " ~ code.value ~ " and " ~ icm ~ " V") }}
 alter VINP dc = -{{ span / 2 }}
 alter VINN dc = {{ span / 2 }}
+destroy all
 op
 {{- require("v(xdut.s1p) < v(xdut.s1n)", "S1P is not below S1N with the input " ~ span ~ " V low at code " ~ code.value ~ " and " ~ icm ~ " V") }}
 set below = "-{{ span }}"
@@ -57,6 +61,7 @@ repeat {{ bisections }}
   set other = "$&other"
   alter VINP dc = $half
   alter VINN dc = $other
+  destroy all
   op
   if v(xdut.s1p) > v(xdut.s1n)
     set above = $middle

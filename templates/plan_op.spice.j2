@@ -6,6 +6,8 @@
 
 XDUT VDD 0 INP INN OUT TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 0 comparator
 VDD VDD 0 {{ vdd }}
+* Newton from the starting guess never converges on this netlist, so gmin stepping starts at once
+.option noopiter
 VINP INP 0 {{ common_modes[0] }}
 VINN INN 0 {{ common_modes[0] }}
 {%- for pin in trim_pins %}
