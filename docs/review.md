@@ -61,3 +61,13 @@ A review of the trim raised five findings (T1 to T5).
 ### Drift (T1)
 
 The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.65 mV at 0.3 V, 0.64 mV at 0.6 V and 0.60 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, where 32 of the 120 samples of the sign-off run leave the limit (`docs/offset_trimmed.md`, and `comparator:spec:offset_trimmed*`).
+
+## Review of the third landing
+
+The landing of the benches, the offset row, the first-stage sizing and the first part of the trim was read and run again. Each point is listed with what now covers it.
+
+| # | point | covered by | state |
+|---|---|---|---|
+| 1 | the schematic had no drain or source junction capacitance (D3) | Every transistor carries `ad`, `as`, `pd` and `ps` of its finger as the layout draws it (`chavra.layout.junction`, `docs/design.md`, Junctions). `tests/test_junction.py` extracts `comparator_front` with Magic and holds all 146 fingers, and the total of every net off the rails, to the netlist within 1%, and every one agrees exactly. Halved, missing, swapped and mis-netted values are caught on values in memory, and `tests/test_netlist.py::test_junctions_reach_the_model` shows the kit's model taking the values. The devices outside the front have no layout yet, so no extraction checks them. The `delay`, `dc` and `noise` benches were run again before and after (Measured figures): the 5 mV delay rose by 13% to 33% at the locked corners and now misses there, and supply, gain and noise moved by less than 0.1%. | built, the delay row misses |
+| 4 | unmet stretch figures were not on the list | `signoff/pending` lists `chavra:stretch:delay_spread`, `chavra:stretch:input_noise` and `chavra:stretch:trim_corners`, each with its worst figure and where. `make check-stretch` (`chavra/stretch.py`) reads the last sign-off report in `make test` and fails unless every stretch row that misses or is not measured is listed under its key and none that is met, and `tests/test_stretch.py` has a row just inside and just past its limit, rows met and missed in both orders, and a missing and a garbled report. | built |
+| 5 | six survivors of a random draw of 24 mutants | Five are killed by tests worked out by hand: `tests/test_layout.py::test_members_spread_evenly_along_the_half_row` (the places of a member in the half row), `test_fewer_fingers_alternate_the_row_ends` (the innermost pair first in odd rows), `test_fewer_fingers_take_pairs_from_the_rows_in_turn` (rows visited 0, 2, 1), `tests/test_size.py::test_apply_of_its_own_choice_gives_the_design_file` (the device order of the design file) and `test_a_search_that_finds_a_candidate_exits_0` (the exit status of `chavra size`). Each mutation was applied to a copy of the tree, where its test failed and the other tests of its file passed. The mutant of the row order (`rows - 2`) hung the earlier `test_odd_counts_centred`, because with one row it visits no row at all. The start of the triode-factor fit in `chavra/predict.py` (`math.log(0.1)` for `math.log(0.05)`) is neither equivalent nor killed. The Newton fit can settle in a cycle of two points, so the start decides the knee there. Of 450 curves of the fitted form the fit recovers 300 from 0.05 V and 332 from 0.1 V, and `chavra predict` on the design differs between the two starts by at most 0.13% in delay and 0.055 dB in gain. `tests/test_predict.py::test_triode_fit_recovers_knee_and_sharpness` holds the fit to all 450 curves and stays in as a strict expected failure, a listed miss, until the fit is made robust. | five killed, one listed miss |
