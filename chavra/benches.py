@@ -42,7 +42,20 @@ DELAY = {
     "tail": 1e-8,
     "step": 1e-9,
     "max_step": 5e-9,
+    # The inp and inn drives seek their own threshold this far either side of the symmetric one
+    "bracket": 1e-3,
+    # Largest error in V of an input against its share of the difference over a transient, which
+    # shows that the alter of the drive took
+    "share_error": 1e-6,
 }
+
+# Delay drives, each the share of the input difference on INP and on INN. The symmetric drive
+# comes first because the others search about its threshold, and only it steps by 500 mV.
+DRIVES = (
+    {"name": "symmetric", "suffix": "", "inp": 0.5, "inn": 0.5},
+    {"name": "inp", "suffix": "_inp", "inp": 1.0, "inn": 0.0},
+    {"name": "inn", "suffix": "_inn", "inp": 0.0, "inn": 1.0},
+)
 
 
 def delay_events(settings=DELAY):
@@ -62,6 +75,21 @@ def delay_events(settings=DELAY):
             steps.append((stop + edge, f"{sign * start}"))
             time += window + settle
     return steps[:-1], events, stop
+
+
+def delay_drives(events, settings=DELAY, drives=DRIVES) -> list:
+    """Each drive with its events and the end of its transient: every event for the symmetric drive,
+    the 5 mV events for the others."""
+    found = []
+    for drive in drives:
+        kept = events if drive is drives[0] else [event for event in events if event["name"].endswith("_5mv")]
+        end = max(event["end"] for event in kept) + settings["tail"]
+        labels = [event["name"] + drive["suffix"] for event in kept]
+        small = [label for event, label in zip(kept, labels) if event["name"].endswith("_5mv")]
+        found.append(dict(drive, stop=f"{end:.9g}", small=small,
+                          events=[dict(event, label=label, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}")
+                                  for event, label in zip(kept, labels)]))
+    return found
 
 
 def dut_line(chosen) -> str:
@@ -99,16 +127,16 @@ def render(chosen, limits: Path = LIMITS) -> dict:
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
-    steps, events, stop = delay_events()
+    steps, events, _ = delay_events()
+    drives = delay_drives(events)
     codes = trim_codes(chosen)
     values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages, supply_limit=f"{supply_limit(limits):.9g}",
                   trim_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} 0 comparator",
                   pins_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} CAL comparator",
                   cal_pins=trim_pins(chosen) + ["CAL"], trimmed=TRIMMED,
                   trim_pins=trim_pins(chosen), codes=codes, zero=len(codes) // 2, **TRIM_BRACKET,
-                  steps=[(f"{time:.9g}", level) for time, level in steps],
-                  events=[dict(event, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}") for event in events],
-                  stop=f"{stop + DELAY['tail']:.9g}", **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step")})
+                  steps=[(f"{time:.9g}", level) for time, level in steps], drives=drives,
+                  **{key: DELAY[key] for key in ("start", "large", "margin", "step", "max_step", "bracket", "share_error")})
     return {name: environment.get_template(f"bench_{name}.spice.j2").render(**values) for name in BENCHES}
 
 

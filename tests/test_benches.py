@@ -15,15 +15,19 @@ def decks():
     return benches.render(design.load(ROOT / "design" / "comparator.toml"))
 
 
-def run(deck, case, folder, **changes):
-    """Run a bench on a behavioural comparator and return its printed figures."""
+def simulate(deck, case, folder, **changes):
+    """Run a bench on a behavioural comparator and return its log."""
     cells = (CASES / f"{case}.spice").read_text()
     for old, new in changes.items():
         assert old in cells, f"{case}: no {old} to change"
         cells = cells.replace(old, new)
     text = benches.standalone(deck, cells, models=False, vdd=1.2, icm=0.6, cload="20f")
-    log = ngspice.run(text, folder)
-    return {name: float(value) for name, value in FIGURE.findall(log)}
+    return ngspice.run(text, folder)
+
+
+def run(deck, case, folder, **changes):
+    """Run a bench on a behavioural comparator and return its printed figures."""
+    return {name: float(value) for name, value in FIGURE.findall(simulate(deck, case, folder, **changes))}
 
 
 # dc: gain 1000 is 60 dB, the supply peaks at 5 + 2 uA on the threshold of 0.3 mV
@@ -63,13 +67,19 @@ def test_dc_fails_when_out_never_rises(decks, tmp_path):
         run(decks["dc"], "linear_comparator", tmp_path, **{"V = max(0,": "V = 0 * max(0,"})
 
 
-# delay: OUT crosses VDD/2 ln 2 time constants after the input, 100 ns rising and 200 ns falling
+# delay: OUT crosses VDD/2 ln 2 time constants after the input, 100 ns rising and 200 ns falling,
+# in every drive, because nothing in switch_rc_comparator depends on the common mode
+DRIVES = ("", "_inp", "_inn")
+
 
 def test_delay_matches_the_calculation(decks, tmp_path):
     figures = run(decks["delay"], "switch_rc_comparator", tmp_path)
-    assert figures["tpd_rise_5mv_ns"] == pytest.approx(69.31, rel=0.01)
-    assert figures["tpd_fall_5mv_ns"] == pytest.approx(138.63, rel=0.01)
-    assert figures["tpd_5mv_ns"] == figures["tpd_fall_5mv_ns"]
+    for drive in DRIVES:
+        assert figures[f"tpd_rise_5mv{drive}_ns"] == pytest.approx(69.31, rel=0.01)
+        assert figures[f"tpd_fall_5mv{drive}_ns"] == pytest.approx(138.63, rel=0.01)
+        assert figures[f"threshold{drive}_mv"] == pytest.approx(0.3, abs=0.002)
+    assert figures["tpd_5mv_symmetric_ns"] == figures["tpd_fall_5mv_ns"]
+    assert figures["tpd_5mv_ns"] == max(figures[f"tpd_fall_5mv{drive}_ns"] for drive in DRIVES)
     assert abs(figures["spread_ns"]) < 1.0
     assert figures["overdrive_mv"] == pytest.approx(500)
 
@@ -77,7 +87,71 @@ def test_delay_matches_the_calculation(decks, tmp_path):
 def test_delay_takes_the_worse_edge_in_either_order(decks, tmp_path):
     figures = run(decks["delay"], "switch_rc_comparator", tmp_path, **{"? 1meg : 2meg": "? 2meg : 1meg"})
     assert figures["tpd_rise_5mv_ns"] == pytest.approx(138.63, rel=0.01)
-    assert figures["tpd_5mv_ns"] == figures["tpd_rise_5mv_ns"]
+    assert figures["tpd_5mv_symmetric_ns"] == figures["tpd_rise_5mv_ns"]
+    assert figures["tpd_5mv_ns"] == max(figures[f"tpd_rise_5mv{drive}_ns"] for drive in DRIVES)
+
+
+# common_rc_comparator at 0.6 V with its threshold of 0.3 mV: each 5 mV step leaves COMMON at half
+# the difference on the driven input, and OUT crosses after ln 2 x 100 ns x exp(+-COMMON / 10 mV):
+#   symmetric, either edge   0                        1                   69.31 ns
+#   INP rising               (0.3 + 5) / 2 = +2.65 mV exp(0.265) = 1.3034  90.35 ns
+#   INP falling              (0.3 - 5) / 2 = -2.35 mV exp(0.235) = 1.2649  87.68 ns
+#   INN rising               -2.65 mV                 exp(-0.265) = 0.7672 53.18 ns
+#   INN falling              +2.35 mV                 exp(-0.235) = 0.7906 54.80 ns
+# With the threshold at -0.3 mV and the signs of the exponents swapped, the INN edges end at +2.65 mV
+# falling (90.35 ns) and -2.35 mV rising (87.68 ns), and the INP edges take 54.80 ns rising and 53.18 ns
+# falling. With exp(-|COMMON| / 10 mV) on both edges and 2 Mohm on the fall, the symmetric fall is the
+# slowest at 138.63 ns, the one-sided falls take 2 x 54.80 = 109.60 ns and the one-sided rises 53.18 ns.
+SWAPPED = {"- 0.3m": "+ 0.3m", "exp(v(COMMON) / 10m) : 1meg * exp(-v(COMMON) / 10m)":
+           "exp(-v(COMMON) / 10m) : 1meg * exp(v(COMMON) / 10m)"}
+CENTRED = {"exp(v(COMMON) / 10m) : 1meg * exp(-v(COMMON) / 10m)":
+           "exp(-abs(v(COMMON)) / 10m) : 2meg * exp(-abs(v(COMMON)) / 10m)"}
+EDGES = ("rise_5mv", "fall_5mv", "rise_5mv_inp", "fall_5mv_inp", "rise_5mv_inn", "fall_5mv_inn")
+
+
+@pytest.mark.parametrize("changes, delays, worst", [
+    ({}, (69.31, 69.31, 90.35, 87.68, 53.18, 54.80), "rise_5mv_inp"),
+    (SWAPPED, (69.31, 69.31, 54.80, 53.18, 87.68, 90.35), "fall_5mv_inn"),
+    (CENTRED, (69.31, 138.63, 53.18, 109.60, 53.18, 109.60), "fall_5mv"),
+])
+def test_delay_takes_the_slowest_drive(decks, tmp_path, changes, delays, worst):
+    log = simulate(decks["delay"], "common_rc_comparator", tmp_path, **changes)
+    figures = {name: float(value) for name, value in FIGURE.findall(log)}
+    for edge, delay in zip(EDGES, delays):
+        assert figures[f"tpd_{edge}_ns"] == pytest.approx(delay, rel=0.005), edge
+    assert figures["tpd_5mv_ns"] == figures[f"tpd_{worst}_ns"]
+    assert f"worst 5 mV edge: tpd_{worst}_ns" in log.splitlines()
+    assert figures["tpd_5mv_symmetric_ns"] == max(figures["tpd_rise_5mv_ns"], figures["tpd_fall_5mv_ns"])
+
+
+# A threshold of 5 mV + k COMMON is 5 mV in the symmetric drive and 5 mV / (1 - k / 2) with INP
+# driven, where COMMON is half the difference: k = 0.31933 puts it 0.95 mV above the symmetric
+# one and k = 0.34711 1.05 mV above, past the 1 mV bracket. With INN driven it is 5 mV / (1 + k / 2),
+# 4.31 mV at the first.
+@pytest.mark.parametrize("slope, fails", [("0.31933", False), ("0.34711", True)])
+def test_delay_threshold_against_the_bracket(decks, tmp_path, slope, fails):
+    changes = {"- 0.3m": f"- 5m - {slope} * v(COMMON)"}
+    if fails:
+        with pytest.raises(ngspice.SimulationError):
+            run(decks["delay"], "common_rc_comparator", tmp_path, **changes)
+        return
+    figures = run(decks["delay"], "common_rc_comparator", tmp_path, **changes)
+    assert figures["threshold_mv"] == pytest.approx(5.0, abs=0.002)
+    assert figures["threshold_inp_mv"] == pytest.approx(5.95, abs=0.002)
+    assert figures["threshold_inn_mv"] == pytest.approx(4.3116, abs=0.002)
+
+
+# A gain error of 8 ppm on EP leaves INP 0.80 uV off its share at the 100.3 mV peak of the inp
+# drive, inside the 1 uV that shows the drive took, and 12 ppm leaves it 1.20 uV off.
+@pytest.mark.parametrize("gain, fails", [("1.000008", False), ("1.000012", True)])
+def test_delay_fails_when_a_drive_does_not_take(decks, tmp_path, gain, fails):
+    assert decks["delay"].count("alter ep gain = 1.0\n") == 1
+    deck = decks["delay"].replace("alter ep gain = 1.0\n", f"alter ep gain = {gain}\n")
+    if fails:
+        with pytest.raises(ngspice.SimulationError):
+            run(deck, "switch_rc_comparator", tmp_path)
+    else:
+        assert run(deck, "switch_rc_comparator", tmp_path)["tpd_5mv_ns"] > 0
 
 
 def test_delay_source_keeps_every_edge(decks):
