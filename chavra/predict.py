@@ -7,7 +7,7 @@ import re
 import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -580,9 +580,10 @@ class Model:
 
     # Fixed nets
 
-    def fixed_voltages(self, vdd, icm, vd):
+    def fixed_voltages(self, vdd, icm, vd, share=0.5):
+        """Supply, ground, INP and INN, with the share of the input difference vd on INP and the rest on INN."""
         vdd, icm, vd = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vdd, icm, vd)))
-        return np.stack([vdd, np.zeros_like(vdd), icm + vd / 2, icm - vd / 2], axis=-1)
+        return np.stack([vdd, np.zeros_like(vdd), icm + share * vd, icm - (1 - share) * vd], axis=-1)
 
     # Devices
 
@@ -838,9 +839,11 @@ class Batch:
     corner: np.ndarray
     vdd: np.ndarray
     icm: np.ndarray
+    # Share of the input difference on INP, as in the drives of the delay bench
+    share: float = 0.5
 
     def take(self, rows):
-        return Batch(self.corner[rows], self.vdd[rows], self.icm[rows])
+        return Batch(self.corner[rows], self.vdd[rows], self.icm[rows], self.share)
 
 
 def _solve(matrix, vector):
@@ -869,7 +872,7 @@ def newton(model, batch, vd, guess, target=None, steps=NEWTON_STEPS):
     sits at target, starting from vd. Returns the node voltages, vd and whether each point converged.
     A point that has converged is left alone, so that a result does not hang on its batch."""
     size = model.unknown
-    voltages = np.concatenate([guess[:, :size], model.fixed_voltages(batch.vdd, batch.icm, vd)], axis=1)
+    voltages = np.concatenate([guess[:, :size], model.fixed_voltages(batch.vdd, batch.icm, vd, batch.share)], axis=1)
     vd = np.array(vd, dtype=float)
     out = model.index[OUTPUT]
     done = np.zeros(len(vd), dtype=bool)
@@ -880,7 +883,7 @@ def newton(model, batch, vd, guess, target=None, steps=NEWTON_STEPS):
         part = batch.take(rows)
         residual, matrix, jacobian = _newton_step(model, part, voltages[rows])
         if target is not None:
-            column = 0.5 * (jacobian[:, :size, size + 2] - jacobian[:, :size, size + 3])
+            column = batch.share * jacobian[:, :size, size + 2] - (1 - batch.share) * jacobian[:, :size, size + 3]
             row = np.zeros((len(rows), 1, size + 1))
             row[:, 0, out] = 1.0
             matrix = np.concatenate([np.concatenate([matrix, column[:, :, None]], axis=2), row], axis=1)
@@ -892,7 +895,7 @@ def newton(model, batch, vd, guess, target=None, steps=NEWTON_STEPS):
         finished = largest < NEWTON_VOLTS
         if target is not None:
             vd[rows] += scale * change[:, size]
-            voltages[rows, size:] = model.fixed_voltages(part.vdd, part.icm, vd[rows])
+            voltages[rows, size:] = model.fixed_voltages(part.vdd, part.icm, vd[rows], batch.share)
             finished &= np.abs(change[:, size]) < NEWTON_INPUT
         done[rows] = finished
     return voltages, vd, done
@@ -902,7 +905,7 @@ def settle(model, batch, vd, guess, steps=SETTLE_STEPS):
     """Operating points reached by a transient on 10 fF at every net with growing steps, for a start far
     from the solution (a beta multiplier also has a state without current)."""
     size = model.unknown
-    voltages = np.concatenate([guess[:, :size], model.fixed_voltages(batch.vdd, batch.icm, vd)], axis=1)
+    voltages = np.concatenate([guess[:, :size], model.fixed_voltages(batch.vdd, batch.icm, vd, batch.share)], axis=1)
     capacitance = np.broadcast_to(np.eye(model.total) * SETTLE_CAPACITANCE, (len(vd), model.total, model.total))
     step = np.full(len(vd), SETTLE_FIRST)
     for _ in range(steps):
@@ -1021,7 +1024,7 @@ def transient(model, batch, voltages, center, load, sign, settings=benches.DELAY
 
     def inputs(time, rows):
         level = -far + (far + near) * np.clip(time / edge, 0.0, 1.0)
-        return model.fixed_voltages(batch.vdd[rows], batch.icm[rows], center[rows] + sign * level)
+        return model.fixed_voltages(batch.vdd[rows], batch.icm[rows], center[rows] + sign * level, batch.share)
 
     crossing = np.full(count, np.nan)
     clock = np.zeros(count)
@@ -1079,22 +1082,49 @@ def transient(model, batch, voltages, center, load, sign, settings=benches.DELAY
     return crossing - edge * far / (far + near)
 
 
-def delay(model, batch, voltages, center, load):
-    """The worse edge of the delay bench at the small overdrive, in s."""
+def drive_threshold(model, batch, voltages, center, name):
+    """Operating point with OUT at VDD/2 under the batch's drive and the input difference that gives it,
+    sought from the symmetric threshold center. Like the delay bench, it fails where the two are more than
+    its bracket apart."""
+    bracket = benches.DELAY["bracket"]
+    target = batch.vdd / 2
+    found, vd, done = newton(model, batch, center, voltages, target=target)
+    missed = np.flatnonzero(~done)
+    if len(missed):
+        part = batch.take(missed)
+        found[missed], vd[missed] = _bisect(model, part, center[missed] - bracket, center[missed] + bracket,
+                                            target[missed], voltages[missed])
+    # A bisection against an end of the bracket closes on it, so the bench's resolution is taken off
+    beyond = np.abs(vd - center) > bracket - benches.SEARCH["coarse"]
+    if beyond.any():
+        raise PredictError(f"the threshold of the {name} drive is not within {bracket * 1e3:g} mV of the symmetric "
+                           f"one at {_where(model, batch, beyond)}")
+    return found, vd
+
+
+def delay(model, batch, voltages, center, load, drives=benches.DRIVES):
+    """The worst edge of the delay bench at the small overdrive over the drives, in s. voltages and
+    center are the threshold of the batch's own drive."""
     edges = []
-    for sign in (1, -1):
-        start = settle(model, batch, center - sign * benches.DELAY["start"], voltages)
-        edges.append(transient(model, batch, start, center, load, sign))
-    missing = np.isnan(edges[0]) | np.isnan(edges[1])
-    if missing.any():
-        raise PredictError(f"OUT does not cross VDD/2 within {benches.DELAY['windows']['5mv'] * 1e6:g} us of "
-                           f"the 5 mV step at {_where(model, batch, missing)}")
+    for drive in drives:
+        part = replace(batch, share=drive["inp"])
+        if part.share == batch.share:
+            own, middle = voltages, center
+        else:
+            own, middle = drive_threshold(model, part, voltages, center, drive["name"])
+        for sign in (1, -1):
+            start = settle(model, part, middle - sign * benches.DELAY["start"], own)
+            edges.append(transient(model, part, start, middle, load, sign))
+            missing = np.isnan(edges[-1])
+            if missing.any():
+                raise PredictError(f"OUT does not cross VDD/2 within {benches.DELAY['windows']['5mv'] * 1e6:g} us of "
+                                   f"the 5 mV step of the {drive['name']} drive at {_where(model, batch, missing)}")
     return worse(*edges)
 
 
-def worse(rise, fall):
-    """The longer delay of the two edges, point by point, as the bench takes tpd_5mv_ns."""
-    return np.maximum(rise, fall)
+def worse(*edges):
+    """The longest delay of the edges, point by point, as the bench takes tpd_5mv_ns."""
+    return np.maximum.reduce(edges)
 
 
 # Offset

@@ -2,6 +2,7 @@ import math
 import re
 import tomllib
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -144,12 +145,50 @@ def test_offset_groups():
         assert predict.offset_group(name, chosen)[1] == group, name
 
 
-# Edges
+# Edges and drives
 
 def test_worse_edge_either_order():
     rise, fall = np.array([120e-9, 300e-9]), np.array([150e-9, 200e-9])
     assert list(predict.worse(rise, fall)) == [150e-9, 300e-9]
     assert list(predict.worse(fall, rise)) == [150e-9, 300e-9]
+    one_sided = np.array([100e-9, 310e-9])
+    assert list(predict.worse(rise, fall, one_sided)) == [150e-9, 310e-9]
+    assert list(predict.worse(one_sided, fall, rise)) == [150e-9, 310e-9]
+
+
+@pytest.mark.parametrize("share, inp, inn", [(0.5, 0.601, 0.599), (1.0, 0.602, 0.6), (0.0, 0.6, 0.598)])
+def test_drive_shares_the_difference(share, inp, inn):
+    points = predict.read_points(LIMITS)
+    model = predict.Model((CASES / "stage.spice").read_text(), "XDUT VDD 0 INP INN OUT stage",
+                          points.corners, TABLES, "stage.spice")
+    fixed = model.fixed_voltages(np.array([1.2]), np.array([0.6]), np.array([0.002]), share)[0]
+    assert list(fixed) == pytest.approx([1.2, 0.0, inp, inn], abs=1e-15)
+
+
+def fake_delay(monkeypatch, delays):
+    """predict.delay on a comparator whose edges take the given times for each share of INP, and
+    whose every threshold lies at zero."""
+    monkeypatch.setattr(predict, "settle", lambda model, batch, vd, guess: guess)
+    monkeypatch.setattr(predict, "drive_threshold", lambda model, batch, voltages, center, name: (voltages, center))
+    monkeypatch.setattr(predict, "transient", lambda model, batch, start, center, load, sign:
+                        np.array([delays[batch.share][0 if sign > 0 else 1]]))
+    model = SimpleNamespace(corners=[predict.Corner("tt", "tt", 1.2, 27, "typ")])
+    batch = predict.Batch(np.array([0]), np.array([1.2]), np.array([0.6]))
+    return predict.delay(model, batch, np.zeros((1, 4)), np.zeros(1), 20e-15)
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ({0.5: (300e-9, 310e-9), 1.0: (320e-9, 290e-9), 0.0: (315e-9, 305e-9)}, 320e-9),
+    ({0.5: (300e-9, 310e-9), 1.0: (315e-9, 305e-9), 0.0: (290e-9, 320e-9)}, 320e-9),
+    ({0.5: (300e-9, 330e-9), 1.0: (320e-9, 290e-9), 0.0: (315e-9, 305e-9)}, 330e-9),
+])
+def test_delay_takes_the_slowest_drive(monkeypatch, delays, worst):
+    assert list(fake_delay(monkeypatch, delays)) == [worst]
+
+
+def test_delay_fails_when_a_drive_does_not_cross(monkeypatch):
+    with pytest.raises(predict.PredictError, match="5 mV step of the inn drive at tt, icm = 0.6 V"):
+        fake_delay(monkeypatch, {0.5: (300e-9, 310e-9), 1.0: (320e-9, 290e-9), 0.0: (315e-9, np.nan)})
 
 
 # Whole run
@@ -286,3 +325,54 @@ def test_bisection_agrees_with_newton(monkeypatch):
     voltages, searched = predict.threshold(model, batch)
     assert searched == pytest.approx(center, abs=1e-9)
     assert predict.gain(model, batch, voltages, searched) == pytest.approx(direct, abs=0.01)
+
+
+@pytest.fixture(scope="module")
+def design_model():
+    from chavra import benches, netlist
+
+    points = predict.read_points(LIMITS)
+    chosen = design.load(DESIGN)
+    model = predict.Model(netlist.render(chosen), benches.dut_line(chosen), points.corners, TABLES, str(DESIGN))
+    batch = predict.Batch(np.array([0]), np.array([1.2]), np.array([0.6]))
+    voltages, center = predict.threshold(model, batch)
+    return model, batch, voltages, center
+
+
+def test_drive_threshold_by_bisection_agrees_with_newton(monkeypatch, design_model):
+    # Where the Newton search on the input does not close, the threshold of a one-sided drive is
+    # bisected within the bench's bracket about the symmetric one, and must come out the same.
+    from dataclasses import replace
+
+    model, batch, voltages, center = design_model
+    driven = replace(batch, share=1.0)
+    _, direct = predict.drive_threshold(model, driven, voltages, center, "inp")
+
+    solve = predict.newton
+
+    def refuse(model, batch, vd, guess, target=None, steps=predict.NEWTON_STEPS):
+        found = solve(model, batch, vd, guess, target, steps)
+        return (found[0], found[1], np.zeros_like(found[2])) if target is not None else found
+
+    monkeypatch.setattr(predict, "newton", refuse)
+    _, searched = predict.drive_threshold(model, driven, voltages, center, "inp")
+    assert searched == pytest.approx(direct, abs=1e-9)
+
+
+@pytest.mark.parametrize("offset, fails", [(0.99e-3, False), (1.01e-3, True)])
+def test_drive_threshold_within_the_bracket(monkeypatch, design_model, offset, fails):
+    # The one-sided threshold put just inside and just past the 1 mV bracket of the delay bench
+    model, batch, voltages, center = design_model
+    solve = predict.newton
+
+    def moved(model, batch, vd, guess, target=None, steps=predict.NEWTON_STEPS):
+        found = solve(model, batch, vd, guess, target, steps)
+        return (found[0], center + offset, found[2]) if target is not None else found
+
+    monkeypatch.setattr(predict, "newton", moved)
+    driven = predict.Batch(batch.corner, batch.vdd, batch.icm, 0.0)
+    if fails:
+        with pytest.raises(predict.PredictError, match="threshold of the inn drive is not within 1 mV"):
+            predict.drive_threshold(model, driven, voltages, center, "inn")
+    else:
+        assert predict.drive_threshold(model, driven, voltages, center, "inn")[1] == pytest.approx(center + offset)
