@@ -28,6 +28,17 @@ TRIM_BRACKET = {"bracket_below": 1e-3, "bracket_above": 4e-3}
 # of the supply current that shows a temperature change took
 TRIMMED = {"rate": 5e-3, "half_width": 5e-4, "ramp_step": 1e-4, "ramp_max_step": 5e-4, "moved": 1e-3}
 
+# Holds after the ramp, in multiples of the 10 to 90 percent input span about the threshold and in
+# the order they run, each of length seconds, reached over edge seconds and integrated in steps of
+# at most max_step. A hold fails when OUT swings by more than swing times VDD over its second half,
+# or, from railed spans out, ends farther than rail times VDD from the rail that its side calls
+# for. The span's ends and its centre are each bisected a fixed number of times.
+# The second half starts about six time constants of the slowest pole after the step (the PMOS
+# diodes of the NMOS pair at 0.3 V, about 22 us), and max_step resolves the oscillations of 4 us
+# to 15 us period that the holds have shown.
+HOLD = {"multiples": (0, 2, -0.5, 0.5, -2), "railed": 2, "swing": 0.1, "rail": 0.1,
+        "length": 2.5e-4, "edge": 1e-6, "max_step": 1.25e-6, "bisections": 6, "centre_bisections": 4}
+
 
 # Delay events: the input rests on the far side of the threshold, then steps past it
 DELAY = {
@@ -104,7 +115,7 @@ def render(chosen, limits: Path = LIMITS) -> dict:
     values = dict(SEARCH, dut=dut_line(chosen), stages=chosen.comparator.stages, supply_limit=f"{supply_limit(limits):.9g}",
                   trim_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} 0 comparator",
                   pins_dut=f"XDUT VDD 0 INP INN OUT {' '.join(trim_pins(chosen))} CAL comparator",
-                  cal_pins=trim_pins(chosen) + ["CAL"], trimmed=TRIMMED,
+                  cal_pins=trim_pins(chosen) + ["CAL"], trimmed=TRIMMED, hold=HOLD,
                   trim_pins=trim_pins(chosen), codes=codes, zero=len(codes) // 2, **TRIM_BRACKET,
                   steps=[(f"{time:.9g}", level) for time, level in steps],
                   events=[dict(event, time=f"{event['time']:.9g}", end=f"{event['end']:.9g}") for event in events],

@@ -7,9 +7,17 @@
 {%- set ramp_step = 1e-4 %}
 {%- set ramp_max_step = 5e-4 %}
 {%- set moved = 1e-3 %}
-{#- The input is VD + VR. The searches move VD, and VR holds the ramp about the threshold. Part
-    of the response settles in milliseconds, so the ramp runs at 5 mV/s. A temperature change
-    by option keeps the parsed circuit and with it the mismatch sample. #}
+{%- set bench = "offset" %}
+{%- import "hold.spice.j2" as holds with context %}
+{#- The input is VD + VF + VR. The coarse searches move VD, the span search moves VF about it,
+    and VR holds the ramp and then the holds about the threshold. Part of the response settles
+    in milliseconds, so the ramp runs at 5 mV/s. A temperature change by option keeps the parsed
+    circuit and with it the mismatch sample. #}
+{#- After the ramp the input is held at the threshold, at 2 spans above it, 0.5 below, 0.5 above
+    and 2 below, in that order (holds 1 to 5), so that every hold after the first is entered by a
+    step across the threshold or away from it. hold_failed is the first hold that failed, or 0,
+    and held_still is 1 only when none did. The holds after a failed one are not run, and their
+    swing and end are not printed. #}
 {#- An if on a vector that ngspice cannot compute is skipped with a warning, so every check
     starts failed and only a condition that holds clears it. #}
 {%- macro require(condition, message) %}
@@ -57,12 +65,16 @@ set threshold_{{ name }} = "$&middle"
 VDD VDD 0 {vdd}
 VCM CM 0 {icm}
 VD D1 0 dc 0
-VR D D1 dc 0 pwl(0 -{{ half_width }} {{ leg }} {{ half_width }} {{ 2 * leg }} -{{ half_width }})
+VF D2 D1 dc 0
+VR D D2 dc 0 pwl(0 -{{ half_width }} {{ leg }} {{ half_width }} {{ 2 * leg }} -{{ half_width }})
 EP INP CM D 0 0.5
 EN INN CM D 0 -0.5
 
 .control
 set num_threads=1
+{#- Every operating point of the searches starts cold and ends in gmin stepping, so the direct
+    Newton attempt that ngspice makes first is skipped. #}
+option noopiter
 {{- require("$temp = " ~ reference, "offset: the bench starts at " ~ reference ~ " C, not at $temp C") }}
 op
 let level = @vdd[dc] * 0.1
@@ -71,9 +83,13 @@ let level = @vdd[dc] * 0.5
 set half = "$&level"
 let level = @vdd[dc] * 0.9
 set high = "$&level"
+{{- holds.bounds() }}
 
 * threshold at {{ reference }} C
 {{- threshold("reference") }}
+
+* span about it
+{{- holds.span("reference", "at " ~ reference ~ " C") }}
 
 * ramp up and down by {{ half_width }} V about it
 alter vd dc = $threshold_reference
@@ -99,6 +115,9 @@ let value = input_rising * 1e3
 set rising_mv = "$&value"
 let value = input_falling * 1e3
 set falling_mv = "$&value"
+
+* holds about it
+{{- holds.run("reference", "at " ~ reference ~ " C", half_width) }}
 {%- for name, temperature in temperatures.items() %}
 
 * threshold at {{ temperature }} C
@@ -122,6 +141,20 @@ echo "drift_mv = $&drift"
 echo "threshold_mv = $&threshold_mv"
 echo "rising_mv = $rising_mv"
 echo "falling_mv = $falling_mv"
+let span_uv = $span_reference * 1e6
+echo "span_uv = $&span_uv"
+set held = 0
+if $failed_reference = 0
+  set held = 1
+end
+echo "held_still = $held"
+echo "hold_failed = $failed_reference"
+{%- for multiple in hold.multiples %}
+if $measured_reference >= {{ loop.index }}
+  echo "hold_{{ loop.index }}_swing_mv = $swing_mv_reference_{{ loop.index }}"
+  echo "hold_{{ loop.index }}_end_mv = $end_mv_reference_{{ loop.index }}"
+end
+{%- endfor %}
 {%- for name in temperatures %}
 echo "drift_{{ name }}_mv = $&drift_{{ name }}"
 {%- endfor %}

@@ -3,13 +3,20 @@
 {%- set temperatures = {"reference": reference, "cold": -20, "body": 37, "hot": 85} %}
 {%- set leg = trimmed.half_width * 2 / trimmed.rate %}
 {%- set sign_pin, magnitude_pins, cal_pin = cal_pins[0], cal_pins[1:-1], cal_pins[-1] %}
+{%- set full = 2 ** magnitude_pins | length - 1 %}
+{%- set bench = "trimmed" %}
+{%- import "hold.spice.j2" as holds with context %}
 {#- The search takes one decision a bit on operating points with the inputs tied. CAL holds the
     threshold half a step against the trim while it runs, so keeping a bit while OUT has not
     flipped rounds the code to the nearest one instead of truncating it. The sign follows OUT at
     code zero in a fixed direction, whatever the circuit does with it. #}
-{#- The input is VD + VR. The searches move VD, and VR holds the ramp about the threshold, as in
-    the offset bench. A temperature change by option keeps the parsed circuit and with it the
-    mismatch sample and the trim code. #}
+{#- The input is VD + VF + VR, as in the offset bench. The coarse searches move VD, the span
+    search moves VF, and VR holds the ramp and the holds about the threshold. A temperature change
+    by option keeps the parsed circuit and with it the mismatch sample and the trim code. #}
+{#- At 27 C the holds of the offset bench are run at the code found and then at the two full
+    codes, each about its own threshold and at the span of the code found. hold_failed and
+    hold_failed_plus15 and _minus15 give the first hold that failed at each, or 0, and held_still
+    is 1 only when none did. #}
 {#- An if on a vector that ngspice cannot compute is skipped with a warning, so every check
     starts failed and only a condition that holds clears it. #}
 {%- macro require(condition, message) %}
@@ -40,13 +47,13 @@ if v(out) <= $half
 end
 {{- require("$decision < 2", "OUT has no level with the inputs tied " ~ where) }}
 {%- endmacro %}
-{%- macro threshold(name, temperature) %}
+{%- macro threshold(name, where) %}
 {{- point(span) }}
-{{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero at " ~ temperature ~ " C") }}
+{{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero " ~ where) }}
 let current = -i(vdd)
 set idd_{{ name }} = "$&current"
 {{- point("-" ~ span) }}
-{{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero at " ~ temperature ~ " C") }}
+{{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero " ~ where) }}
 set below = "-{{ span }}"
 set above = "{{ span }}"
 repeat {{ bisections }}
@@ -64,12 +71,13 @@ repeat {{ bisections }}
   end
 end
 let gap = $above - $below
-{{- require("gap < " ~ coarse, "the threshold search at " ~ temperature ~ " C did not close within " ~ bisections ~ " steps") }}
+{{- require("gap < " ~ coarse, "the threshold search " ~ where ~ " did not close within " ~ bisections ~ " steps") }}
 let middle = ($below + $above) / 2
 set threshold_{{ name }} = "$&middle"
 {%- endmacro %}
 {%- macro ramp(name, temperature) %}
 alter vd dc = $threshold_{{ name }}
+alter @vr[pwl] = [ 0 -{{ trimmed.half_width }} {{ leg }} {{ trimmed.half_width }} {{ 2 * leg }} -{{ trimmed.half_width }} ]
 tran {{ trimmed.ramp_step }} {{ 2 * leg }} 0 {{ trimmed.ramp_max_step }}
 meas tran out_start find v(out) at=0
 meas tran out_top find v(out) at={{ leg }}
@@ -95,7 +103,8 @@ set falling_{{ name }} = "$&value"
 VDD VDD 0 {vdd}
 VCM CM 0 {icm}
 VD D1 0 dc 0
-VR D D1 dc 0 pwl(0 -{{ trimmed.half_width }} {{ leg }} {{ trimmed.half_width }} {{ 2 * leg }} -{{ trimmed.half_width }})
+VF D2 D1 dc 0
+VR D D2 dc 0 pwl(0 -{{ trimmed.half_width }} {{ leg }} {{ trimmed.half_width }} {{ 2 * leg }} -{{ trimmed.half_width }})
 EP INP CM D 0 0.5
 EN INN CM D 0 -0.5
 {%- for pin in cal_pins %}
@@ -104,6 +113,9 @@ V{{ pin }} {{ pin }} 0 dc 0
 
 .control
 set num_threads=1
+{#- Every operating point of the searches starts cold and ends in gmin stepping, so the direct
+    Newton attempt that ngspice makes first is skipped. #}
+option noopiter
 {{- require("$temp = " ~ reference, "the bench starts at " ~ reference ~ " C, not at $temp C") }}
 op
 let level = @vdd[dc]
@@ -114,13 +126,20 @@ let level = @vdd[dc] * 0.5
 set half = "$&level"
 let level = @vdd[dc] * 0.9
 set high = "$&level"
+{{- holds.bounds() }}
+option noinit
+{#- Trapezoidal integration rings over the long steps of the ramp and can leave OUT toggling
+    after it falls, so the ramp and the holds are integrated with gear. #}
+option method=gear
 
 * sign from the decision at code zero with CAL high
 alter v{{ cal_pin | lower }} dc = $rail
 {{- decide("at code zero") }}
 set first = "$decision"
+set kept_{{ sign_pin | lower }} = 0
 if $first = 1
   alter v{{ sign_pin | lower }} dc = $rail
+  set kept_{{ sign_pin | lower }} = $rail
 end
 set magnitude = 0
 {%- for pin in magnitude_pins %}
@@ -129,28 +148,50 @@ set magnitude = 0
 * {{ pin }}, kept while OUT has not flipped
 alter v{{ pin | lower }} dc = $rail
 {{- decide("with " ~ pin ~ " set") }}
+set kept_{{ pin | lower }} = $rail
 if $decision = $first
   let magnitude = $magnitude + {{ weight }}
   set magnitude = "$&magnitude"
 else
   alter v{{ pin | lower }} dc = 0
+  set kept_{{ pin | lower }} = 0
 end
 {%- endfor %}
 alter v{{ cal_pin | lower }} dc = 0
 {%- for name, temperature in temperatures.items() %}
+{%- if temperature == reference %}
+
+* threshold, span, ramp and holds at {{ temperature }} C
+{{- threshold(name, "at " ~ temperature ~ " C") }}
+{{- holds.span(name, "at " ~ temperature ~ " C") }}
+{{- ramp(name, temperature) }}
+{{- holds.run(name, "at " ~ temperature ~ " C", trimmed.half_width) }}
+{%- for side, sign in (("plus", 1), ("minus", -1)) %}
+{%- set code = side ~ full %}
+{%- set where = "at " ~ reference ~ " C and code " ~ ("+" if sign > 0 else "-") ~ full %}
+
+* threshold and holds {{ where }}, at the span of the code found
+alter v{{ sign_pin | lower }} dc = {{ "$rail" if sign > 0 else 0 }}
+{%- for pin in magnitude_pins %}
+alter v{{ pin | lower }} dc = $rail
+{%- endfor %}
+{{- threshold(code, where) }}
+{{- holds.centre(code, where) }}
+set span_{{ code }} = $span_{{ name }}
+{{- holds.run(code, where, trimmed.half_width) }}
+{%- endfor %}
+
+* code found again
+{%- for pin in cal_pins[:-1] %}
+alter v{{ pin | lower }} dc = $kept_{{ pin | lower }}
+{%- endfor %}
+{%- else %}
 
 * threshold and ramp at {{ temperature }} C
-{%- if temperature != reference %}
 option temp={{ temperature }}
-{%- endif %}
-{{- threshold(name, temperature) }}
-{%- if loop.first %}
-option noinit
-{#- Trapezoidal integration rings over the long steps of the ramp and can leave OUT toggling
-    after it falls, so the ramp is integrated with gear. #}
-option method=gear
-{%- endif %}
+{{- threshold(name, "at " ~ temperature ~ " C") }}
 {{- ramp(name, temperature) }}
+{%- endif %}
 {%- endfor %}
 
 * supply current at each temperature
@@ -172,6 +213,21 @@ if $first = 0
 end
 echo "residual_mv = $&residual"
 echo "code = $&code"
+let span_uv = $span_reference * 1e6
+echo "span_uv = $&span_uv"
+set held = 0
+if $failed_reference = 0
+  if $failed_plus{{ full }} = 0
+    if $failed_minus{{ full }} = 0
+      set held = 1
+    end
+  end
+end
+echo "held_still = $held"
+echo "hold_failed = $failed_reference"
+{%- for side in ("plus", "minus") %}
+echo "hold_failed_{{ side }}{{ full }} = $failed_{{ side }}{{ full }}"
+{%- endfor %}
 {%- for name in temperatures %}
 echo "residual_{{ "ref" if name == "reference" else name }}_mv = $residual_{{ name }}"
 {%- endfor %}

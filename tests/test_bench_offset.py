@@ -143,3 +143,105 @@ def test_fails_away_from_its_reference_temperature(deck, tmp_path):
     with pytest.raises(ngspice.SimulationError):
         run(deck, "lag_comparator", tmp_path, temp=30)
     assert "offset: the bench starts at 27 C, not at 30 C" in (tmp_path / "run.log").read_text()
+
+
+# holds: after the ramp the input is held at the threshold and at 2, -0.5, 0.5 and -2 spans from
+# it (holds 1 to 5), each for benches.HOLD["length"], from a transient of their own that starts
+# from 0.5 mV below the threshold
+LENGTH = benches.HOLD["length"]
+
+
+def window(start, stop):
+    """1 from start to stop in units of the hold length, with edges of a tenth of it, else 0."""
+    return (f"min(1, max(0, (time - {(start - 0.1) * LENGTH:.6g}) / {0.1 * LENGTH:.6g}))"
+            f" * min(1, max(0, ({(stop + 0.1) * LENGTH:.6g} - time) / {0.1 * LENGTH:.6g}))")
+
+
+def disturbed(*terms):
+    """The hold case with OUT moved by the given terms, each a level in V and a window."""
+    return {"+ 0 * time": "".join(f" + {level} * {window(start, stop)}" for level, start, stop in terms)}
+
+
+# relaxation: inside 0.1 mV of the threshold OUT runs rail to rail, so hold 1 fails and ends the
+# transient, and holds 2 to 5 print nothing
+
+def test_relaxation_fails_at_the_threshold(deck, tmp_path):
+    figures = run(deck, "relaxation_comparator", tmp_path)
+    assert figures["span_uv"] == pytest.approx(160.22, rel=0.01)
+    assert figures["held_still"] == 0
+    assert figures["hold_failed"] == 1
+    assert figures["hold_1_swing_mv"] > 1100
+    assert not [name for name in figures if re.match(r"hold_[2-5]_", name)]
+
+
+def test_loop_without_positive_feedback_holds_still(deck, tmp_path):
+    # 120 uV of negative feedback alone settles, with a span of 1.6 x 120 uV + 0.22 uV
+    figures = run(deck, "relaxation_comparator", tmp_path, **{"+ 20u * (2": "+ 0u * (2"})
+    assert figures["span_uv"] == pytest.approx(192.22, rel=0.01)
+    assert figures["held_still"] == 1
+    assert figures["hold_failed"] == 0
+    assert max(figures[f"hold_{index}_swing_mv"] for index in range(1, 6)) < 0.001
+    assert figures["hold_1_end_mv"] == pytest.approx(600, abs=5)
+
+
+def test_linear_transfer_holds_at_its_span(deck, tmp_path):
+    # gain 1000: a span of 0.96 mV, OUT at 0.6 V at the threshold and 0.12 V and 1.08 V at half a
+    # span, and at the rails 2 spans out
+    figures = run(deck, "hold_comparator", tmp_path)
+    assert figures["span_uv"] == pytest.approx(960, rel=0.001)
+    assert figures["held_still"] == 1
+    assert [figures[f"hold_{index}_end_mv"] for index in range(1, 6)] == pytest.approx(
+        [600, 1200, 120, 1080, 0], abs=0.5)
+
+
+# bounds: a swing of at most 120 mV over the second half, and 2 spans out an end within 120 mV
+# of the rail
+
+@pytest.mark.parametrize("step, passes", [(0.119, True), (0.121, False)])
+def test_swing_against_its_bound(deck, tmp_path, step, passes):
+    # OUT steps up by the step at 0.7 of hold 1 and back early in hold 2
+    figures = run(deck, "hold_comparator", tmp_path, **disturbed((step, 0.7, 1.2)))
+    assert figures["hold_1_swing_mv"] == pytest.approx(step * 1e3, abs=0.01)
+    assert figures["held_still"] == (1 if passes else 0)
+    assert figures["hold_failed"] == (0 if passes else 1)
+
+
+@pytest.mark.parametrize("drop, passes", [(0.119, True), (0.121, False)])
+def test_end_above_against_its_bound(deck, tmp_path, drop, passes):
+    # OUT held below VDD by the drop through hold 2, 2 spans above the threshold
+    figures = run(deck, "hold_comparator", tmp_path, **disturbed((-drop, 1.2, 2.2)))
+    assert figures["hold_2_swing_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["hold_2_end_mv"] == pytest.approx(1200 - drop * 1e3, abs=0.01)
+    assert figures["hold_failed"] == (0 if passes else 2)
+    # a failed hold ends the transient, so the holds after it print nothing
+    assert ("hold_3_swing_mv" in figures) == passes
+
+
+@pytest.mark.parametrize("lift, passes", [(0.119, True), (0.121, False)])
+def test_end_below_against_its_bound(deck, tmp_path, lift, passes):
+    # OUT held above VSS by the lift through hold 5, 2 spans below the threshold
+    figures = run(deck, "hold_comparator", tmp_path, **disturbed((lift, 4.2, 5.2)))
+    assert figures["hold_5_swing_mv"] == pytest.approx(0, abs=0.01)
+    assert figures["hold_5_end_mv"] == pytest.approx(lift * 1e3, abs=0.01)
+    assert figures["hold_failed"] == (0 if passes else 5)
+
+
+def test_swing_at_half_a_span_counts_without_an_end_level(deck, tmp_path):
+    # hold 3 ends near 0.12 V either way, and only its swing is judged
+    figures = run(deck, "hold_comparator", tmp_path, **disturbed((0.05, 2.7, 3.2)))
+    assert figures["hold_3_swing_mv"] == pytest.approx(50, abs=0.01)
+    assert figures["hold_3_end_mv"] == pytest.approx(170, abs=0.5)
+    assert figures["held_still"] == 1
+
+
+@pytest.mark.parametrize("terms, first", [
+    (((0.13, 0.7, 1.2), (-0.5, 1.2, 2.2)), 1),
+    (((0.5, 0.7, 1.2), (-0.13, 1.2, 2.2)), 1),
+    (((-0.13, 1.2, 2.2), (0.5, 4.2, 5.2)), 2),
+    (((-0.5, 1.2, 2.2), (0.13, 4.2, 5.2)), 2),
+])
+def test_first_failed_hold_is_named(deck, tmp_path, terms, first):
+    # two holds fail, the earlier one by less or by more than the later one
+    figures = run(deck, "hold_comparator", tmp_path, **disturbed(*terms))
+    assert figures["held_still"] == 0
+    assert figures["hold_failed"] == first

@@ -42,8 +42,10 @@ def residuals(figures):
 def test_search_takes_one_decision_a_bit(deck):
     # sign and four magnitude bits, never a sweep of the 31 codes
     assert deck.count("set decision = 2") == 5
-    # one op at the start, one a decision, and three in each of the four threshold searches
-    assert [line.strip() for line in deck.splitlines()].count("op") == 1 + 5 + 4 * 3
+    # one op at the start, one a decision, three in each of the six threshold searches (four
+    # temperatures and the two full codes), five in the span search at the code found and one in
+    # the centre search at each full code
+    assert [line.strip() for line in deck.splitlines()].count("op") == 1 + 5 + 6 * 3 + 5 + 2
 
 
 # rounding: the step is 0.9 mV and CAL holds the threshold half a step against the trim during
@@ -200,3 +202,42 @@ def test_fails_when_the_supply_current_does_not_move(deck, tmp_path):
 
 def test_fails_away_from_its_reference_temperature(deck, tmp_path):
     fails(deck, tmp_path, "trimmed: the bench starts at 27 C, not at 30 C", temp=30)
+
+
+# holds at 27 C: at the code found, then at +15 and -15, each about its own threshold and at the
+# span of the code found (0.96 mV here)
+LENGTH = benches.HOLD["length"]
+FULL = {"+15": "u(v(MAG) - 14.5) * v(SIGN)", "-15": "u(v(MAG) - 14.5) * (1 - v(SIGN))",
+        "found": "u(v(MAG) - 4.5) * u(5.5 - v(MAG)) * v(SIGN)"}
+FAILED = {"+15": "hold_failed_plus15", "-15": "hold_failed_minus15", "found": "hold_failed"}
+
+
+def window(start, stop):
+    """1 from start to stop in units of the hold length, with edges of a tenth of it, else 0."""
+    return (f"min(1, max(0, (time - {(start - 0.1) * LENGTH:.6g}) / {0.1 * LENGTH:.6g}))"
+            f" * min(1, max(0, ({(stop + 0.1) * LENGTH:.6g} - time) / {0.1 * LENGTH:.6g}))")
+
+
+def test_every_code_holds_still(deck, tmp_path):
+    figures = run(deck, tmp_path)
+    assert figures["span_uv"] == pytest.approx(960, rel=0.001)
+    assert [figures[name] for name in ("held_still", *FAILED.values())] == [1, 0, 0, 0]
+
+
+@pytest.mark.parametrize("code", ["+15", "-15"])
+def test_relaxation_at_a_full_code(deck, tmp_path, code):
+    # the loop runs within 0.9 mV of the threshold at that code alone, where hold 1 fails first
+    figures = run(deck, tmp_path, **{"BGATE GATE VSS V = 0": f"BGATE GATE VSS V = {FULL[code]}"})
+    assert figures["code"] == 5
+    assert figures["held_still"] == 0
+    assert {name: figures[name] for name in FAILED.values()} == {
+        name: (1 if key == code else 0) for key, name in FAILED.items()}
+
+
+@pytest.mark.parametrize("code", ["found", "+15", "-15"])
+def test_swing_at_one_code(deck, tmp_path, code):
+    # OUT steps up by 0.2 V late in hold 2 at that code alone
+    figures = run(deck, tmp_path, **{"BKICK KICK VSS V = 0": f"BKICK KICK VSS V = 0.2 * {FULL[code]} * {window(1.7, 2.2)}"})
+    assert figures["held_still"] == 0
+    assert {name: figures[name] for name in FAILED.values()} == {
+        name: (2 if key == code else 0) for key, name in FAILED.items()}
