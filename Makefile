@@ -9,7 +9,7 @@ FRONT_GDS = build/layout/comparator_front.gds
 LIMITS = signoff/comparator.limits.toml
 GMID = build/gmid/tt_nfet_01v8_lvt.tsv.gz
 
-.PHONY: all setup tables check-tables plan check-planner size check-size check-front netlist benches layout signoff predict compare check-stretch trimmed-report crossings hysteresis mc500 test unit clean
+.PHONY: all setup tables check-tables plan check-planner size check-size check-front netlist benches layout signoff predict compare check-stretch check-hold trimmed-report crossings hysteresis mc500 test unit clean
 
 all: tables plan netlist benches layout signoff
 
@@ -60,7 +60,7 @@ $(NETLIST): $(DESIGN) templates/comparator.spice.j2 $(wildcard chavra/*.py) | $(
 # One run writes every bench, so one of them stands for all
 benches: $(BENCH)
 
-$(BENCH): $(DESIGN) $(wildcard templates/bench_*.spice.j2) $(wildcard chavra/*.py) | $(SETUP)
+$(BENCH): $(DESIGN) $(wildcard templates/bench_*.spice.j2) templates/hold.spice.j2 $(wildcard chavra/*.py) | $(SETUP)
 	$(CHAVRA) benches $(DESIGN) -o build/bench
 
 layout: $(FRONT_GDS)
@@ -85,6 +85,11 @@ compare: predict plan
 # is not measured stands in signoff/pending with its chavra:stretch: key, and none that is met
 check-stretch: | $(SETUP)
 	$(CHAVRA) check-stretch --report build/signoff/comparator/report.json --limits $(LIMITS) --pending signoff/pending
+
+# Reads the offset and trimmed runs of the last signoff run: while a sample does not hold still,
+# signoff/pending lists chavra:bench:hold naming every such run, and otherwise it does not
+check-hold: | $(SETUP)
+	$(CHAVRA) check-hold --report build/signoff/comparator/report.json --limits $(LIMITS) --pending signoff/pending
 
 # Reads the trimmed runs of the last signoff run and writes their report for the design notes
 trimmed-report: | $(SETUP)
@@ -113,7 +118,7 @@ mc500: netlist benches
 unit: | $(SETUP)
 	$(PYTHON) -m pytest -q
 
-test: tables netlist benches layout unit check-planner check-size signoff compare check-stretch check-tables
+test: tables netlist benches layout unit check-planner check-size signoff compare check-stretch check-hold check-tables
 
 clean:
 	rm -rf build

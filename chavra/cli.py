@@ -8,7 +8,8 @@ from chavra import benches, design, frontcheck, layout, netlist, ngspice, planne
 
 # Subcommands that parse their own arguments
 DELEGATED = {"compare": "chavra.compare", "mc-report": "chavra.mcreport", "predict": "chavra.predict",
-             "size": "chavra.size", "trimmed-report": "chavra.trimreport", "check-stretch": "chavra.stretch"}
+             "size": "chavra.size", "trimmed-report": "chavra.trimreport", "check-stretch": "chavra.stretch",
+             "check-hold": "chavra.hold"}
 
 
 def main(argv=None):

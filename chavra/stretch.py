@@ -165,7 +165,8 @@ def judge(row: Row, figures: dict) -> Result:
 
 # Pending
 
-def read_pending(path: Path) -> set:
+def read_pending(path: Path) -> dict:
+    """The reason of every row by key."""
     try:
         text = path.read_text()
     except FileNotFoundError:
@@ -173,17 +174,17 @@ def read_pending(path: Path) -> set:
     except (OSError, UnicodeDecodeError) as error:
         raise StretchError(f"{path}: file not readable ({error})") from None
 
-    keys = set()
+    rows = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
         parts = line.split(None, 1)
         if len(parts) < 2 or not parts[1].strip():
             raise StretchError(f"{path}: line {number}: a row needs a key and a reason")
-        if parts[0] in keys:
+        if parts[0] in rows:
             raise StretchError(f"{path}: line {number}: {parts[0]} is listed twice")
-        keys.add(parts[0])
-    return keys
+        rows[parts[0]] = parts[1].strip()
+    return rows
 
 
 # Check

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from chavra import stretch
+from chavra import hold, stretch
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "design" / "comparator.toml"
@@ -102,7 +102,6 @@ BUILT = {
     "chavra:preamp": lambda: (ROOT / "signoff" / "preamp.toml").exists(),
     "chavra:predict:drift": lambda: compared("drift"),
     "chavra:startup:zero_state": lambda: "zero_state" in (ROOT / "templates" / "bench_powerup.spice.j2").read_text(),
-    "chavra:bench:hold": lambda: "held_still" in (ROOT / "templates" / "bench_offset.spice.j2").read_text(),
 }
 for fault in ("table_n_tau", "half_input_w", "trim_sign", "half_trim_unit", "no_guard_ring", "missing_dummy"):
     BUILT[f"chavra:faults:{fault}"] = lambda fault=fault: fault in fault_names()
@@ -123,11 +122,20 @@ def test_project_row_follows_its_part(key):
 # make check-stretch holds each to the last sign-off run.
 STRETCH = set(stretch.KEYS)
 
+# chavra:bench:hold stands while a run of the last sign-off run does not hold still, and make
+# check-hold holds it to that run, so here both benches must only print held_still.
+HELD = {hold.KEY}
+
 
 def test_no_unknown_project_rows():
     unknown = [key for key in rows(PENDING.read_text())
-               if key.startswith("chavra:") and key not in BUILT and key not in STRETCH]
+               if key.startswith("chavra:") and key not in BUILT.keys() | STRETCH | HELD]
     assert not unknown
+
+
+@pytest.mark.parametrize("bench", ["offset", "trimmed"])
+def test_bench_prints_held_still(bench):
+    assert 'echo "held_still = ' in (ROOT / "templates" / f"bench_{bench}.spice.j2").read_text()
 
 
 def test_tool_rows_say_why():

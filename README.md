@@ -36,10 +36,11 @@ Both first install the Python packages of `requirements.txt` and the package its
 | `chavra check-front [specs] [--design]` | the run under `build/frontcheck/`: ngspice operating points of the first stage at tt, at the seven common modes and at trim codes 0 and plus and minus full code, with the first stage balanced, held to the pair gm, load current and diode-current aims of the sizing; exits 1 when one misses |
 | `chavra predict [--design] [--limits] [--tables data/gmid] [--output]` | `build/predict/comparator.tsv`, the DC gain and the 5 mV delay predicted from the sizes and the gm/ID tables at every locked corner and common mode |
 | `chavra compare [--predictions] [--report] [--values] [--unpredicted CORNER] [--steps FILE]` | one line per figure with its worst ratio to the last sign-off run's figure, the trim plan's step (`chavra plan --steps`) against the `trim_step` row where the plan predicts it, exiting 1 when any point is off by more than a factor of 1.5 or an input is missing or garbled (`make compare`) |
+| `chavra check-hold [--report] [--limits] [--pending]` | one line each for the `offset` and `trimmed` runs of the last sign-off run and for every run and code that does not hold still, exiting 1 when a run lacks `held_still` or prints a garbled value, when `signoff/pending` lists `chavra:bench:hold` while every run holds still, or when it does not list it with every failing run and code named in its reason (`make check-hold`) |
 
 `make crossings` runs the `dc` and `powerup` benches at the corners that the specification's ranges allow and the locked corners do not combine (`signoff/crossings.toml`). It is not part of CI, and its figures are in `docs/design.md`. `make hysteresis` runs the `offset` bench without mismatch at every locked corner, taken to 27 C where the corner is at another temperature (`signoff/hysteresis.toml`), and `make mc500` runs it on 500 samples and writes `docs/offset_mc500.md`. Neither is part of CI. `make trimmed-report` reads the `trimmed` runs of the last sign-off and writes `docs/offset_trimmed.md`, the residual of every sample at each temperature.
 
-`make test` ends with `make check-stretch`, which reads the last sign-off report and fails unless every stretch row that misses or is not measured stands in `signoff/pending` under its `chavra:stretch:` key, and none that is met.
+`make test` ends with `make check-stretch`, which reads the last sign-off report and fails unless every stretch row that misses or is not measured stands in `signoff/pending` under its `chavra:stretch:` key, and none that is met. `make check-hold` follows it. The `offset` and `trimmed` benches hold the input still near the threshold in every Monte Carlo sample, and the row `chavra:bench:hold` must name each run that fails, as `offset tt_icm_0.3_sample_7` or `trimmed tt_icm_0.6_sample_1-5,9 code -15` (a star stands for every sample of that common mode).
 
 A design file with a missing key, a garbled value, an unknown device or a transistor length under 0.35 um (the shortest length of the gm/ID tables) stops the command with a message that names the file, the key and the reason, and nothing is written.
 
