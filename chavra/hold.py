@@ -206,14 +206,18 @@ def key_text(key: tuple) -> str:
     return f"{bench} {group}_sample_{sample}{code_text(code)}"
 
 
+def order(key: tuple) -> tuple:
+    """Bench, group, sample and code, the offset bench's code of None taken as zero."""
+    return key[:-1] + (key[-1] or 0,)
+
+
 def names(keys) -> list:
     """The shortest names of the reason for these runs and codes, one a group and code."""
     groups = {}
     for bench, group, sample, code in keys:
         groups.setdefault((bench, group, code), []).append(sample)
     return [f"{bench} {group}_sample_{ranges(samples)}{code_text(code)}"
-            for (bench, group, code), samples in sorted(groups.items(), key=lambda item: (
-                item[0][0], item[0][1], -1 if item[0][2] is None else 0, item[0][2] or 0))]
+            for (bench, group, code), samples in sorted(groups.items(), key=lambda item: order(item[0]))]
 
 
 # Check
@@ -236,8 +240,7 @@ def check(report: Path, limits: Path, pending: Path) -> tuple[list, list]:
         held.update(found)
         mismatches += problems
     failing = {key: index for key, index in held.items() if index}
-    lines += [f"{key_text(key)}: {hold_name(index)}, fails" for key, index in sorted(
-        failing.items(), key=lambda item: (item[0][:3], item[0][3] or 0))]
+    lines += [f"{key_text(key)}: {hold_name(failing[key])}, fails" for key in sorted(failing, key=order)]
     if failing:
         lines.append(f"names for the reason of {KEY}: " + ", ".join(names(failing)))
 
@@ -250,9 +253,9 @@ def check(report: Path, limits: Path, pending: Path) -> tuple[list, list]:
     else:
         keys, unmatched = named(reason, held)
         mismatches += [f"{KEY} in {pending} does not name {key_text(key)}, which does not hold still"
-                       for key in sorted(set(failing) - keys, key=lambda key: (key[:3], key[3] or 0))]
+                       for key in sorted(set(failing) - keys, key=order)]
         mismatches += [f"{KEY} in {pending} names {key_text(key)}, which holds still or was not run"
-                       for key in sorted(keys - set(failing), key=lambda key: (key[:3], key[3] or 0))]
+                       for key in sorted(keys - set(failing), key=order)]
         mismatches += [f"{KEY} in {pending} names {text}, which matches no run" for text in unmatched]
     return lines, mismatches
 

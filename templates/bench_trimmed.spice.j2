@@ -176,7 +176,7 @@ alter v{{ sign_pin | lower }} dc = {{ "$rail" if sign > 0 else 0 }}
 alter v{{ pin | lower }} dc = $rail
 {%- endfor %}
 {{- threshold(code, where) }}
-{{- holds.centre(code, where) }}
+{{- holds.centre(code) }}
 set span_{{ code }} = $span_{{ name }}
 {{- holds.run(code, where, trimmed.half_width) }}
 {%- endfor %}

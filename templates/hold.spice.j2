@@ -1,5 +1,5 @@
-{#- Span search and holds of the offset and trimmed benches. The input is VD + VF + VR: VD sits on
-    the coarse threshold, VF takes the span search about it, and VR the holds. #}
+{#- Span search and holds of the offset and trimmed benches. The input is VD + VF + VR. VD sits on
+    the coarse threshold, VF takes the span search about it, and VR carries the holds. #}
 {%- set hold_stop = hold.multiples | length * hold.length + hold.edge %}
 {%- macro stop(condition, message) %}
 set good = 0
@@ -35,7 +35,7 @@ set {{ result }} = "$&middle"
 
 {#- The input on VF that puts OUT at 50 percent of VDD, which lies within the coarse step of
     zero. Leaves centre_NAME and VD on the coarse threshold. #}
-{%- macro centre(name, where) %}
+{%- macro centre(name) %}
 alter vd dc = $threshold_{{ name }}
 {{- bisect("$half", "v50", -coarse, coarse, hold.centre_bisections) }}
 set centre_{{ name }} = $v50
@@ -46,7 +46,7 @@ alter vf dc = 0
     times between the centre and a window widened until it holds both. Leaves span_NAME,
     centre_NAME and VF at zero. #}
 {%- macro span(name, where) %}
-{{- centre(name, where) }}
+{{- centre(name) }}
 set window = {{ window }}
 set found = 0
 repeat {{ widenings }}
