@@ -74,9 +74,6 @@ EN INN CM D 0 -0.5
 
 .control
 set num_threads=1
-{#- Every operating point of the searches starts cold and ends in gmin stepping, so the direct
-    Newton attempt that ngspice makes first is skipped. #}
-option noopiter
 {{- require("$temp = " ~ reference, "offset: the bench starts at " ~ reference ~ " C, not at $temp C") }}
 op
 let level = @vdd[dc] * 0.1

@@ -115,9 +115,6 @@ V{{ pin }} {{ pin }} 0 dc 0
 
 .control
 set num_threads=1
-{#- Every operating point of the searches starts cold and ends in gmin stepping, so the direct
-    Newton attempt that ngspice makes first is skipped. #}
-option noopiter
 {{- require("$temp = " ~ reference, "the bench starts at " ~ reference ~ " C, not at $temp C") }}
 op
 let level = @vdd[dc]
