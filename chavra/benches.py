@@ -27,7 +27,12 @@ TRIM_BRACKET = {"bracket_predicted": 1.5e-4, "bracket_below": 1e-3, "bracket_abo
 
 # Trimmed bench: the slow ramp about each threshold, in V and V/s, and the least relative change
 # of the supply current that shows a temperature change took
-TRIMMED = {"rate": 5e-3, "half_width": 5e-4, "ramp_step": 1e-4, "ramp_max_step": 5e-4, "moved": 1e-3}
+TRIMMED = {"rate": 5e-3, "half_width": 5e-4, "ramp_step": 1e-4, "ramp_max_step": 5e-4, "moved": 1e-3,
+           # Searches start from a bracket of this half-width about zero at the code found and about
+           # the threshold at 27 C at other temperatures, and from the threshold at the code found
+           # to this far beyond it at full code. Away from 27 C the threshold only centres the ramp,
+           # so that search stops at the coarser centring width.
+           "bracket": 2e-3, "full_bracket": 2e-2, "centring": 2e-5}
 
 # Holds after the ramp, in multiples of the 10 to 90 percent input span about the threshold and in
 # the order they run, each of length seconds, reached over edge seconds and integrated in steps of

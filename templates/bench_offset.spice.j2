@@ -7,6 +7,7 @@
 {%- set ramp_step = 1e-4 %}
 {%- set ramp_max_step = 5e-4 %}
 {%- set moved = 1e-3 %}
+{%- set drift_bracket = 3e-3 %}
 {%- set bench = "offset" %}
 {%- import "hold.spice.j2" as holds with context %}
 {#- The input is VD + VF + VR. The coarse searches move VD, the span search moves VF about it,
@@ -30,17 +31,44 @@ if $good = 0
   quit 1
 end
 {%- endmacro %}
-{%- macro threshold(name) %}
-alter vd dc = {{ span }}
+{#- Threshold by bisection, from the span at 27 C and from a bracket about the threshold at 27 C at
+    the other temperatures, each end of which is widened to the span when it does not hold the
+    crossing. Each operating point replaces the last one's plot, because ngspice slows down as the
+    plots pile up. #}
+{%- macro point(value) %}
+destroy all
+alter vd dc = {{ value }}
 op
+{%- endmacro %}
+{%- macro threshold(name, near=none) %}
+{{- point(span) }}
 {{- require("v(out) > $high", "offset: OUT is not high with the input " ~ span ~ " V above zero at $temp C") }}
 let current = -i(vdd)
 set idd_{{ name }} = "$&current"
-alter vd dc = -{{ span }}
-op
+{%- if near is none %}
+{{- point("-" ~ span) }}
 {{- require("v(out) < $low", "offset: OUT is not low with the input " ~ span ~ " V below zero at $temp C") }}
 set below = "-{{ span }}"
 set above = "{{ span }}"
+{%- else %}
+let edge = {{ near }} + {{ drift_bracket }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set below = $above
+  set above = "{{ span }}"
+else
+  let edge = {{ near }} - {{ drift_bracket }}
+  set below = "$&edge"
+  {{- point("$below") | indent(2) }}
+  if v(out) > $half
+    set above = $below
+    set below = "-{{ span }}"
+    {{- point("-" ~ span) | indent(4) }}
+    {{- require("v(out) < $low", "offset: OUT is not low with the input " ~ span ~ " V below zero at $temp C") | indent(4) }}
+  end
+end
+{%- endif %}
 repeat {{ bisections }}
   let gap = $above - $below
   if gap < {{ coarse }}
@@ -48,8 +76,7 @@ repeat {{ bisections }}
   end
   let middle = ($below + $above) / 2
   set middle = "$&middle"
-  alter vd dc = $middle
-  op
+  {{- point("$middle") | indent(2) }}
   if v(out) > $half
     set above = $middle
   else
@@ -121,7 +148,7 @@ set falling_mv = "$&value"
 
 * threshold at {{ temperature }} C
 option temp={{ temperature }}
-{{- threshold(name) }}
+{{- threshold(name, "$threshold_reference") }}
 {%- endfor %}
 
 * drift and supply current at each temperature

@@ -47,18 +47,49 @@ if v(out) <= $half
 end
 {{- require("$decision < 2", "OUT has no level with the inputs tied " ~ where) }}
 {%- endmacro %}
-{%- macro threshold(name, where) %}
+{#- Threshold by bisection to within tolerance V, from a bracket whose ends are tried first and
+    each widened to the span when it does not hold the crossing, or from the span. With supply,
+    the supply current is read first with OUT high at the span. #}
+{%- macro threshold(name, where, below_edge=none, above_edge=none, tolerance=coarse, supply=true) %}
+{%- if supply %}
 {{- point(span) }}
 {{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero " ~ where) }}
 let current = -i(vdd)
 set idd_{{ name }} = "$&current"
+{%- endif %}
+{%- if above_edge is none %}
+{%- if not supply %}
+{{- point(span) }}
+{{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero " ~ where) }}
+{%- endif %}
 {{- point("-" ~ span) }}
 {{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero " ~ where) }}
 set below = "-{{ span }}"
 set above = "{{ span }}"
+{%- else %}
+let edge = {{ above_edge }}
+set above = "$&edge"
+{{- point("$above") }}
+if v(out) <= $half
+  set below = $above
+  set above = "{{ span }}"
+  {{- point(span) | indent(2) }}
+  {{- require("v(out) > $high", "OUT is not high with the input " ~ span ~ " V above zero " ~ where) | indent(2) }}
+else
+  let edge = {{ below_edge }}
+  set below = "$&edge"
+  {{- point("$below") | indent(2) }}
+  if v(out) > $half
+    set above = $below
+    set below = "-{{ span }}"
+    {{- point("-" ~ span) | indent(4) }}
+    {{- require("v(out) < $low", "OUT is not low with the input " ~ span ~ " V below zero " ~ where) | indent(4) }}
+  end
+end
+{%- endif %}
 repeat {{ bisections }}
   let gap = $above - $below
-  if gap < {{ coarse }}
+  if gap < {{ tolerance }}
     break
   end
   let middle = ($below + $above) / 2
@@ -71,7 +102,7 @@ repeat {{ bisections }}
   end
 end
 let gap = $above - $below
-{{- require("gap < " ~ coarse, "the threshold search " ~ where ~ " did not close within " ~ bisections ~ " steps") }}
+{{- require("gap < " ~ tolerance, "the threshold search " ~ where ~ " did not close within " ~ bisections ~ " steps") }}
 let middle = ($below + $above) / 2
 set threshold_{{ name }} = "$&middle"
 {%- endmacro %}
@@ -161,7 +192,7 @@ alter v{{ cal_pin | lower }} dc = 0
 {%- if temperature == reference %}
 
 * threshold, span, ramp and holds at {{ temperature }} C
-{{- threshold(name, "at " ~ temperature ~ " C") }}
+{{- threshold(name, "at " ~ temperature ~ " C", "-" ~ trimmed.bracket, trimmed.bracket) }}
 {{- holds.span(name, "at " ~ temperature ~ " C") }}
 {{- ramp(name, temperature) }}
 {{- holds.run(name, "at " ~ temperature ~ " C", trimmed.half_width) }}
@@ -174,7 +205,11 @@ alter v{{ sign_pin | lower }} dc = {{ "$rail" if sign > 0 else 0 }}
 {%- for pin in magnitude_pins %}
 alter v{{ pin | lower }} dc = $rail
 {%- endfor %}
-{{- threshold(code, where) }}
+{%- if sign > 0 %}
+{{- threshold(code, where, "$threshold_" ~ name, "$threshold_" ~ name ~ " + " ~ trimmed.full_bracket, supply=false) }}
+{%- else %}
+{{- threshold(code, where, "$threshold_" ~ name ~ " - " ~ trimmed.full_bracket, "$threshold_" ~ name, supply=false) }}
+{%- endif %}
 {{- holds.centre(code) }}
 set span_{{ code }} = $span_{{ name }}
 {{- holds.run(code, where, trimmed.half_width) }}
@@ -188,7 +223,7 @@ alter v{{ pin | lower }} dc = $kept_{{ pin | lower }}
 
 * threshold and ramp at {{ temperature }} C
 option temp={{ temperature }}
-{{- threshold(name, "at " ~ temperature ~ " C") }}
+{{- threshold(name, "at " ~ temperature ~ " C", "$threshold_reference - " ~ trimmed.bracket, "$threshold_reference + " ~ trimmed.bracket, trimmed.centring) }}
 {{- ramp(name, temperature) }}
 {%- endif %}
 {%- endfor %}

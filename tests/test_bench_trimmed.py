@@ -42,10 +42,11 @@ def residuals(figures):
 def test_search_takes_one_decision_a_bit(deck):
     # sign and four magnitude bits, never a sweep of the 31 codes
     assert deck.count("set decision = 2") == 5
-    # one op at the start, one a decision, three in each of the six threshold searches (four
-    # temperatures and the two full codes), five in the span search at the code found and one in
-    # the centre search at each full code
-    assert [line.strip() for line in deck.splitlines()].count("op") == 1 + 5 + 6 * 3 + 5 + 2
+    # one op at the start, one a decision, six in each bracketed search with the supply read first
+    # (the code found and three temperatures: supply, two bracket ends, two span ends, bisection),
+    # five in each full-code search, five in the span search at the code found and one in the
+    # centre search at each full code
+    assert [line.strip() for line in deck.splitlines()].count("op") == 1 + 5 + 4 * 6 + 2 * 5 + 5 + 2
 
 
 # rounding: the step is 0.9 mV and CAL holds the threshold half a step against the trim during
@@ -119,7 +120,9 @@ def test_fails_when_the_hysteresis_is_wider_than_the_ramp(deck, tmp_path):
 
 # sign: the bench sets TRIM4 from OUT and never checks what it does. With the sign inverted every
 # bit moves the threshold further from zero, so the search keeps all four: from -4.4 mV, code +15
-# and -4.4 - 15 x 0.9 = -17.9 mV; from +4.4 mV, code -15 and +17.9 mV.
+# and -4.4 - 15 x 0.9 = -17.9 mV; from +4.4 mV, code -15 and +17.9 mV. Both lie outside the 2 mV
+# bracket of the searches at the code found, and each full code lies on the far side of it, so
+# every widening to the span is taken.
 
 @pytest.mark.parametrize("threshold, code, residual", [("-4.4m", 15, -17.9), ("4.4m", -15, 17.9)])
 def test_inverted_sign_runs_to_full_code(deck, tmp_path, threshold, code, residual):
@@ -148,13 +151,15 @@ def test_out_top_at_the_span_end_against_its_limit(deck, tmp_path, top, passes):
         fails(deck, tmp_path, "trimmed: OUT is not high with the input 0.1 V above zero at 27 C", **changes)
 
 
+# The search at the code found starts from a bracket, so an OUT that stops short of 10 percent of
+# VDD is first caught where the span search widens its window
 @pytest.mark.parametrize("bottom, passes", [("0.09", True), ("0.11", False)])
 def test_out_bottom_at_the_span_end_against_its_limit(deck, tmp_path, bottom, passes):
     changes = {"max(0,": f"max({bottom} * v(VDD, VSS),"}
     if passes:
         assert run(deck, tmp_path, **changes)["residual_mv"] == pytest.approx(0.1, abs=0.002)
     else:
-        fails(deck, tmp_path, "trimmed: OUT is not low with the input 0.1 V below zero at 27 C", **changes)
+        fails(deck, tmp_path, "trimmed: OUT does not cross 10 and 90 percent of VDD", **changes)
 
 
 @pytest.mark.parametrize("gain, passes", [("980", True), ("940", False)])
