@@ -1,7 +1,11 @@
 """Inputs, checks and printed tables of chavra plan."""
 
+import hashlib
 import math
+import os
 import re
+import shutil
+import tempfile
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -195,18 +199,28 @@ def operating_points(chosen, corner: dict, runs: Path) -> dict[float, dict[str, 
     """The front at each common mode, inputs tied and the trim at code zero. An earlier run of the
     same deck that ended cleanly is read again rather than repeated."""
     deck = op_deck(chosen, corner)
-    folder = runs / "op"
+    folder = runs / f"op-{hashlib.sha256(deck.encode()).hexdigest()[:16]}"
     outputs = [f"op_{point}.txt" for point in range(len(COMMON_MODES))]
-    stamp = folder / "passed"
 
-    # The stamp is written only after a clean run, so a failed run is never read back
-    done = stamp.is_file() and (folder / "run.cir").is_file() and (folder / "run.cir").read_text() == deck
+    # A run goes to a folder of its own and is renamed into place whole after a clean end, so a
+    # failed run is never read back and two plans at once never share a folder
+    done = (folder / "passed").is_file() and (folder / "run.cir").read_text() == deck
     if not done:
+        runs.mkdir(parents=True, exist_ok=True)
+        own = Path(tempfile.mkdtemp(prefix=f"{folder.name}.", dir=runs))
         try:
-            ngspice.run(deck, folder, outputs)
+            ngspice.run(deck, own, outputs)
         except ngspice.SimulationError as error:
             raise PlanError(str(error)) from None
-        stamp.write_text("")
+        (own / "passed").write_text("")
+        try:
+            os.rename(own, folder)
+        except OSError:
+            # another plan placed the same run first
+            points = {icm: read_op(own / output, point, probed(chosen))
+                      for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
+            shutil.rmtree(own, ignore_errors=True)
+            return points
     return {icm: read_op(folder / output, point, probed(chosen))
             for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
 

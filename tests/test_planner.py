@@ -705,6 +705,36 @@ def test_clean_op_run_is_read_back(tmp_path, monkeypatch):
     assert first == second
 
 
+def test_run_placed_by_another_plan_is_read_from_its_own_folder(tmp_path, monkeypatch):
+    # Two plans of the same deck at once: the second to end finds the first's folder in place,
+    # reads its own outputs and leaves the placed folder as it is
+    from chavra import design
+
+    chosen = design.load(DESIGN)
+    corner = planner.nominal_corner(LIMITS)
+    folders = []
+
+    def write(deck, folder, outputs=(), name="run"):
+        folders.append(folder)
+        (folder / "run.cir").write_text(deck)
+        for output in outputs:
+            (folder / output).write_text(GOOD_OP.replace("_0 =", f"_{output[3]} ="))
+        placed = tmp_path / folder.name.split(".")[0]
+        if len(folders) == 2:
+            placed.mkdir()
+            (placed / "run.cir").write_text("* another plan")
+        return ""
+
+    monkeypatch.setattr(ngspice, "run", write)
+    first = planner.operating_points(chosen, corner, tmp_path)
+    shutil.rmtree(tmp_path / folders[0].name.split(".")[0])
+    second = planner.operating_points(chosen, corner, tmp_path)
+    assert first == second
+    assert len(folders) == 2 and folders[0] != folders[1]
+    assert not folders[1].exists()
+    assert (tmp_path / folders[1].name.split(".")[0] / "run.cir").read_text() == "* another plan"
+
+
 @pytest.fixture(scope="module")
 def design_points():
     from chavra import design

@@ -95,7 +95,7 @@ MBK (16 fingers of 5 um by 4 um, an NMOS capacitor from VBP to VSS) therefore ho
 
 The last preamplifier stage drives a PMOS pair with an NMOS mirror load, which makes the signal single-ended. A common-source stage with a current-source load follows, and then an inverter starved from both rails by devices on VBP and VBNO, which holds the crowbar current of a mid-rail input to its starving current.
 
-VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the inverter's starving device on the shared VBN, OUT switching moved the first-stage bleeds. In a transient run outside the repository, with the input held just above the threshold, one mismatch sample then oscillated rail to rail, and with VBNO the same sample held still. The slow ramp of the `offset` bench does not show this, and no bench of the repository repeats it yet.
+VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the inverter's starving device on the shared VBN, OUT switching moved the first-stage bleeds, and with the input held just above the threshold a mismatch sample oscillated rail to rail. The slow ramp of the `offset` bench does not show this, so both Monte Carlo benches now hold the input still near the threshold (Holds near the threshold).
 
 ## Layout of the front
 
@@ -104,6 +104,17 @@ VBNO is a line of its own (MBPNO and MBNNO, copies of MBPN and MBNN). With the i
 The interleaved grid cannot centre every group. A member with an odd finger count needs a site on the group's axis, which a row of paired sites does not have. The bleeds MNB1 and MNB2 of `load_n` (5 fingers each) were off the group centre on the first layout for that reason. Where the interleaved grid does not centre a group, the generator moves the fewest fingers to sites that do (an integer program in SciPy), and failing that it searches for the narrowest grid that centres exactly, both searches limited by count. Every row of a band is drawn at one pitch, so that a centroid in y depends on the row counts alone. `tests/test_layout.py` reads the gate boxes of the built GDS and holds each member's centroid to its group's centre within 0.001 um in both axes, for the design and for the cases with one member halved. One case cannot be exact (members of 5 and 5 fingers in two rows, which no row can share evenly), and it is held to its least offset of 0.1 slot and 0.1 row.
 
 Every port label covers its whole wire, so Magic writes it as a pin of real width, and the test checks that each pin lies on metal of its own net.
+
+## Junctions
+
+Every transistor in the netlist carries the drain and source junctions of the finger that the layout draws (`chavra.layout.junction`). Each finger is a kit cell of its own, 0.34 um from the next, so no diffusion is shared, and each side reaches 0.29 um past the gate. The perimeter includes the gate edge, as the kit's BSIM4 cards take it (`permod = 1`).
+
+| value | per finger of width W | MP1 (W = 5 um) | W = 1 um |
+|---|---|---|---|
+| ad, as | 0.29 W um2 | 1.45 | 0.29 |
+| pd, ps | 2 (W + 0.29) um | 10.58 | 2.58 |
+
+The values are per finger in um2 and um, because the kit's library sets `.option scale=1.0u`, and `m` multiplies them with the rest of the finger (`tests/test_netlist.py::test_junctions_reach_the_model`). `tests/test_junction.py` extracts the built front with Magic and holds each of its 146 fingers, and the total of every net off the rails, to the netlist within 1%, and all of them agree exactly. The devices outside the front take the same rule as the front's generator would draw them, and no extraction checks them until the whole block is laid out. Magic 8.3.629 writes the first finger of each kit cell with its own values on top of the net's total in its flat output, so the test takes the largest value on a net as the total.
 
 ## Device data and plan
 
@@ -135,29 +146,31 @@ The two aims leave the pair gm a variation of 1.16 over the range, and the desig
 
 ## Measured figures
 
-The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches` renders into `build/bench/` for `signoff run`. Each does all its measurements in one ngspice run and fails the run (`quit 1`) when it cannot find the threshold, when OUT misses a crossing or a rail, or when a bias point is off. The figures below come from the whole `signoff run signoff/comparator.toml` that `make test` repeats on every landing (`build/signoff/comparator/spec/table.md` and `values.csv`), on the schematic at code zero. The columns give the worst value of each corner over the common modes of the row.
+The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches` renders into `build/bench/` for `signoff run`. Each does all its measurements in one ngspice run and fails the run (`quit 1`) when it cannot find the threshold, when OUT misses a crossing or a rail, or when a bias point is off. Every operating point starts cold, and on this netlist ngspice's first attempt, Newton from its starting guess, never converged, so the benches skip it (`.option noopiter`) and go straight to gmin stepping. The figures below come from the whole `signoff run signoff/comparator.toml` that `make test` repeats on every landing (`build/signoff/comparator/spec/table.md` and `values.csv`), on the schematic at code zero. The columns give the worst value of each corner over the common modes of the row.
 
 | corner | supply (uA) | gain (dB) | delay at 5 mV (ns) | spread (ns) | noise (uVrms) | started |
 |---|---|---|---|---|---|---|
-| tt | 7.5 | 102.7 | 446 | 309 | 31.7 | 1 |
-| ss | 8.0 | 87.9 | 437 | 313 | 182.9 | 1 |
-| ff | 6.9 | 101.3 | 460 | 314 | 27.7 | 1 |
-| sf | 6.8 | 88.2 | 448 | 321 | 225.9 | 1 |
-| fs | 8.1 | 93.1 | 456 | 324 | 30.0 | 1 |
-| ss_rhigh | 7.1 | 89.1 | 480 | 342 | 153.7 | 1 |
-| ff_rlow | 11.6 | 96.4 | 322 | 240 | 30.3 | 1 |
-| ss_cold | 3.7 | 109.9 | 4070 | 3339 | 151.7 | 1 |
+| tt | 7.5 | 102.7 | 554 | 380 | 31.7 | 1 |
+| ss | 8.0 | 87.9 | 597 | 380 | 183.0 | 1 |
+| ff | 6.9 | 101.3 | 562 | 387 | 27.7 | 1 |
+| sf | 6.8 | 88.2 | 631 | 397 | 225.9 | 1 |
+| fs | 8.1 | 93.1 | 560 | 387 | 30.0 | 1 |
+| ss_rhigh | 7.1 | 89.1 | 652 | 417 | 153.8 | 1 |
+| ff_rlow | 11.6 | 96.4 | 377 | 279 | 30.3 | 1 |
+| ss_cold | 3.7 | 109.9 | 5600 | 4544 | 152.0 | 1 |
 | limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
 
-Every locked row passes on the schematic at the seven locked corners. The supply is largest at ff_rlow and 0.9 V (11.63 uA), where the bias current is highest. The worst delay is 480 ns at ss_rhigh and 0.75 V, which leaves only 4% of the limit for the wiring that extraction will add, against the 15% that the plan's budgets keep. At af9efd3 it was 476 ns. The likely cause is the half sink's switches, whose terminals the steering switch joins to OUTP at code zero. Both stretch rows miss. The spread is 240 ns to 336 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
+The supply, gain, offset, trim and start-up rows pass on the schematic at the seven locked corners, and the delay does not. The supply is largest at ff_rlow and 0.9 V (11.63 uA, 3% under the limit), where the bias current is highest. The delay misses at 21 of the 49 locked points, at every corner but ff_rlow and between 0.5 V and 0.9 V, and worst at ss_rhigh and 0.9 V (652 ns). Two changes of this landing moved it, and neither changed a size. The schematic now carries the junction capacitance of every finger (Junctions), which added 13% to 33% at the locked corners with the symmetric drive, and most of that in the first stage, whose outputs each carry the drains of 32 PMOS fingers of 5 um. The `delay` bench now also drives one input with the other held at the reference (below), and at 0.6 V and above a one-sided edge is the slowest at every corner (433 ns with the symmetric drive at ss_rhigh and 0.9 V). Before both changes the worst locked figure was 480 ns at ss_rhigh and 0.75 V. The supply, gain and noise moved by less than 0.1%. Both stretch rows miss. The spread is 279 ns to 417 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little. The bias and headroom work that follows sets the delay margin of the plan's budgets.
 
-The project's own corner `ss_cold` misses the delay at every common mode, from 513 ns at 0.3 V to 855 ns at 0.6 V, 2589 ns at 0.75 V and 4070 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it. At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. Before the first-stage sizing the worst figure there was 955 ns at 0.55 V. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
+The project's own corner `ss_cold` misses the delay at every common mode, from 671 ns at 0.3 V to 1125 ns at 0.6 V, 3377 ns at 0.75 V and 5600 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it. At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
+
+A threshold detector holds one input at its reference and moves the other, so the `delay` bench has three drives in one run. The symmetric drive moves both inputs by half the difference. The INP and INN drives move one input with the other held at the common mode. `alter` switches the gains of EP and EN between the drives, and each transient checks that both inputs followed their share within 1 uV. Each drive finds its own threshold by bisection, the one-sided drives within 1 mV of the symmetric threshold. `tpd_5mv_ns` is the longest of the six 5 mV edges, and the bench prints every edge and names the worst. The 500 mV events and `spread_ns` stay on the symmetric drive, because a one-sided 500 mV step does not fit between the rails at most common modes. During a one-sided event the common mode rests 50 mV from the test point. In the sign-off run of `make test` a one-sided edge was the slowest at 49 of the 56 points, most often the fall with INN driven (28 points), and the symmetric drive at 7 points, all between 0.3 V and 0.55 V. `tests/test_benches.py::test_delay_takes_the_slowest_drive` holds the choice on a behavioural comparator whose delay depends on the common mode, with the INP edge, the INN edge and the symmetric drive slowest in turn.
 
 The `noise` bench biases the comparator where the last preamplifier stage is balanced, and it refers the noise at that stage's output to the input. It checks its own bias point: the gain of the noise analysis, an `.ac` gain and the incremental DC gain of two operating points must agree within 15%, or the run fails. In the sign-off run of `make test` they agreed within 0.03 dB in every run.
 
 ## Untrimmed offset
 
-The `offset` bench finds the threshold by bisection at 27 C, then ramps the input up and back down by 0.5 mV about it at 5 mV/s and takes both crossings of OUT (a run fails when either is missing). It prints the midpoint (`vos_mv`), the hysteresis, and the largest change of the bisected threshold at -20 C and 85 C (`drift_mv`), with the supply current at each temperature to show that the change took. Part of the response settles in milliseconds, so the ramp is slow. `make hysteresis` runs it on the nominal sample at every corner (First stage).
+The `offset` bench finds the threshold by bisection at 27 C, then ramps the input up and back down by 0.5 mV about it at 5 mV/s and takes both crossings of OUT (a run fails when either is missing). It prints the midpoint (`vos_mv`), the hysteresis, and the largest change of the bisected threshold at -20 C and 85 C (`drift_mv`), with the supply current at each temperature to show that the change took. The ramp is slow so that both crossings are read at the DC threshold. After the ramp the bench holds the input still near the threshold (Holds near the threshold). The searches at -20 C and 85 C start from a bracket of 3 mV either side of the threshold at 27 C, and an end that does not hold the crossing is widened to the span. `make hysteresis` runs it on the nominal sample at every corner (First stage).
 
 The row runs 40 mismatch samples at 0.3, 0.6 and 0.9 V in every CI run, and it passes on the schematic. In the sign-off run of `make test`:
 
@@ -187,7 +200,7 @@ Each group's drift is predicted as the sigma of one sample's change, from the ch
 
 ## Trim range and step
 
-The `trim` bench finds the threshold by bisection on operating points at each of the 31 codes, the first over the span of the `dc` bench and each next one from a bracket about the last. It prints the shift at +15 and -15 against code zero, `range_mv` (the smaller of the two), `step_mv` (the largest step between adjacent codes) and `monotonic`. In the sign-off run of `make test`, at tt:
+The `trim` bench finds the threshold by bisection on operating points at each of the 31 codes, the first over the span of the `dc` bench and each next one from a bracket of 0.15 mV either side of the threshold that the last step predicts. An end that does not hold the crossing is widened to a bracket about the last threshold and then to the span. It prints the shift at +15 and -15 against code zero, `range_mv` (the smaller of the two), `step_mv` (the largest step between adjacent codes) and `monotonic`. In the sign-off run of `make test`, at tt:
 
 | common mode | range | largest step | CAL shift | CAL share of the mean step |
 |---|---|---|---|---|
@@ -207,15 +220,15 @@ A step carries the error of one unit, because the thermometer decoding adds one 
 
 ## Trimmed offset
 
-The `trimmed` bench trims each mismatch sample the way the chip will be trimmed, and then measures what is left. With the inputs tied, CAL high and every TRIM pin low, it takes OUT at an operating point. OUT high means the threshold lies below zero, so TRIM4 is set high, which raises it. It then sets TRIM3 to TRIM0 in turn and keeps each bit while OUT has not flipped from its first decision. The half sink holds the threshold half a step against the trim during these decisions, so the search stops on the nearest code and not on the last one before the flip (R1 in `docs/review.md`). The sign is set in a fixed direction, so a circuit with an inverted sign drives the search to full code instead of being followed. With CAL low, the bench finds the threshold by bisection and ramps the input up and back down by 0.5 mV about it at 5 mV/s. The residual is the crossing farther from zero, and a ramp that misses either crossing fails the run. The code is then held, and the bisection and the ramp are repeated at -20 C, 37 C and 85 C. The run fails when the supply current at any of them is within 0.1% of that at 27 C, because the temperature change has then not taken. `residual_mv` is the residual farthest from zero over the four temperatures. One sample takes about 7.5 s of one core.
+The `trimmed` bench trims each mismatch sample the way the chip will be trimmed, and then measures what is left. With the inputs tied, CAL high and every TRIM pin low, it takes OUT at an operating point. OUT high means the threshold lies below zero, so TRIM4 is set high, which raises it. It then sets TRIM3 to TRIM0 in turn and keeps each bit while OUT has not flipped from its first decision. The half sink holds the threshold half a step against the trim during these decisions, so the search stops on the nearest code and not on the last one before the flip (R1 in `docs/review.md`). The sign is set in a fixed direction, so a circuit with an inverted sign drives the search to full code instead of being followed. With CAL low, the bench finds the threshold by bisection and ramps the input up and back down by 0.5 mV about it at 5 mV/s. The residual is the crossing farther from zero, and a ramp that misses either crossing fails the run. The code is then held, and the bisection and the ramp are repeated at -20 C, 37 C and 85 C. The run fails when the supply current at any of them is within 0.1% of that at 27 C, because the temperature change has then not taken. `residual_mv` is the residual farthest from zero over the four temperatures. At 27 C the bench also holds the input still at the code found and at codes +15 and -15 (Holds near the threshold). The searches away from the span start from a bracket of 2 mV about zero at the code found, from the threshold of the code found to 20 mV beyond it at full code, and from 2 mV about the threshold at 27 C at the other temperatures, and an end that does not hold the crossing is widened to the span. Away from 27 C the threshold only centres the ramp, so that search stops at 20 uV. One sample takes about 10 s of one core.
 
-The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and misses on the schematic. In the sign-off run of `make test` (`docs/offset_trimmed.md`, written by `make trimmed-report` from that run), every one of the 120 samples lies within 0.5 mV at 27 C and at 37 C, and 88 of them at all four temperatures. The worst residual is 0.932 mV at 85 C and 0.6 V.
+The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and misses on the schematic. In the sign-off run of `make test` (`docs/offset_trimmed.md`, written by `make trimmed-report` from that run), every one of the 120 samples lies within 0.5 mV at 27 C and at 37 C, and 88 of them at all four temperatures. The worst residual is 0.933 mV at 85 C and 0.6 V.
 
 | common mode | largest residual at 27 C | largest change to -20 C | largest change to 85 C | samples within 0.5 mV at all four temperatures |
 |---|---|---|---|---|
-| 0.3 V | 0.365 mV | -0.607 mV | 0.460 mV | 30 of 40 |
-| 0.6 V | -0.393 mV | -0.531 mV | 0.658 mV | 28 of 40 |
-| 0.9 V | 0.380 mV | 0.482 mV | 0.648 mV | 30 of 40 |
+| 0.3 V | 0.365 mV | -0.607 mV | 0.462 mV | 30 of 40 |
+| 0.6 V | -0.393 mV | -0.531 mV | 0.659 mV | 28 of 40 |
+| 0.9 V | 0.380 mV | 0.482 mV | 0.649 mV | 30 of 40 |
 
 The search and the rounding leave at most 0.393 mV at 27 C, inside the static part of the budget below. What takes the row over its limit is the drift of the held code, which grows with the size of the code (sample 29, the worst at 85 C, took code +8 at 0.3 V and 0.6 V). Both parts of that drift are measured: the untrimmed offset moves by up to 0.65 mV in the `offset` bench (Untrimmed offset), and the full-code trim shift by 0.37 mV to 0.54 mV in the `trim` bench (Trim range and step).
 
@@ -235,11 +248,32 @@ The static part leaves 0.021 mV under the limit of 0.5 mV, and `chavra plan --fe
 
 The planted fault `trim_sign` moves the trim current from OUTP to OUTN in the design file. The sign-off cannot count it as caught while the row already fails without it, so `comparator:faults:trim_sign` stays in `signoff/pending` too. `tests/test_bench_trimmed.py` shows the search on a behavioural comparator whose trim moves the wrong way running to full code.
 
+## Holds near the threshold
+
+A comparator whose bias lines carry part of its output back to its input can oscillate with the input held near the threshold. A slow ramp can pass the same point without showing it, because the ramp's long steps are integrated with gear, which damps the oscillation. The `offset` and `trimmed` benches therefore hold the input still at 27 C in every Monte Carlo sample.
+
+Each bench first finds the sample's span, the input step that takes OUT from 10% to 90% of VDD, by bisection on operating points about the threshold (`span_uv`). The input is then held at the 50% point, 2 spans above it, 0.5 spans below, 0.5 above and 2 below, in that order (holds 1 to 5), so every hold after the first is entered by a step across the threshold or away from it. The holds form one transient of their own. It starts from an operating point 0.5 mV below the threshold and steps into each hold in 1 us, so no hold starts from a balanced operating point. A hold fails when OUT swings by more than 10% of VDD over its second half, and the holds 2 spans out also fail when OUT does not end within 10% of VDD of the rail that their side calls for. `held_still` is 1 when every hold passes, and `hold_failed` gives the first that failed (0 for none). The transient stops at the first failure.
+
+Each hold lasts 250 us in steps of at most 1.25 us. The slowest pole of the nominal sample at the threshold sits at the PMOS diodes of the NMOS pair at 0.3 V (7.2 kHz, 22 us, from an AC analysis of the node impedances run outside the repository), so the second half of a hold starts about six of those time constants after the step. The oscillations found have periods of 4 us to 15 us. The `trimmed` bench holds at the code found and then at +15 and -15, each about its own threshold and 50% point with the span of the code found, and then restores the code found for the other temperatures. It prints `hold_failed`, `hold_failed_plus15` and `hold_failed_minus15`.
+
+`make check-hold` (`chavra check-hold`) reads every `offset` and `trimmed` run of the last sign-off run and fails unless `chavra:bench:hold` in `signoff/pending` names exactly the runs and codes that do not hold still. In the sign-off run of `make test`, at tt:
+
+| bench | common mode | span | samples that hold still | holds that failed |
+|---|---|---|---|---|
+| offset | 0.3 V | 3.5 uV to 22.9 uV | 40 of 40 | |
+| offset | 0.6 V | 3.1 uV to 20.3 uV | 40 of 40 | |
+| offset | 0.9 V | 3.1 uV to 20.8 uV | 40 of 40 | |
+| trimmed | 0.3 V | 3.4 uV to 22.6 uV | 16 of 40 | hold 2 at code -15 in 24 samples |
+| trimmed | 0.6 V | 3.0 uV to 20.2 uV | 16 of 40 | at code -15, hold 2 in 22 samples, hold 1 and hold 4 in one each |
+| trimmed | 0.9 V | 3.0 uV to 20.7 uV | 38 of 40 | hold 2 at code -15 in 2 samples |
+
+Every offset sample holds still, and the largest swing of any hold was 1.3 mV (sample 36 at 0.3 V), against 120 mV. At code -15, 50 of the 120 trimmed samples oscillate rail to rail with the input held at or above the threshold, and none do at the code found or at +15. A probe of the nominal sample at 0.6 V during its hold 2 at -15 (run outside the repository) showed VBNO swinging by 24 mV, VBP by 0.33 mV and VTRIM by 85 uV, which points to the trim current following the bias lines. Which samples fail is sensitive to where within its span the hold sits: before the searches of the `trimmed` bench started from brackets, the same samples gave 62 failures (`signoff sim signoff/comparator.toml trimmed --schematic --samples 40` at 1a35852). The design is unchanged, and `chavra:bench:hold` stays in `signoff/pending` with the failing runs until these holds pass. The holds add about 2 s to a sample of the `offset` bench and about 6 s to one of the `trimmed` bench.
+
 ## Predicted gain and delay
 
 `chavra predict` predicts the DC gain and the 5 mV delay at every locked corner and common mode from the design file and the gm/ID tables, and `chavra compare` holds each prediction to the figure of the last sign-off run within a factor of 1.5 (gain compared in V/V). `make test` runs both after the sign-off. The prediction solves the rendered netlist itself, with each transistor's current, conductances and charges taken from the tables. Between grid points the current follows the tables' own gm/ID and gds/ID, and in VDS a triode shape fitted to the 0.05 V and 0.15 V points is taken out first, because the 10% point of the gain sits where the output inverter's devices have only 5 mV to 130 mV across them. The drain and source share the channel charge 40 to 60, as the kit's models do. The resistor is not in the tables, so its value at each corner comes from the kit's model files (`res_high_po` with its corner parameters), checked against the expressions the code repeats.
 
-The gain is found as the `dc` bench finds it, from the threshold and the 10% and 90% points of OUT. The delay is a transient of the bench's own event, from the operating point 100 mV on the far side through the 1 ns step to 5 mV beyond the threshold, with 20 fF on OUT, both edges. Every stage therefore starts clipped and slews before it is linear, which a linear cascade started from balance would not see (R7). In `make test` the worst ratios were 1.07 for the gain (95.8 dB predicted against 96.4 dB at ff_rlow and 0.3 V) and 1.037 for the delay (195.1 ns against 188.1 ns at ff_rlow and 0.3 V). The project corner `ss_cold` has no tables, so `make compare` lists its points as not compared.
+The gain is found as the `dc` bench finds it, from the threshold and the 10% and 90% points of OUT. The delay is a transient of the bench's own event, from the operating point 100 mV on the far side through the 1 ns step to 5 mV beyond the threshold, with 20 fF on OUT, both edges. Every stage therefore starts clipped and slews before it is linear, which a linear cascade started from balance would not see (R7). The delay is the bench's own event in each of its three drives, each one-sided drive from its own threshold, and the prediction takes the worst of the six edges. In `make test` the worst ratios were 1.07 for the gain (95.8 dB predicted against 96.4 dB at ff_rlow and 0.3 V) and 1.31 for the delay (321 ns predicted against 421 ns at ss_rhigh and 0.3 V). The tables were swept without junctions, so the prediction leaves out the junction capacitance that the netlist now carries (Junctions) and reads low by up to that much. `chavra size` still holds its delay aim on the symmetric drive, on which the present sizes were found. The project corner `ss_cold` has no tables, so `make compare` lists its points as not compared.
 
 ## Crossings
 

@@ -7,13 +7,13 @@ Every sample is trimmed at 27 C, and its residual offset is measured by slow ram
 | corner | common mode | samples | failed runs | in bounds at -20 C | in bounds at 27 C | in bounds at 37 C | in bounds at 85 C | in bounds at all four | worst at -20 C | worst at 27 C | worst at 37 C | worst at 85 C | codes |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | tt | 0.3 V | 40 | 0 | 31 | 40 | 40 | 39 | 30 | -0.808 mV (sample 16) | 0.365 mV (sample 33) | 0.397 mV (sample 33) | 0.537 mV (sample 33) | -6 to 8 |
-| tt | 0.6 V | 40 | 0 | 35 | 40 | 40 | 33 | 28 | -0.848 mV (sample 37) | -0.393 mV (sample 37) | 0.425 mV (sample 33) | 0.932 mV (sample 29) | -5 to 8 |
-| tt | 0.9 V | 40 | 0 | 36 | 40 | 40 | 34 | 30 | 0.690 mV (sample 25) | 0.380 mV (sample 11) | 0.392 mV (sample 18) | 0.721 mV (sample 29) | -6 to 7 |
+| tt | 0.6 V | 40 | 0 | 35 | 40 | 40 | 33 | 28 | -0.848 mV (sample 37) | -0.393 mV (sample 37) | 0.425 mV (sample 33) | 0.933 mV (sample 29) | -5 to 8 |
+| tt | 0.9 V | 40 | 0 | 36 | 40 | 40 | 34 | 30 | 0.690 mV (sample 25) | 0.380 mV (sample 11) | 0.392 mV (sample 18) | 0.723 mV (sample 29) | -6 to 7 |
 
 The residual at 27 C is what the search and the rounding to a whole code leave. Its change to another temperature is the drift of the held code.
 
 | corner | common mode | largest residual at 27 C | largest change to -20 C | largest change to 37 C | largest change to 85 C |
 |---|---|---|---|---|---|
-| tt | 0.3 V | 0.365 mV (sample 33) | -0.607 mV (sample 29) | 0.109 mV (sample 29) | 0.460 mV (sample 29) |
-| tt | 0.6 V | -0.393 mV (sample 37) | -0.531 mV (sample 29) | 0.117 mV (sample 29) | 0.658 mV (sample 29) |
-| tt | 0.9 V | 0.380 mV (sample 11) | 0.482 mV (sample 25) | 0.114 mV (sample 29) | 0.648 mV (sample 29) |
+| tt | 0.3 V | 0.365 mV (sample 33) | -0.607 mV (sample 29) | 0.109 mV (sample 29) | 0.462 mV (sample 29) |
+| tt | 0.6 V | -0.393 mV (sample 37) | -0.531 mV (sample 29) | 0.117 mV (sample 29) | 0.659 mV (sample 29) |
+| tt | 0.9 V | 0.380 mV (sample 11) | 0.482 mV (sample 25) | 0.114 mV (sample 29) | 0.649 mV (sample 29) |

@@ -6,14 +6,14 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 |---|---|---|---|
 | R1 | trim search truncates | CAL switches a half-unit sink (two units in series) onto the output opposite the trim while the search runs, so keeping a bit while the decision has not flipped stops on the nearest code (`docs/design.md`, Trim). The `trimmed` bench searches that way from the comparator's own decisions with the inputs tied, never trying every code, and `tests/test_bench_trimmed.py` holds it on a behavioural comparator to the hand-worked nearest code, including the sample of -4.4 mV with a step of 0.9 mV, which takes code +5 and leaves +0.1 mV, and samples just either side of a half-step boundary. The trim planner aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, and prints the residual budget (T2). The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test`. `make compare` holds the plan's step to the bench's within a factor of 1.5. The row `offset_trimmed` misses on the schematic through drift over temperature, not through the rounding (`docs/design.md`, Trimmed offset). | search built, row missed by drift |
 | R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.63 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
-| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` and `delay` benches pass at all seven locked corners and common modes. At the project corner `ss_cold` (ss, -20 C, 1.08 V) the delay misses at every common mode, from 513 ns at 0.3 V to 4070 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
+| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` bench passes at all seven locked corners and common modes. The `delay` bench drives one input with the other at the reference as well as both symmetrically, and since the schematic carries junction capacitance it misses at 21 of the 49 locked points, between 0.5 V and 0.9 V (worst 652 ns at ss_rhigh and 0.9 V). At the project corner `ss_cold` (ss, -20 C, 1.08 V) it misses at every common mode, from 671 ns at 0.3 V to 5600 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
 | R4 | wildcard pending rows hide regressions | Every `signoff run` compares `signoff/pending` with the lock and fails on a row under which nothing fails. The `drc`, `lvs` and `pex` rows were removed when `comparator_front` passed them. `tests/test_pending.py` holds each `chavra:` row to the part it names. | built |
 | R5 | power-up never simulated | The `powerup` bench ramps the supply from zero in 1 us and in 100 us and gives `started = 1` only when the supply current and OUT are valid after both. `startup/schematic` passes at the seven locked corners and at `ss_cold`, where the reference first failed to start and now starts through MBK (`docs/design.md`, Start-up). `tests/test_bench_noise_powerup.py` shows the bench giving `started = 0` at ff, -20 C for a netlist without the start-up chain and MBK. | built on the schematic |
 | R6 | supply and noise benches miss the threshold | The `dc` bench bisects the 10%, 50% and 90% points of OUT, sweeps through the transition in steps of 0.15 of its width and takes the largest current of every point. `tests/test_benches.py` holds it to a calculated peak on either side of the threshold. The `noise` bench balances the last preamplifier stage and fails a run whose noise, `.ac` and DC gains disagree by more than 15% (`tests/test_bench_noise_powerup.py`, with the planted `tests/faults/noise_unbalanced.patch`). | built |
-| R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own event, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
+| R7 | delay prediction and delay bench measure different events | `chavra predict` integrates the bench's own events in all three of its drives, from the operating point 100 mV on the far side through the 5 mV step, so every stage starts clipped, with device currents and charges from the gm/ID tables. `chavra compare` in `make test` holds it to the `delay` bench within a factor of 1.5 at every locked corner and common mode (`tests/test_compare.py` has the cases just past 1.5 on either side). The worst ratio is in `docs/design.md`. | built |
 | R8 | planted faults may never reach the simulated netlist | The layout generator places matched groups whose members differ in finger count or width and fills the gap with dummies (`tests/test_layout.py`, cases in `tests/cases/layout/`). The `[[fault]]` entries `half_input_w`, `half_trim_unit` and `trim_sign` change the design file, rebuild the netlist, the benches and the layout, and are run by every `signoff run` in `make test`. `half_input_w` is caught by `spec:offset_untrimmed/schematic` and `half_trim_unit` by `spec:trim_range/schematic`. `trim_sign` moves the trim from OUTP to OUTN in `trim.high_sinks`, from which the netlist takes the steering of the trim and of the half sink (`tests/test_netlist.py::test_trim_sign_follows_the_design`). The `trimmed` bench sets the sign in a fixed direction, and `tests/test_bench_trimmed.py` shows it running to full code on a comparator whose trim moves the wrong way. The sign-off cannot count `trim_sign` as caught while `spec:offset_trimmed/schematic` fails without it, so `comparator:faults:trim_sign` stays in `signoff/pending`. | built, trim_sign waits for its row |
 | R9 | offset-sigma prediction has no data | The gm/ID tables carry the kit's threshold mismatch coefficient per device, and `chavra check-tables` holds it to a 200-pair run. `chavra predict` sums every device's mismatch at the solved threshold point, with the PMOS factor of 0.90 that the table check found, and `chavra compare` in `make test` holds the sum to the 40-sample `offset` row within a factor of 1.5 (worst 1.09 at 0.9 V, `docs/design.md`, Untrimmed offset). `tests/test_predict.py` checks one group against a calculation in its comments, and `tests/test_compare.py` has the cases just past 1.5. | built |
-| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of e06a896 took 18 min 11 s (1091 s) pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, of a limit of 60 minutes. The unit tests took 146 s, the search of `make check-size` 155 s, the spec check of the sign-off 419 s and its three faults 247 s. Each bench alone over all its corners, common modes and samples with `signoff sim -j 2` on two cores took 155 s for `trim` (31 runs, with the full-code shifts at -20 C and 85 C, on cores 2 and 3), and at 33c3c53 pinned to cores 0 and 1 107 s for `offset` (120 sample runs), 54 s for `dc` (56 runs), 46 s for `delay` (56), 15 s for `noise` (24) and 3 s for `powerup` (8). The trimmed row and the faults that re-run the Monte Carlo rows will take most of the rest of the limit. | measured at each landing |
+| R10 | CI time on two cores | `.ci/run` prints its own duration at the end of every run. A fresh clone of 42e6aba took 3640 s pinned to two cores (`taskset -c 0,1`) with an empty HOME and the shared folder beside it, over the limit of 60 minutes. Of that the spec check of the sign-off took 1563 s (`trim` about 460 s, `trimmed` 490 s, `offset` 320 s, `dc` 165 s, `delay` 110 s, `noise` and `powerup` about 50 s) and its faults 1295 s, and the unit tests and `make check-size` most of the rest. Since then every bench skips the direct Newton attempt of its operating points, the `trim`, `trimmed` and `offset` searches start from brackets about a predicted threshold, and the unit tests run one worker a core. The holds and the one-sided delay drives added to the `offset`, `trimmed` and `delay` benches. The duration of each landing is the one its `.ci/run` prints. | measured at each landing |
 
 ## Second review
 
@@ -69,5 +69,7 @@ The landing of the benches, the offset row, the first-stage sizing and the first
 | # | point | covered by | state |
 |---|---|---|---|
 | 1 | the schematic had no drain or source junction capacitance (D3) | Every transistor carries `ad`, `as`, `pd` and `ps` of its finger as the layout draws it (`chavra.layout.junction`, `docs/design.md`, Junctions). `tests/test_junction.py` extracts `comparator_front` with Magic and holds all 146 fingers, and the total of every net off the rails, to the netlist within 1%, and every one agrees exactly. Halved, missing, swapped and mis-netted values are caught on values in memory, and `tests/test_netlist.py::test_junctions_reach_the_model` shows the kit's model taking the values. The devices outside the front have no layout yet, so no extraction checks them. The `delay`, `dc` and `noise` benches were run again before and after (Measured figures): the 5 mV delay rose by 13% to 33% at the locked corners and now misses there, and supply, gain and noise moved by less than 0.1%. | built, the delay row misses |
+| 2 | the `delay` bench moved both inputs about the common mode, while a threshold detector holds one at the reference | The bench adds an INP drive and an INN drive, each with the other input held at the common mode and its own bisected threshold, and `tpd_5mv_ns` takes the worst of the six 5 mV edges (`docs/design.md`, Measured figures). `tests/test_benches.py::test_delay_takes_the_slowest_drive` holds the choice on a behavioural comparator whose delay depends on the common mode, with the INP edge, the INN edge and the symmetric drive slowest in turn, and further cases fail a one-sided threshold more than 1 mV from the symmetric one and a drive whose input does not follow its share. `chavra predict` predicts the same six edges, and `make compare` holds it to the bench within a factor of 1.5. In the sign-off run of `make test` a one-sided edge was the slowest at 49 of the 56 points, and the row misses at locked corners (point 1). | built, the delay row misses |
+| 3 | no bench held the input still near the threshold, where a mismatch sample once oscillated rail to rail (D5) | The `offset` and `trimmed` benches find each sample's 10 to 90% span (`span_uv`), hold the input at the threshold and at 0.5 and 2 spans either side in a transient of their own entered from a moving circuit, 250 us a hold in steps of at most 1.25 us, and print `held_still` and `hold_failed`. The `trimmed` bench does so at the code found and at +15 and -15. `make check-hold` (`chavra check-hold`, `tests/test_hold.py`) holds `chavra:bench:hold` in `signoff/pending` to every failing run of the last sign-off run. `tests/test_bench_offset.py` and `tests/test_bench_trimmed.py` have a relaxation loop that must fail, the same loop without positive feedback, which holds still, and cases just inside and just past 120 mV of swing and of end level. In the sign-off run of `make test` every offset sample holds still, and 50 of the 120 trimmed samples oscillate at code -15 with the input at or above the threshold (`docs/design.md`, Holds near the threshold). | built, holds fail at code -15 |
 | 4 | unmet stretch figures were not on the list | `signoff/pending` lists `chavra:stretch:delay_spread`, `chavra:stretch:input_noise` and `chavra:stretch:trim_corners`, each with its worst figure and where. `make check-stretch` (`chavra/stretch.py`) reads the last sign-off report in `make test` and fails unless every stretch row that misses or is not measured is listed under its key and none that is met, and `tests/test_stretch.py` has a row just inside and just past its limit, rows met and missed in both orders, and a missing and a garbled report. | built |
 | 5 | six survivors of a random draw of 24 mutants | Five are killed by tests worked out by hand: `tests/test_layout.py::test_members_spread_evenly_along_the_half_row` (the places of a member in the half row), `test_fewer_fingers_alternate_the_row_ends` (the innermost pair first in odd rows), `test_fewer_fingers_take_pairs_from_the_rows_in_turn` (rows visited 0, 2, 1), `tests/test_size.py::test_apply_of_its_own_choice_gives_the_design_file` (the device order of the design file) and `test_a_search_that_finds_a_candidate_exits_0` (the exit status of `chavra size`). Each mutation was applied to a copy of the tree, where its test failed and the other tests of its file passed. The mutant of the row order (`rows - 2`) hung the earlier `test_odd_counts_centred`, because with one row it visits no row at all. The start of the triode-factor fit in `chavra/predict.py` (`math.log(0.1)` for `math.log(0.05)`) is neither equivalent nor killed. The Newton fit can settle in a cycle of two points, so the start decides the knee there. Of 450 curves of the fitted form the fit recovers 300 from 0.05 V and 332 from 0.1 V, and `chavra predict` on the design differs between the two starts by at most 0.13% in delay and 0.055 dB in gain. `tests/test_predict.py::test_triode_fit_recovers_knee_and_sharpness` holds the fit to all 450 curves and stays in as a strict expected failure, a listed miss, until the fit is made robust. | five killed, one listed miss |
