@@ -39,9 +39,9 @@ TRIMMED = {"rate": 5e-3, "half_width": 5e-4, "ramp_step": 1e-4, "ramp_max_step":
 # at most max_step. A hold fails when OUT swings by more than swing times VDD over its second half,
 # or, from railed spans out, ends farther than rail times VDD from the rail that its side calls
 # for. The span's ends and its centre are each bisected a fixed number of times.
-# The second half starts about six time constants of the slowest pole after the step (the PMOS
-# diodes of the NMOS pair at 0.3 V, about 22 us), and max_step resolves the oscillations of 4 us
-# to 15 us period that the holds have shown.
+# The length is chosen long against the slowest pole of the nominal sample, which an AC analysis
+# that the repository does not keep put near 22 us, and max_step is meant to resolve oscillations
+# of a few microseconds. Neither choice is checked by a bench yet.
 HOLD = {"multiples": (0, 2, -0.5, 0.5, -2), "railed": 2, "swing": 0.1, "rail": 0.1,
         "length": 2.5e-4, "edge": 1e-6, "max_step": 1.25e-6, "bisections": 6, "centre_bisections": 4}
 

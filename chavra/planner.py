@@ -216,11 +216,14 @@ def operating_points(chosen, corner: dict, runs: Path) -> dict[float, dict[str, 
         try:
             os.rename(own, folder)
         except OSError:
-            # another plan placed the same run first
-            points = {icm: read_op(own / output, point, probed(chosen))
-                      for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
+            # another plan placed the same run first, so this one reads its own and removes it
+            points = read_points(own, outputs, chosen)
             shutil.rmtree(own, ignore_errors=True)
             return points
+    return read_points(folder, outputs, chosen)
+
+
+def read_points(folder: Path, outputs: list, chosen) -> dict[float, dict[str, Probe]]:
     return {icm: read_op(folder / output, point, probed(chosen))
             for point, (icm, output) in enumerate(zip(COMMON_MODES, outputs))}
 

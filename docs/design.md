@@ -254,7 +254,7 @@ A comparator whose bias lines carry part of its output back to its input can osc
 
 Each bench first finds the sample's span, the input step that takes OUT from 10% to 90% of VDD, by bisection on operating points about the threshold (`span_uv`). The input is then held at the 50% point, 2 spans above it, 0.5 spans below, 0.5 above and 2 below, in that order (holds 1 to 5), so every hold after the first is entered by a step across the threshold or away from it. The holds form one transient of their own. It starts from an operating point 0.5 mV below the threshold and steps into each hold in 1 us, so no hold starts from a balanced operating point. A hold fails when OUT swings by more than 10% of VDD over its second half, and the holds 2 spans out also fail when OUT does not end within 10% of VDD of the rail that their side calls for. `held_still` is 1 when every hold passes, and `hold_failed` gives the first that failed (0 for none). The transient stops at the first failure.
 
-Each hold lasts 250 us in steps of at most 1.25 us. The slowest pole of the nominal sample at the threshold sits at the PMOS diodes of the NMOS pair at 0.3 V (7.2 kHz, 22 us, from an AC analysis of the node impedances run outside the repository), so the second half of a hold starts about six of those time constants after the step. The oscillations found have periods of 4 us to 15 us. The `trimmed` bench holds at the code found and then at +15 and -15, each about its own threshold and 50% point with the span of the code found, and then restores the code found for the other temperatures. It prints `hold_failed`, `hold_failed_plus15` and `hold_failed_minus15`.
+Each hold lasts 250 us in steps of at most 1.25 us. The `trimmed` bench holds at the code found and then at +15 and -15, each about its own threshold and 50% point with the span of the code found, and then restores the code found for the other temperatures. It prints `hold_failed`, `hold_failed_plus15` and `hold_failed_minus15`.
 
 `make check-hold` (`chavra check-hold`) reads every `offset` and `trimmed` run of the last sign-off run and fails unless `chavra:bench:hold` in `signoff/pending` names exactly the runs and codes that do not hold still. In the sign-off run of `make test`, at tt:
 
@@ -267,7 +267,7 @@ Each hold lasts 250 us in steps of at most 1.25 us. The slowest pole of the nomi
 | trimmed | 0.6 V | 3.0 uV to 20.2 uV | 16 of 40 | at code -15, hold 2 in 22 samples, hold 1 and hold 4 in one each |
 | trimmed | 0.9 V | 3.0 uV to 20.7 uV | 38 of 40 | hold 2 at code -15 in 2 samples |
 
-Every offset sample holds still, and the largest swing of any hold was 1.3 mV (sample 36 at 0.3 V), against 120 mV. At code -15, 50 of the 120 trimmed samples oscillate rail to rail with the input held at or above the threshold, and none do at the code found or at +15. A probe of the nominal sample at 0.6 V during its hold 2 at -15 (run outside the repository) showed VBNO swinging by 24 mV, VBP by 0.33 mV and VTRIM by 85 uV, which points to the trim current following the bias lines. Which samples fail is sensitive to where within its span the hold sits: before the searches of the `trimmed` bench started from brackets, the same samples gave 62 failures (`signoff sim signoff/comparator.toml trimmed --schematic --samples 40` at 1a35852). The design is unchanged, and `chavra:bench:hold` stays in `signoff/pending` with the failing runs until these holds pass. The holds add about 2 s to a sample of the `offset` bench and about 6 s to one of the `trimmed` bench.
+Every offset sample holds still, and the largest swing of any hold was 1.3 mV (sample 36 at 0.3 V), against 120 mV. At code -15, 50 of the 120 trimmed samples oscillate rail to rail with the input held at or above the threshold, and none do at the code found or at +15. No bench of the repository yet shows which line carries the oscillation back to the input. Which samples fail is sensitive to where within its span the hold sits: before the searches of the `trimmed` bench started from brackets, the same samples gave 62 failures (`signoff sim signoff/comparator.toml trimmed --schematic --samples 40` at 1a35852). The design is unchanged, and `chavra:bench:hold` stays in `signoff/pending` with the failing runs until these holds pass. The holds add about 2 s to a sample of the `offset` bench and about 6 s to one of the `trimmed` bench.
 
 ## Predicted gain and delay
 

@@ -72,4 +72,4 @@ The landing of the benches, the offset row, the first-stage sizing and the first
 | 2 | the `delay` bench moved both inputs about the common mode, while a threshold detector holds one at the reference | The bench adds an INP drive and an INN drive, each with the other input held at the common mode and its own bisected threshold, and `tpd_5mv_ns` takes the worst of the six 5 mV edges (`docs/design.md`, Measured figures). `tests/test_benches.py::test_delay_takes_the_slowest_drive` holds the choice on a behavioural comparator whose delay depends on the common mode, with the INP edge, the INN edge and the symmetric drive slowest in turn, and further cases fail a one-sided threshold more than 1 mV from the symmetric one and a drive whose input does not follow its share. `chavra predict` predicts the same six edges, and `make compare` holds it to the bench within a factor of 1.5. In the sign-off run of `make test` a one-sided edge was the slowest at 49 of the 56 points, and the row misses at locked corners (point 1). | built, the delay row misses |
 | 3 | no bench held the input still near the threshold, where a mismatch sample once oscillated rail to rail (D5) | The `offset` and `trimmed` benches find each sample's 10 to 90% span (`span_uv`), hold the input at the threshold and at 0.5 and 2 spans either side in a transient of their own entered from a moving circuit, 250 us a hold in steps of at most 1.25 us, and print `held_still` and `hold_failed`. The `trimmed` bench does so at the code found and at +15 and -15. `make check-hold` (`chavra check-hold`, `tests/test_hold.py`) holds `chavra:bench:hold` in `signoff/pending` to every failing run of the last sign-off run. `tests/test_bench_offset.py` and `tests/test_bench_trimmed.py` have a relaxation loop that must fail, the same loop without positive feedback, which holds still, and cases just inside and just past 120 mV of swing and of end level. In the sign-off run of `make test` every offset sample holds still, and 50 of the 120 trimmed samples oscillate at code -15 with the input at or above the threshold (`docs/design.md`, Holds near the threshold). | built, holds fail at code -15 |
 | 4 | unmet stretch figures were not on the list | `signoff/pending` lists `chavra:stretch:delay_spread`, `chavra:stretch:input_noise` and `chavra:stretch:trim_corners`, each with its worst figure and where. `make check-stretch` (`chavra/stretch.py`) reads the last sign-off report in `make test` and fails unless every stretch row that misses or is not measured is listed under its key and none that is met, and `tests/test_stretch.py` has a row just inside and just past its limit, rows met and missed in both orders, and a missing and a garbled report. | built |
-| 5 | six survivors of a random draw of 24 mutants | Five are killed by tests worked out by hand: `tests/test_layout.py::test_members_spread_evenly_along_the_half_row` (the places of a member in the half row), `test_fewer_fingers_alternate_the_row_ends` (the innermost pair first in odd rows), `test_fewer_fingers_take_pairs_from_the_rows_in_turn` (rows visited 0, 2, 1), `tests/test_size.py::test_apply_of_its_own_choice_gives_the_design_file` (the device order of the design file) and `test_a_search_that_finds_a_candidate_exits_0` (the exit status of `chavra size`). Each mutation was applied to a copy of the tree, where its test failed and the other tests of its file passed. The mutant of the row order (`rows - 2`) hung the earlier `test_odd_counts_centred`, because with one row it visits no row at all. The start of the triode-factor fit in `chavra/predict.py` (`math.log(0.1)` for `math.log(0.05)`) is neither equivalent nor killed. The Newton fit can settle in a cycle of two points, so the start decides the knee there. Of 450 curves of the fitted form the fit recovers 300 from 0.05 V and 332 from 0.1 V, and `chavra predict` on the design differs between the two starts by at most 0.13% in delay and 0.055 dB in gain. `tests/test_predict.py::test_triode_fit_recovers_knee_and_sharpness` holds the fit to all 450 curves and stays in as a strict expected failure, a listed miss, until the fit is made robust. | five killed, one listed miss |
+| 5 | six survivors of a random draw of 24 mutants | Five are killed by tests whose expected values are worked out in their comments: `tests/test_layout.py::test_members_spread_evenly_along_the_half_row` (the places of a member in the half row), `test_fewer_fingers_alternate_the_row_ends` (the innermost pair first in odd rows), `test_fewer_fingers_take_pairs_from_the_rows_in_turn` (rows visited 0, 2, 1), `tests/test_size.py::test_apply_of_its_own_choice_gives_the_design_file` (the device order of the design file) and `test_a_search_that_finds_a_candidate_exits_0` (the exit status of `chavra size`). Each mutation was applied to a copy of the tree, where its test failed and the other tests of its file passed. The mutant of the row order (`rows - 2`) hung the earlier `test_odd_counts_centred`, because with one row it visits no row at all. The start of the triode-factor fit in `chavra/predict.py` (`math.log(0.1)` for `math.log(0.05)`) is neither equivalent nor killed. The Newton fit can settle in a cycle of two points, so the start decides the knee there. Of 450 curves of the fitted form the fit recovers 300 from 0.05 V and 332 from 0.1 V, and `chavra predict` on the design differs between the two starts by at most 0.13% in delay and 0.055 dB in gain. `tests/test_predict.py::test_triode_fit_recovers_knee_and_sharpness` holds the fit to all 450 curves and stays in as a strict expected failure, a listed miss, until the fit is made robust. | five killed, one listed miss |
