@@ -15,7 +15,6 @@ from chavra import design, layout, netlist, spice
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "layout"
 DEFAULT = ROOT / "design" / "comparator.toml"
-RUNS = ROOT / "build" / "tests" / "layout"
 
 # Centroids in the GDS must agree to one database unit (1 nm), well under a
 # thousandth of the narrowest slot pitch of the design (L = 2 um, 2.92 um).
@@ -601,15 +600,17 @@ def _halved(text, device, key):
 
 
 @pytest.fixture(scope="module")
-def built():
+def built(tmp_path_factory):
     # The default design, the default with MN2's fingers halved and with the trim unit's width
-    # halved (the half_trim_unit fault), and the two layout cases
+    # halved (the half_trim_unit fault), and the two layout cases, in a folder of this worker's own
+    # because pytest workers run the fixture at once
     assert shutil.which("magic"), "magic is not on PATH"
+    runs = tmp_path_factory.mktemp("layout")
     result = {}
     text = DEFAULT.read_text()
     variants = (("default", text), ("half_mn2", _halved(text, "MN2", "nf")), ("half_mt_w", _halved(text, "MT", "w")))
     for name, source in variants:
-        folder = RUNS / name
+        folder = runs / name
         folder.mkdir(parents=True, exist_ok=True)
         design_path = folder / "comparator.toml"
         design_path.write_text(source)
@@ -618,7 +619,7 @@ def built():
         gds = layout.build(design_path, netlist_path, folder / "layout")
         result[name] = Built(name, design.load(design_path), gds, netlist_path)
     for name in ("half_nf", "half_w"):
-        gds = layout.build(CASES / f"{name}.toml", CASES / f"{name}.spice", RUNS / name / "layout")
+        gds = layout.build(CASES / f"{name}.toml", CASES / f"{name}.spice", runs / name / "layout")
         result[name] = Built(name, design.load(CASES / f"{name}.toml"), gds, CASES / f"{name}.spice")
     return result
 
