@@ -16,7 +16,7 @@ The comparator is three preamplifier stages and an output stage. Every size name
 
 ### First stage
 
-The PMOS pair (MP1, MP2) drains straight into the load nodes OUTN and OUTP. The NMOS pair (MN1, MN2) drains into PMOS diodes (MPD1, MPD2), which are mirrored crosswise onto the same nodes by MPM1 and MPM2. INP rising therefore pulls OUTN down through MP1 and pushes OUTP up through MN1, MPD1 and MPM2, so both pairs add with the same sign. Each load node holds an NMOS diode (MND), a bleed on VBN (MNB) and one device of a cross-coupled pair (MNX1 from OUTN with its gate on OUTP, MNX2 the other way). The cross-coupled device takes away part of the diode's differential conductance, so the stage gain is the gm of the two input devices of one side over gm(MND) less gm(MNX). MNX has 2 fingers against the 4 of MND at the same size, so its gm is half of the diode's at every bias, and the loop gain of the pair is a quarter. It never reaches one, so the stage cannot latch, and the `offset` bench shows no hysteresis (below). The bleeds are 2 fingers of 1 um by 8 um, the length of the VBN reference MBNN, and take 103 nA each at tt (`make plan`).
+The PMOS pair (MP1, MP2) drains straight into the load nodes OUTN and OUTP. The NMOS pair (MN1, MN2) drains into PMOS diodes (MPD1, MPD2), which are mirrored crosswise onto the same nodes by MPM1 and MPM2. INP rising therefore pulls OUTN down through MP1 and pushes OUTP up through MN1, MPD1 and MPM2, so both pairs add with the same sign. Each load node holds an NMOS diode (MND), a bleed on VBN (MNB) and one device of a cross-coupled pair (MNX1 from OUTN with its gate on OUTP, MNX2 the other way). The cross-coupled device takes away part of the diode's differential conductance, so the stage gain is the gm of the two input devices of one side over gm(MND) less gm(MNX). MNX has 2 fingers against the 4 of MND at the same size, so its gm is half of the diode's at every bias, and the loop gain of the pair is a quarter. It never reaches one, so the stage cannot latch, and the `offset` bench shows no hysteresis (below). The bleeds are 2 fingers of 1 um by 8 um, the length of the VBN reference MBNN, and take 103 nA each at tt (`make plan`). The README limits the input slew to 0.1 V/us. Near 0.9 V common mode a faster step further past the threshold couples through the idle PMOS pair and can briefly reverse OUT, and at sf with -20 C and 1.08 V even a step at that slew can. The `delay` bench steps the input only across the threshold, so no bench of the repository measures this.
 
 The tail switch MPS steers the tail current from TP into the NMOS diode MNTD whenever TP rises more than one PMOS VSG above VSW, and MNT mirrors it into the NMOS tail at TN. VSW comes from a replica of one input NMOS finger stacked on a narrow foot device, so it follows the NMOS pair's VGS and its tail headroom over the corners. MNT has 12 fingers against the 11 of MNTD. The PMOS tail MPT gives less current as TP rises with the common mode, about 8% less by the time the switch has taken all of it, and the extra finger gives that back on the NMOS side. The current into each load node is therefore the same at both ends of the range and dips by 4% at 0.6 V. The two pairs run at nearly the same gm/ID at the ends of the range (22.1 and 22.4 per volt, `make plan`), so equal currents give gm within 3%. The PMOS pair is 32 fingers of 5 um by 1 um, which brings it near weak inversion at 642 nA a device, and the NMOS pair 12 fingers of 1 um by 4 um, which keeps its gm/ID down to that of the PMOS.
 
@@ -160,7 +160,7 @@ The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches
 | ss_cold | 3.7 | 109.9 | 5600 | 4544 | 152.0 | 1 |
 | limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
 
-The supply, gain, offset, trim and start-up rows pass on the schematic at the seven locked corners, and the delay does not. The supply is largest at ff_rlow and 0.9 V (11.63 uA, 3% under the limit), where the bias current is highest. The delay misses at 21 of the 49 locked points, at every corner but ff_rlow and between 0.5 V and 0.9 V, and worst at ss_rhigh and 0.9 V (652 ns). Two changes of this landing moved it, and neither changed a size. The schematic now carries the junction capacitance of every finger (Junctions), which added 13% to 33% at the locked corners with the symmetric drive, and most of that in the first stage, whose outputs each carry the drains of 32 PMOS fingers of 5 um. The `delay` bench now also drives one input with the other held at the reference (below), and at 0.6 V and above a one-sided edge is the slowest at every corner (433 ns with the symmetric drive at ss_rhigh and 0.9 V). Before both changes the worst locked figure was 480 ns at ss_rhigh and 0.75 V. The supply, gain and noise moved by less than 0.1%. Both stretch rows miss. The spread is 279 ns to 417 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little. The bias and headroom work that follows sets the delay margin of the plan's budgets.
+The supply, gain, offset, trim and start-up rows pass on the schematic at the seven locked corners, and the delay does not. The supply is largest at ff_rlow and 0.9 V (11.63 uA, 3% under the limit), where the bias current is highest. The delay figures are the schematic's at code zero, which is how the `delay` bench runs. There the delay misses at 21 of the 49 locked points, at every corner but ff_rlow and between 0.5 V and 0.9 V, and worst at ss_rhigh and 0.9 V (652 ns). Most of it is in the first stage, whose outputs each carry the junctions of 32 PMOS fingers of 5 um (Junctions). At 0.6 V and above a one-sided edge is the slowest at every corner (433 ns with the symmetric drive at ss_rhigh and 0.9 V). With the front's extracted wiring, which loads each first-stage output further, or at a nonzero trim code, where each unit network joined loads TS (Trim), the delay is longer and misses at nearly every point, tt at every common mode included. No bench of the repository runs either case yet. Both stretch rows miss. The spread is 279 ns to 417 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
 
 The project's own corner `ss_cold` misses the delay at every common mode, from 671 ns at 0.3 V to 1125 ns at 0.6 V, 3377 ns at 0.75 V and 5600 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it. At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
 
@@ -231,6 +231,8 @@ The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and 
 | 0.9 V | 0.380 mV | 0.482 mV | 0.649 mV | 30 of 40 |
 
 The search and the rounding leave at most 0.393 mV at 27 C, inside the static part of the budget below. What takes the row over its limit is the drift of the held code, which grows with the size of the code (sample 29, the worst at 85 C, took code +8 at 0.3 V and 0.6 V). Both parts of that drift are measured: the untrimmed offset moves by up to 0.65 mV in the `offset` bench (Untrimmed offset), and the full-code trim shift by 0.37 mV to 0.54 mV in the `trim` bench (Trim range and step).
+
+The offset rows and the trim hold at 1.2 V, where the specification states them. At 1.08 V near 0.9 V common mode the NMOS pair, whose drains sit one PMOS-diode VSG under VDD, leaves saturation while the PMOS pair is off, and the first stage loses its gain. The offset then spreads several times wider and the step grows, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there. The rows run the `offset` and `trimmed` benches at tt and 1.2 V only. The `trim` bench shows the step growing at 0.9 V at ss and ss_rhigh, both at 1.08 V (`chavra:stretch:trim_corners`).
 
 `make plan` prints the residual budget. The random errors are counted at 3 sigma of the unit's current mismatch (3.45%), and the drift terms are the aims of `specs/comparator.toml`.
 

@@ -6,7 +6,7 @@ The plan was checked against ten findings (R1 to R10) before the first cell was 
 |---|---|---|---|
 | R1 | trim search truncates | CAL switches a half-unit sink (two units in series) onto the output opposite the trim while the search runs, so keeping a bit while the decision has not flipped stops on the nearest code (`docs/design.md`, Trim). The `trimmed` bench searches that way from the comparator's own decisions with the inputs tied, never trying every code, and `tests/test_bench_trimmed.py` holds it on a behavioural comparator to the hand-worked nearest code, including the sample of -4.4 mV with a step of 0.9 mV, which takes code +5 and leaves +0.1 mV, and samples just either side of a half-step boundary. The trim planner aims at a step of at most 0.8 mV and a range of at least 9 mV and the predicted \|mean\| plus 4 sigma, and prints the residual budget (T2). The `trim` bench finds the threshold at all 31 codes, and `trim_range` and `trim_step` pass on the schematic at tt in every `signoff run` of `make test`. `make compare` holds the plan's step to the bench's within a factor of 1.5. The row `offset_trimmed` misses on the schematic through drift over temperature, not through the rounding (`docs/design.md`, Trimmed offset). | search built, row missed by drift |
 | R2 | supply current over budget at hot, low-resistance corners | The bias resistor is `res_high_po` (`design/comparator.toml`, checked by `tests/test_netlist.py::test_bias_resistor`). The corners `ss_rhigh` and `ff_rlow` come from the locked limits, so every `signoff run` judges them. The `dc` bench in `make test` measures 11.63 uA at worst, at ff_rlow and 0.9 V (`supply_current/schematic` passes, the extracted item waits for the whole-block layout). | built on the schematic |
-| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` bench passes at all seven locked corners and common modes. The `delay` bench drives one input with the other at the reference as well as both symmetrically, and since the schematic carries junction capacitance it misses at 21 of the 49 locked points, between 0.5 V and 0.9 V (worst 652 ns at ss_rhigh and 0.9 V). At the project corner `ss_cold` (ss, -20 C, 1.08 V) it misses at every common mode, from 671 ns at 0.3 V to 5600 ns at 0.9 V, and the first stage takes nearly all of it (`comparator:spec:delay_5mv*`). | partly met |
+| R3 | pair handover between the common-mode test points | The locked rows are judged at 0.45, 0.5 and 0.55 V. The tail switch takes its reference from a replica of the NMOS pair (`comparator_bias`). The `dc` bench passes at all seven locked corners and common modes. The `delay` bench drives one input with the other at the reference as well as both symmetrically. On the schematic at code zero, as the bench runs it, the row misses at 21 of the 49 locked points, between 0.5 V and 0.9 V (worst 652 ns at ss_rhigh and 0.9 V), and at every common mode of the project corner `ss_cold` (ss, -20 C, 1.08 V), from 671 ns at 0.3 V to 5600 ns at 0.9 V, nearly all of it in the first stage. With the front's extracted wiring or at a nonzero trim code the delay is longer and misses at nearly every point, tt at every common mode included, and no bench runs either case yet (`comparator:spec:delay_5mv*`). | partly met |
 | R4 | wildcard pending rows hide regressions | Every `signoff run` compares `signoff/pending` with the lock and fails on a row under which nothing fails. The `drc`, `lvs` and `pex` rows were removed when `comparator_front` passed them. `tests/test_pending.py` holds each `chavra:` row to the part it names. | built |
 | R5 | power-up never simulated | The `powerup` bench ramps the supply from zero in 1 us and in 100 us and gives `started = 1` only when the supply current and OUT are valid after both. `startup/schematic` passes at the seven locked corners and at `ss_cold`, where the reference first failed to start and now starts through MBK (`docs/design.md`, Start-up). `tests/test_bench_noise_powerup.py` shows the bench giving `started = 0` at ff, -20 C for a netlist without the start-up chain and MBK. | built on the schematic |
 | R6 | supply and noise benches miss the threshold | The `dc` bench bisects the 10%, 50% and 90% points of OUT, sweeps through the transition in steps of 0.15 of its width and takes the largest current of every point. `tests/test_benches.py` holds it to a calculated peak on either side of the threshold. The `noise` bench balances the last preamplifier stage and fails a run whose noise, `.ac` and DC gains disagree by more than 15% (`tests/test_bench_noise_powerup.py`, with the planted `tests/faults/noise_unbalanced.patch`). | built |
@@ -60,7 +60,7 @@ A review of the trim raised five findings (T1 to T5).
 
 ### Drift (T1)
 
-The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.65 mV at 0.3 V, 0.64 mV at 0.6 V and 0.60 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20, 37 and 85 C, where 32 of the 120 samples of the sign-off run leave the limit (`docs/offset_trimmed.md`, and `comparator:spec:offset_trimmed*`).
+The trim budget leaves about 0.1 mV per sample for the untrimmed offset's drift from 27 C to -20 C and 85 C. The `offset` bench measures that drift in every sample of the CI row (`drift_mv`), and `chavra predict` prints each group's predicted drift. Both are over the aim. In the sign-off run of `make test` the largest drift of the 40 samples was 0.65 mV at 0.3 V, 0.64 mV at 0.6 V and 0.60 mV at 0.9 V, 0.77 mV in the 500 of `make mc500` at 0.9 V, and the prediction is 0.12 mV to 0.20 mV as a sigma. The nominal sample of `make hysteresis` drifts by 0.92 mV at ss (taken to 27 C) and 0.9 V, where the NMOS pair leaves saturation. The first-stage sizing did not bring the drift to its aim (`docs/attempts.md`). No row judges the drift of the untrimmed offset. It reaches the `offset_trimmed` row through the code held at -20 C and 85 C, where 32 of the 120 samples of the sign-off run leave the limit (`docs/offset_trimmed.md`, and `comparator:spec:offset_trimmed*`).
 
 ## Review of the third landing
 
@@ -73,3 +73,4 @@ The landing of the benches, the offset row, the first-stage sizing and the first
 | 3 | no bench held the input still near the threshold, where a mismatch sample once oscillated rail to rail (D5) | The `offset` and `trimmed` benches find each sample's 10 to 90% span (`span_uv`), hold the input at the threshold and at 0.5 and 2 spans either side in a transient of their own entered from a moving circuit, 250 us a hold in steps of at most 1.25 us, and print `held_still` and `hold_failed`. The `trimmed` bench does so at the code found and at +15 and -15. `make check-hold` (`chavra check-hold`, `tests/test_hold.py`) holds `chavra:bench:hold` in `signoff/pending` to every failing run of the last sign-off run. `tests/test_bench_offset.py` and `tests/test_bench_trimmed.py` have a relaxation loop that must fail, the same loop without positive feedback, which holds still, and cases just inside and just past 120 mV of swing and of end level. In the sign-off run of `make test` every offset sample holds still, and 50 of the 120 trimmed samples oscillate at code -15 with the input at or above the threshold (`docs/design.md`, Holds near the threshold). | built, holds fail at code -15 |
 | 4 | unmet stretch figures were not on the list | `signoff/pending` lists `chavra:stretch:delay_spread`, `chavra:stretch:input_noise` and `chavra:stretch:trim_corners`, each with its worst figure and where. `make check-stretch` (`chavra/stretch.py`) reads the last sign-off report in `make test` and fails unless every stretch row that misses or is not measured is listed under its key and none that is met, and `tests/test_stretch.py` has a row just inside and just past its limit, rows met and missed in both orders, and a missing and a garbled report. | built |
 | 5 | six survivors of a random draw of 24 mutants | Five are killed by tests whose expected values are worked out in their comments: `tests/test_layout.py::test_members_spread_evenly_along_the_half_row` (the places of a member in the half row), `test_fewer_fingers_alternate_the_row_ends` (the innermost pair first in odd rows), `test_fewer_fingers_take_pairs_from_the_rows_in_turn` (rows visited 0, 2, 1), `tests/test_size.py::test_apply_of_its_own_choice_gives_the_design_file` (the device order of the design file) and `test_a_search_that_finds_a_candidate_exits_0` (the exit status of `chavra size`). Each mutation was applied to a copy of the tree, where its test failed and the other tests of its file passed. The mutant of the row order (`rows - 2`) hung the earlier `test_odd_counts_centred`, because with one row it visits no row at all. The start of the triode-factor fit in `chavra/predict.py` (`math.log(0.1)` for `math.log(0.05)`) is neither equivalent nor killed. The Newton fit can settle in a cycle of two points, so the start decides the knee there. Of 450 curves of the fitted form the fit recovers 300 from 0.05 V and 332 from 0.1 V, and `chavra predict` on the design differs between the two starts by at most 0.13% in delay and 0.055 dB in gain. `tests/test_predict.py::test_triode_fit_recovers_knee_and_sharpness` holds the fit to all 450 curves and stays in as a strict expected failure, a listed miss, until the fit is made robust. | five killed, one listed miss |
+| 6 | the documents understated the delay miss, gave no input slew, did not limit the trim to 1.2 V and listed 37 C as failing | the README's port rows, `docs/design.md`, R3 and two reasons in `signoff/pending` | reworded |
