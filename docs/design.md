@@ -232,7 +232,7 @@ The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and 
 
 The search and the rounding leave at most 0.393 mV at 27 C, inside the static part of the budget below. What takes the row over its limit is the drift of the held code, which grows with the size of the code (sample 29, the worst at 85 C, took code +8 at 0.3 V and 0.6 V). Both parts of that drift are measured: the untrimmed offset moves by up to 0.65 mV in the `offset` bench (Untrimmed offset), and the full-code trim shift by 0.37 mV to 0.54 mV in the `trim` bench (Trim range and step).
 
-The offset rows and the trim hold at 1.2 V, where the specification states them. At 1.08 V near 0.9 V common mode the NMOS pair, whose drains sit one PMOS-diode VSG under VDD, leaves saturation while the PMOS pair is off, and the first stage loses its gain. The offset then spreads several times wider and the step grows, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there. The rows run the `offset` and `trimmed` benches at tt and 1.2 V only. The `trim` bench shows the step growing at 0.9 V at ss and ss_rhigh, both at 1.08 V (`chavra:stretch:trim_corners`).
+The offset rows and the trim hold at 1.2 V, where the specification states them. At 1.08 V near 0.9 V common mode the NMOS pair, whose drains sit one PMOS-diode VSG under VDD, leaves saturation while the PMOS pair is off, and the first stage loses its gain. The offset then spreads several times wider and the step grows, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there. The rows run the `offset` and `trimmed` benches at tt and 1.2 V only. In the sign-off run of `make test` the `trim` bench gives a step of 5.7 mV at ss and 4.4 mV at ss_rhigh at 0.9 V, both at 1.08 V, and 6.9 mV at sf at 1.2 V, where the slow NMOS pair leaves saturation too (`chavra:stretch:trim_corners`).
 
 `make plan` prints the residual budget. The random errors are counted at 3 sigma of the unit's current mismatch (3.45%), and the drift terms are the aims of `specs/comparator.toml`.
 
