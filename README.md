@@ -8,7 +8,7 @@ The chosen sizes live in `design/comparator.toml`. The schematic netlist is rend
 |---|---|---|
 | VDD | supply | 1.2 V nominal (1.08 V to 1.32 V). The offset rows and the trim hold at 1.2 V. At 1.08 V near 0.9 V common mode the first stage loses its gain, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there |
 | VSS | ground | substrate and guard rings |
-| INP, INN | input | common mode 0.3 V to 0.9 V, slew at most 0.1 V/us |
+| INP, INN | input | common mode 0.3 V to 0.9 V, slew at most 0.1 V/us (First stage in `docs/design.md` names the one crossing where that is not enough) |
 | OUT | output | high when INP exceeds INN by more than the offset |
 | TRIM4 to TRIM0 | input | static trim code, TRIM4 the sign (high raises the threshold) and TRIM3 to TRIM0 the magnitude, thermometer-decoded inside |
 | CAL | input | high during the trim search, moves the threshold by half a trim step against the trim, weak pull-down |

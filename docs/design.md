@@ -160,7 +160,7 @@ The benches are templates in `templates/bench_*.spice.j2`, which `chavra benches
 | ss_cold | 3.7 | 109.9 | 5600 | 4544 | 152.0 | 1 |
 | limit | at most 12 | at least 66 | at most 500 | at most 200 (stretch) | at most 150 (stretch) | 1 |
 
-The supply, gain, offset, trim and start-up rows pass on the schematic at the seven locked corners, and the delay does not. The supply is largest at ff_rlow and 0.9 V (11.63 uA, 3% under the limit), where the bias current is highest. The delay figures are the schematic's at code zero, which is how the `delay` bench runs. There the delay misses at 21 of the 49 locked points, at every corner but ff_rlow and between 0.5 V and 0.9 V, and worst at ss_rhigh and 0.9 V (652 ns). Most of it is in the first stage, whose outputs each carry the junctions of 32 PMOS fingers of 5 um (Junctions). At 0.6 V and above a one-sided edge is the slowest at every corner (433 ns with the symmetric drive at ss_rhigh and 0.9 V). With the front's extracted wiring, which loads each first-stage output further, or at a nonzero trim code, where each unit network joined loads TS (Trim), the delay is longer and misses at nearly every point, tt at every common mode included. No bench of the repository runs either case yet. Both stretch rows miss. The spread is 279 ns to 417 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
+The supply, gain, offset, trim and start-up rows pass on the schematic at the seven locked corners, and the delay does not. The supply is largest at ff_rlow and 0.9 V (11.63 uA, 3% under the limit), where the bias current is highest. The delay figures are the schematic's at code zero, which is how the `delay` bench runs. There the delay misses at 21 of the 49 locked points, at every corner but ff_rlow and between 0.5 V and 0.9 V, and worst at ss_rhigh and 0.9 V (652 ns). The bench prints when each stage output crosses balance, and the first stage takes most of the delay (524 ns of the 652 ns there), because each of its outputs carries the junctions of 32 PMOS fingers of 5 um (Junctions). At 0.6 V and above a one-sided edge is the slowest at every corner (433 ns with the symmetric drive at ss_rhigh and 0.9 V). With the front's extracted wiring, which loads each first-stage output further, or at a nonzero trim code, where each unit network joined loads TS (Trim), the delay is longer and misses at nearly every point, tt at every common mode included. No bench of the repository runs either case yet. Both stretch rows miss. The spread is 279 ns to 417 ns at every locked corner, and the noise exceeds 150 uVrms at ss, sf and ss_rhigh at 0.9 V, where the NMOS pair leaves saturation and the first stage gains little.
 
 The project's own corner `ss_cold` misses the delay at every common mode, from 671 ns at 0.3 V to 1125 ns at 0.6 V, 3377 ns at 0.75 V and 5600 ns at 0.9 V. The bench prints when each stage output crosses balance, and the first stage takes nearly all of it. At 1.08 V and -20 C the PMOS tail runs short of headroom before the tail switch has handed its current over, and the NMOS pair is left with the little VDS that the PMOS diodes allow. The 5 mV window of the bench is 6 us, so that it measures these delays instead of failing on them. `comparator:spec:delay_5mv*` stays in `signoff/pending`.
 
@@ -232,7 +232,7 @@ The row `offset_trimmed` runs the bench on 40 samples at 0.3, 0.6 and 0.9 V and 
 
 The search and the rounding leave at most 0.393 mV at 27 C, inside the static part of the budget below. What takes the row over its limit is the drift of the held code, which grows with the size of the code (sample 29, the worst at 85 C, took code +8 at 0.3 V and 0.6 V). Both parts of that drift are measured: the untrimmed offset moves by up to 0.65 mV in the `offset` bench (Untrimmed offset), and the full-code trim shift by 0.37 mV to 0.54 mV in the `trim` bench (Trim range and step).
 
-The offset rows and the trim hold at 1.2 V, where the specification states them. At 1.08 V near 0.9 V common mode the NMOS pair, whose drains sit one PMOS-diode VSG under VDD, leaves saturation while the PMOS pair is off, and the first stage loses its gain. The offset then spreads several times wider and the step grows, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there. The rows run the `offset` and `trimmed` benches at tt and 1.2 V only. In the sign-off run of `make test` the `trim` bench gives a step of 5.7 mV at ss and 4.4 mV at ss_rhigh at 0.9 V, both at 1.08 V, and 6.9 mV at sf at 1.2 V, where the slow NMOS pair leaves saturation too (`chavra:stretch:trim_corners`).
+The offset rows and the trim hold at 1.2 V, where the specification states them. At 1.08 V near 0.9 V common mode the NMOS pair, whose drains sit one PMOS-diode VSG under VDD, leaves saturation while the PMOS pair is off, and the first stage loses its gain. The offset then spreads several times wider and the step grows, and neither a code found at 1.2 V nor a search made at 1.08 V brings the offset within 0.5 mV there. The rows run the `offset` and `trimmed` benches at tt and 1.2 V only, so no bench of the repository measures the offset spread or the trim search at 1.08 V. In the sign-off run of `make test` the `trim` bench gives a step of 5.7 mV at ss and 4.4 mV at ss_rhigh at 0.9 V, both at 1.08 V, and 6.9 mV at sf at 1.2 V, where the slow NMOS pair leaves saturation too (`chavra:stretch:trim_corners`).
 
 `make plan` prints the residual budget. The random errors are counted at 3 sigma of the unit's current mismatch (3.45%), and the drift terms are the aims of `specs/comparator.toml`.
 
